@@ -1,0 +1,169 @@
+from dataclasses import dataclass, field
+
+from . import Drawing, db, pcell, rules
+
+RULES = rules()
+CONTACT = RULES["Cnt_a"]
+CONTACT_SPACE = RULES["Cnt_b"]
+ACTIVE_ENCLOSURE = RULES["Cnt_c"]
+POLY_ENCLOSURE = RULES["Cnt_d"]
+POLY_CONTACT_TO_ACTIVE = RULES["Cnt_e"]
+POLY_TO_ACTIVE = RULES["Gat_d"]
+VIA = RULES["V1_a"]
+ENDCAP = RULES["V1_c1"]
+PAD = VIA + 2 * ENDCAP
+PAD_HEIGHT = 0.32
+WIRE = RULES["Mn_a"]
+PSD_ENCLOSURE = RULES["pSD_c1"]
+NWELL_ENCLOSURE = RULES["NW_c"]
+
+RAIL = 0.48
+TAP = CONTACT + 2 * ACTIVE_ENCLOSURE
+GAP = 0.40
+MARGIN = 0.30
+PITCH = 0.50
+GATE_PAD = PAD_HEIGHT
+GATE_BAR = CONTACT + 2 * POLY_ENCLOSURE
+
+
+@dataclass
+class Pin:
+    net: str
+    x: float
+    y: float
+    via: bool = True
+    stub: bool = True
+
+    def moved(self, dx=0.0, dy=0.0, net=None):
+        return Pin(net or self.net, self.x + dx, self.y + dy, self.via, self.stub)
+
+
+@dataclass
+class Tile:
+    drawing: Drawing
+    width: float
+    height: float
+    pins: list = field(default_factory=list)
+    rail_contacts: bool = True
+
+
+def _boxes(cell, layout, name):
+    from . import layers
+
+    layer, datatype = layers()[name]
+    index = layout.find_layer(layer, datatype)
+    if index is None:
+        return []
+    region = db().Region(cell.begin_shapes_rec(index))
+    region.merge()
+    dbu = layout.dbu
+    return sorted(((p.bbox().left * dbu, p.bbox().bottom * dbu, p.bbox().right * dbu, p.bbox().top * dbu)
+                   for p in region.each()), key=lambda b: b[0])
+
+
+def tap_bar(drawing, x0, y0, x1, y1, p_plus=True, spans=None, open_right=False):
+    """A substrate or well tie under a Metal1 bar, contacted along its length within spans.
+
+    With open_right the diffusion runs to the right end, where a mirrored copy continues it.
+    """
+    drawing.rect("Metal1", x0, y0, x1, y1)
+    inset = (min(x1 - x0, y1 - y0) - TAP) / 2
+    ax0, ay0, ax1, ay1 = x0 + inset, y0 + inset, x1 - (0 if open_right else inset), y1 - inset
+    drawing.rect("Activ", ax0, ay0, ax1, ay1)
+    if p_plus:
+        drawing.rect("pSD", ax0 - PSD_ENCLOSURE, ay0 - PSD_ENCLOSURE, ax1 + PSD_ENCLOSURE, ay1 + PSD_ENCLOSURE)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    low, high = (ax0, ax1) if horizontal else (ay0, ay1)
+    middle = (ay0 + ay1) / 2 if horizontal else (ax0 + ax1) / 2
+    step = CONTACT + CONTACT_SPACE + 0.06
+    for start, end in spans if spans is not None else [(low, high)]:
+        start, end = max(start, low) + ACTIVE_ENCLOSURE, min(end, high) - ACTIVE_ENCLOSURE
+        count = int((end - start - CONTACT) // step) + 1 if end - start >= CONTACT else 0
+        first = start + (end - start - (count - 1) * step) / 2
+        for k in range(count):
+            at = first + k * step
+            if horizontal:
+                drawing.centred("Cont", at, middle, CONTACT, CONTACT)
+            else:
+                drawing.centred("Cont", middle, at, CONTACT, CONTACT)
+
+
+def via1(drawing, x, y, height=PAD):
+    drawing.centred("Metal1", x, y, PAD, height)
+    drawing.centred("Via1", x, y, VIA, VIA)
+
+
+def transistor(layout, mos, rail, name=None):
+    """One transistor with its gate contacted above the diffusion and a Via1 on every terminal off the rail."""
+    drawing = Drawing(layout, name or f"mos_{mos.name}")
+    device = pcell(layout, "nmos" if mos.kind == "n" else "pmos",
+                   w=f"{mos.w:g}u", l=f"{mos.l:g}u", ng=mos.ng)
+    active = _boxes(device, layout, "Activ.drawing")[0]
+    strips = [b for b in _boxes(device, layout, "Metal1.drawing")]
+    gates = _boxes(device, layout, "GatPoly.drawing")
+    if len(strips) != mos.ng + 1 or len(gates) != mos.ng:
+        raise RuntimeError(f"unexpected {mos.kind}mos PCell geometry for {mos.name}")
+
+    x0 = MARGIN - active[0]
+    y0 = RAIL + GAP - active[1]
+    drawing.place(device, x0, y0)
+    bottom, top = active[1] + y0, active[3] + y0
+
+    pins = []
+    nets = [mos.source if k % 2 == 0 else mos.drain for k in range(len(strips))]
+    centres = []
+    for (left, low, right, high), net in zip(strips, nets):
+        left, right = left + x0, right + x0
+        centre = (left + right) / 2
+        centres.append(centre)
+        if net == rail:
+            drawing.rect("Metal1", left, RAIL / 2, right, low + y0 + CONTACT)
+        else:
+            y = high + y0 - PAD_HEIGHT / 2
+            via1(drawing, centre, y, PAD_HEIGHT)
+            pins.append(Pin(net, centre, y))
+
+    # GATE
+    gate_x = centres[-1] + PITCH
+    gate_y = top + POLY_CONTACT_TO_ACTIVE + CONTACT / 2 + 0.01
+    bar_bottom = gate_y - GATE_BAR / 2
+    drawing.rect("GatPoly", gates[0][0] + x0, bar_bottom, gate_x + GATE_BAR / 2, bar_bottom + GATE_BAR)
+    drawing.centred("Cont", gate_x, gate_y, CONTACT, CONTACT)
+    if mos.gate == rail:
+        if nets[-1] != rail:
+            raise RuntimeError(f"{mos.name}: a gate on the rail needs its last terminal on the rail too")
+        drawing.centred("Metal1", gate_x, gate_y, PAD, GATE_PAD)
+        left = strips[-1][0] + x0
+        drawing.rect("Metal1", left, top - 0.01, left + CONTACT, gate_y + CONTACT / 2)
+        drawing.rect("Metal1", left, gate_y - CONTACT / 2, gate_x, gate_y + CONTACT / 2)
+    else:
+        via1(drawing, gate_x, gate_y, GATE_PAD)
+        pins.append(Pin(mos.gate, gate_x, gate_y))
+
+    width = gate_x + PAD / 2 + MARGIN
+    height = gate_y + GATE_PAD / 2
+    return Tile(drawing, round(width, 3), round(height, 3), pins)
+
+
+def row(layout, name, tiles, rail, kind, draw_rail=True, open_right=False):
+    """Tiles side by side on a rail at y = 0, their pins facing +y."""
+    drawing = Drawing(layout, name)
+    pins = []
+    x = 0.0
+    spans = []
+    for tile in tiles:
+        if tile.drawing is not None:
+            drawing.place(tile.drawing.cell, x, 0.0)
+        pins += [p.moved(dx=x) for p in tile.pins]
+        spans.append((x, x + tile.width, tile.rail_contacts))
+        x += tile.width
+    width = x
+    height = max(t.height for t in tiles)
+    if draw_rail:
+        contacted = [(left + MARGIN, right - MARGIN) for left, right, contacts in spans if contacts]
+        tap_bar(drawing, 0, 0, width, RAIL, p_plus=(kind == "n"), spans=contacted, open_right=open_right)
+        if kind == "p":
+            inset = (RAIL - TAP) / 2
+            drawing.rect("NWell", -NWELL_ENCLOSURE, inset - NWELL_ENCLOSURE - 0.2,
+                         width + NWELL_ENCLOSURE, height + NWELL_ENCLOSURE)
+    return Tile(drawing, width, height, pins)
