@@ -55,7 +55,7 @@ def quad_half(layout, devices):
     height = top + RAIL
 
     drawing = Drawing(layout, "input_half")
-    quad = Drawing(layout, QUAD + "_half")
+    quad = Drawing(layout, QUAD)
     quad.place(lower.drawing.cell, 0, 0)
     quad.place(upper.drawing.cell, 0, middle)
     drawing.place(quad.cell, RAIL, 0)
@@ -67,7 +67,8 @@ def quad_half(layout, devices):
     inner = (RAIL + MARGIN, width - MARGIN)
     tap_bar(drawing, 0, middle, width, middle + RAIL, spans=[inner], open_right=True)
     tap_bar(drawing, 0, top, width, height, spans=[inner], open_right=True)
-    tap_bar(drawing, 0, 0, RAIL, height, spans=[(RAIL + MARGIN, middle - MARGIN), (middle + RAIL + MARGIN, top - MARGIN)])
+    gaps = [(RAIL + MARGIN, middle - MARGIN), (middle + RAIL + MARGIN, top - MARGIN)]
+    tap_bar(drawing, 0, 0, RAIL, height, spans=gaps)
 
     pins = [p.moved(dx=RAIL, dy=middle) for p in upper.pins] + exits
     return Tile(drawing, width, height, pins)
