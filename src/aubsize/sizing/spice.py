@@ -1,0 +1,66 @@
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from .. import kit
+
+CORNER_LIBRARY = "cornerMOSlv.lib"
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run(deck, folder):
+    """Run one ngspice deck in folder on one thread and return what it printed."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    shutil.copy(kit.kit_path() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    environment = dict(os.environ, PDK=kit.KIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=600)
+    except subprocess.TimeoutExpired:
+        raise SpiceError("ngspice did not finish within 600 s") from None
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M | re.I):
+        raise SpiceError(f"ngspice failed:\n{output[-2000:]}")
+    return output
+
+
+def header(corner, temp):
+    models = kit.ngspice_models()
+    return f".lib {models / CORNER_LIBRARY} mos_{corner}\n.temp {temp}\n"
+
+
+def operating_point(circuit, probes, corner="tt", temp=27):
+    """Values of probes (name: ngspice expression) at the operating point of circuit."""
+    lines = [f"* operating point, written by aubsize", header(corner, temp), circuit,
+             ".control", "set num_threads=1", "op"]
+    lines += [f"print {expression}" for expression in probes.values()]
+    lines += [".endc", ".end", ""]
+    with tempfile.TemporaryDirectory() as folder:
+        output = run("\n".join(lines), folder)
+    values = {}
+    for name, expression in probes.items():
+        match = re.search(re.escape(expression.lower()) + r"\s*=\s*(\S+)", output.lower())
+        if not match:
+            raise SpiceError(f"ngspice printed no value for {expression}")
+        try:
+            values[name] = float(match.group(1))
+        except ValueError:
+            raise SpiceError(f"ngspice printed {match.group(1)!r} for {expression}") from None
+    return values
+
+
+def bench(deck, netlist, folder, corner="tt", temp=27, vdd=1.2):
+    """Run a bench deck on a netlist file as signoff would at one corner, in folder."""
+    title, _, body = deck.partition("\n")
+    text = "\n".join([title, header(corner, temp), f".include {Path(netlist).resolve()}",
+                      body.replace("{vdd}", f"{vdd:g}").replace(".control", ".control\nset num_threads=1", 1)])
+    return run(text, folder)
