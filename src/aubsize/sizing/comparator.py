@@ -158,3 +158,47 @@ def energy_estimate(wires, corner="tt", temp=27, vdd=1.2):
     common = design.choices()["converter"]["common_mode_v"]
     switched += net_capacitance("tail1", wires, devices) * common / vdd
     return switched * vdd ** 2, switched
+
+
+def noise_estimate(wires, corner="tt", temp=85, vdd=1.2, threshold=0.4, excess=1.0):
+    """Input-referred rms noise of the integrating stage in volts, differential.
+
+    Each side integrates its drain noise current 4kT excess gm onto its node for the time the
+    node takes to fall by vdd - threshold, while the input difference builds up gm/C times
+    that time. Referred to the input, the two sides give 4kT excess / (C (vdd - threshold) gm/I).
+    """
+    devices = device_capacitance(corner, temp)
+    stage1 = net_capacitance("stage1_p", wires, devices) * 1e-15
+    current, transconductance, _ = _integrator(corner, temp)
+    boltzmann = 1.380649e-23
+    variance = 4 * boltzmann * (temp + 273.15) * excess / (stage1 * (vdd - threshold) * transconductance / current)
+    return math.sqrt(variance)
+
+
+def main():
+    import sys
+
+    if len(sys.argv) != 2:
+        print("usage: python -m aubsize.sizing.comparator EXTRACTED_NETLIST", file=sys.stderr)
+        sys.exit(2)
+    try:
+        wires = wiring(sys.argv[1])
+        decision = decision_estimate(wires)
+        energy, switched = energy_estimate(wires)
+        noise = noise_estimate(wires)
+    except (OSError, SpiceError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    lsb = design.lsb()
+    print(f"integration_ns = {decision.integration_ns:.3f}")
+    print(f"latch_ns = {decision.latch_ns:.3f}")
+    print(f"logic_ns = {decision.logic_ns:.3f}")
+    print(f"decision_ns = {decision.total_ns:.3f}")
+    print(f"switched_ff = {switched:.1f}")
+    print(f"energy_fj = {energy:.1f}")
+    print(f"integrator_noise_uv = {noise * 1e6:.0f}")
+    print(f"integrator_noise_lsb = {noise / lsb:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,261 @@
+Comparator
+==========
+
+The comparator is a double-tail dynamic latch. An integrating NMOS input stage with a
+clocked tail discharges two integrator nodes at rates set by the input. A latch stage with
+its own clocked tail turns the first difference in their fall into full logic levels, and an
+output SR latch holds the result while the comparator resets. CLK high evaluates and CLK low
+resets.
+
+We chose the double-tail form because at ss and -40 °C the NMOS threshold is about 0.53 V,
+and a StrongARM stack of three devices would leave its input pair below threshold at the
+0.6 V input common mode.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - INP, INN
+     - input
+     - differential input, common mode 0.6 V
+   * - CLK
+     - input
+     - high evaluates, low resets
+   * - OUTP, OUTN
+     - output
+     - OUTP high when INP was above INN at the last decision, held through the reset
+   * - VALID
+     - output
+     - high once the two latch nodes differ, low during the reset
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+Circuit
+-------
+
+Normal operation runs in two phases.
+
+- Reset (CLK low). The precharge PMOS pull both integrator nodes stage1_p and stage1_n to
+  VDD. Through the reset NMOS they hold both latch nodes at ground, so VALID is low, and the
+  SR latch keeps the last result.
+- Evaluation (CLK high). The input stage tail turns on and each integrator node falls at the
+  current of its half of the input pair. The side with the higher input falls first.
+
+Each latch node is a NOR gate of its own integrator node and the opposite latch node, fed
+from the latch tail. The integrator node gates both the pull-up (the enable PMOS) and the
+pull-down (the reset NMOS) of its latch node. The latch therefore draws no current from its
+tail until the integrator nodes fall, and the side whose integrator node falls first takes
+its latch node up and holds the other down.
+
+We first drew the latch with a clocked tail alone. That latch drew current from its tail
+through the reset devices for the whole integration, and with a tail weak enough to stay
+inside the energy budget it charged so slowly that both integrator nodes were already at
+ground when the latch moved. The extracted comparator then decided on wiring mismatch of
+about a tenth of a femtofarad, and still chose the INP side with INP 12 mV below INN. The
+enable devices removed both problems.
+
+Each latch node drives one inverter only, so that both see the same load. The inverted latch
+nodes set the output SR latch, and a NAND of them, delayed by two inverters, gives VALID. The
+latch never lets both nodes rise past an inverter threshold, so VALID, which is high once one
+of them has, is high once the two differ. The two delay stages let OUTP and OUTN settle first.
+
+.. list-table:: Devices (W and L in µm, W is the total of all fingers)
+   :header-rows: 1
+
+   * - devices
+     - type
+     - W
+     - L
+     - fingers
+     - count
+   * - input pair, one unit
+     - NMOS
+     - 4
+     - 0.2
+     - 2
+     - 4 a side
+   * - input stage tail, one half
+     - NMOS
+     - 0.5
+     - 0.5
+     - 1
+     - 2
+   * - precharge
+     - PMOS
+     - 1
+     - 0.13
+     - 1
+     - 2
+   * - latch tail, one half
+     - PMOS
+     - 1
+     - 0.13
+     - 1
+     - 2
+   * - enable, latch PMOS
+     - PMOS
+     - 1
+     - 0.13
+     - 1
+     - 2 each
+   * - latch NMOS, reset
+     - NMOS
+     - 1
+     - 0.13
+     - 1
+     - 2 each
+   * - clock inverter, one half
+     - NMOS, PMOS
+     - 0.5, 1
+     - 0.13
+     - 1
+     - 2
+   * - latch inverters, output NANDs, VALID gates
+     - NMOS, PMOS
+     - 0.5 to 1, 1 to 2
+     - 0.13
+     - 1
+     - 20
+
+The netlist writer is ``aubsize.circuits.comparator``, and ``make update`` writes
+``netlist/comparator.spice`` from it.
+
+Hand calculation
+----------------
+
+We sized the comparator by hand against the budgets of the architecture note, section
+Budgets, and then checked it against the extracted layout. ``aubsize.sizing.comparator``
+holds the calculation. It takes the wiring capacitance of each net from the extracted
+netlist and the currents, transconductances and device capacitances from ngspice operating
+points of the comparator's own devices at typical corner and 27 °C. The numbers below come
+from ``python -m aubsize.sizing.comparator build/extracted/comparator.spice`` after
+``signoff extract signoff/sar_adc.toml comparator``.
+
+Noise. Each side integrates its drain noise current onto its node for the time the node
+takes to fall by VDD − V\ :sub:`th`, while the input difference builds up gm/C times that
+time. Referred to the input, the two sides give
+
+   v\ :sub:`n`\ :sup:`2` = 4 k T γ / (C (VDD − V\ :sub:`th`) gm/I).
+
+With C = 22 fF on each integrator node (17.6 fF of it wiring), gm/I = 18 /V, VDD − V\ :sub:`th`
+= 0.8 V, γ = 1 and 85 °C this is 263 µV, or 0.11 LSB of 2.34 mV. The target for the whole
+comparator is 0.25 LSB (0.59 mV), which leaves room for the latch. The noise bench, which
+will measure the comparator noise with the latch included, is not built yet and stands in the
+pending list as aubsize:bench:noise.
+
+Decision time. The estimate adds three phases.
+
+- The tail node falls from the common mode, where the reset left it, to its operating
+  0.18 V, and the integrator node falls at 46 µA until the reset device lets go at about
+  0.4 V (0.54 ns).
+- The latch node charges to mid supply at the 35 µA that the enable device passes with its
+  gate still near that threshold (0.37 ns).
+- The first inverter switches halfway through that slow rise, and the three gates after it
+  each take a step delay (0.30 ns).
+
+The estimate is 1.22 ns against 1.89 ns simulated. It leaves out the regeneration from the
+first imbalance and the input slopes of all but one gate, so the simulation is longer.
+``tests/test_comparator.py`` holds the extracted comparator between 1.05 and 2 times the
+estimate, which a bench that doubled or halved the delay would leave.
+
+Reset. The precharge PMOS start the reset at full gate drive and recharge the integrator
+nodes in well under a nanosecond, and the latch nodes follow through the reset NMOS. The
+budget is the 25 ns of the shortest CLK low phase, so we did not size for it.
+
+Energy. One decision swings both integrator nodes, CLK and clk_bar, one latch node and its
+inverted copy, one output and the VALID path. With device capacitance these are 179 fF,
+and with the tail node charged to the common mode each reset the switched energy is 258 fJ.
+The simulated 332 fJ adds short-circuit current in the gates and the energy of the CLK
+input. The budget is 4 µA at 1.2 V over 11 decisions a microsecond, 436 fJ.
+``tests/test_comparator.py`` holds the simulated energy between 0.9 and 1.8 times the switched
+capacitance estimate.
+
+Layout
+------
+
+``aubsize.layout.comparator`` draws the comparator with the kit's SG13_dev PCells in
+klayout.db and writes ``build/gds/comparator.gds`` (``make layout``).
+
+- The integrating stage and the latch are a left half and its mirror image, INP side left.
+  Every device of the INP side has its INN twin at the mirrored place, and the tails and the
+  clock inverter are split into halves.
+- The input pair is a common-centroid quad, A A B B over B B A A (A on INP, B on INN), each
+  unit of two fingers, with a dummy unit at each end of both rows. A closed p+ guard ring
+  tied to VSS encloses it.
+- Devices stand in rows with their terminals brought to Via1 pads, and a channel router
+  joins them with Metal2 stubs and Metal3 tracks. The two nets of each pair (INP and INN,
+  the integrator nodes, the latch nodes) take neighbouring tracks with an empty track on
+  either side. They cross at the mirror line, one by a Metal2 jog and the other by a Metal4
+  bridge.
+- The SR latch and the VALID gates sit in a small block above the centre, reached by Metal4
+  straps from the inverted latch nodes at mirrored places.
+
+The layout check ``python -m aubsize.layout.check build/gds/comparator.gds``
+(``make check-layout``) fails unless every gate of the input quad lies inside one closed p+
+ring whose contacts are tied to the VSS label. The planted fault guard_ring_removed leaves
+out the top and side bars of the ring, and the check catches it.
+
+Results
+-------
+
+The decision bench (``aubsize.benches.decision``) runs the extracted comparator with Magic's
+RC parasitics. It applies +0.5 LSB and then −0.5 LSB of differential input at a common mode
+of 0.6 V, with CLK at 16 MHz and 60 % high, so that the low phase is the shortest allowed
+(25 ns). It measures the delay from the rising CLK edge to VALID (the worse sign), the time
+from the falling edge until VALID, the integrator nodes and the latch nodes are back at their
+reset levels, whether OUTP and OUTN follow the sign of the input, and the energy from VDD and
+the CLK input over two periods, halved.
+
+.. list-table:: Decision bench on the extracted comparator, from ``make`` (signoff run) on 2026-12-22
+   :header-rows: 1
+
+   * - corner
+     - decision_ns (max 20)
+     - reset_ns (max 25)
+     - sense_ok (min 1)
+     - energy_fj (max 436)
+   * - tt_27
+     - 1.89
+     - 0.61
+     - 1
+     - 332
+   * - tt_m40
+     - 1.89
+     - 0.59
+     - 1
+     - 321
+   * - tt_85
+     - 1.91
+     - 0.62
+     - 1
+     - 357
+   * - ss_m40
+     - 2.60
+     - 0.72
+     - 1
+     - 323
+   * - ss_85
+     - 2.52
+     - 0.76
+     - 1
+     - 342
+   * - ff_m40
+     - 1.42
+     - 0.48
+     - 1
+     - 344
+   * - ff_85
+     - 1.48
+     - 0.50
+     - 1
+     - 375
+
+The sense holds at ±0.5 LSB at every corner, so the offset that the drawn wiring leaves is
+below 1.17 mV. Offset from device mismatch, kickback and the comparator noise have no bench
+yet (aubsize:bench:offset, aubsize:bench:noise, aubsize:bench:kickback).

@@ -1,0 +1,54 @@
+# aubsize
+
+aubsize is a sizing tool for a low-noise 10-bit 1 MS/s differential SAR ADC on IHP SG13G2 at
+1.2 V. Its sizing equations and converter models are Python code, and they are proved by a
+converter that the tool itself sizes, draws and extracts, and that ngspice simulates after
+extraction at every corner of the specification.
+
+The converter is built block by block. The comparator is drawn and signed off against its own
+timing and energy budget. The sampling switch, the CDAC, the SAR logic and the top level are
+not drawn yet, and every row, block and fault that waits for them stands in `signoff/pending`.
+
+## Set-up
+
+Two commands on a fresh clone do all of it.
+
+    make        # builds the netlists, layouts and benches, runs signoff, prints signoff/pending
+    make test   # the test suite
+
+`make` creates a local Python environment in `.venv` the first time and installs the package
+into it. `make layout` builds the GDS alone, `make update` rewrites the committed netlists
+from their generator, and `make check-layout` runs the guard-ring check.
+
+## Tools
+
+- ngspice 45, Magic, Netgen and KLayout on `PATH`
+- the IHP SG13G2 process kit under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets
+  `PDK=ihp-sg13g2`, since the machine's default kit is another one.
+- the sign-off command `signoff`
+- Python 3.11 with the packages the code imports (numpy, klayout, and pytest for the tests).
+  scipy and sympy join the list when the sizing and model code that needs them is written.
+
+## Sign-off
+
+`signoff run signoff/sar_adc.toml` is the project's sign-off. Its last line is the verdict.
+Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+list in `signoff/pending`, rows that are still unmet or not built, so the converter is not
+signed off. The specification is the locked `signoff/sar_adc.limits.toml`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `src/aubsize` | the package: circuits, layout, benches, sizing |
+| `netlist` | generated schematic netlists, held equal to their rebuilt copies |
+| `signoff` | the locked specification, the sign-off configuration and the pending list |
+| `design` | design choices that are not limits |
+| `doc` | engineering notes |
+| `tests` | the test suite, and planted faults under `tests/faults` |
+| `.ci/run` | the CI script |
+
+## CI
+
+`.ci/run` installs what it uses, runs `make test` and then `make`, fails when signoff says
+FAIL or ERROR, and prints the pending list and the minutes of each stage.
