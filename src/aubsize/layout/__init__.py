@@ -88,10 +88,6 @@ class Drawing:
         trans = db().Trans(rotation, flip is not None, round(snap(x) / dbu), round(snap(y) / dbu))
         self.cell.insert(db().CellInstArray(child.cell_index(), trans))
 
-    def bbox(self):
-        box = self.cell.dbbox()
-        return box.left, box.bottom, box.right, box.top
-
 
 def new_layout():
     layout = db().Layout()

@@ -24,9 +24,10 @@ CORE_N = ["clock_p_n", "tail1_p", "bar_p_n", "reset_p", "latch_pn"]
 CORE_P = ["clock_p_p", "bar_p_p", "precharge_p", "enable_p", "latch_pp", "tail2_p"]
 STRAPS = {"latch_p_bar": 2.5}
 
-LOGIC_P = ["set_p_pb", "set_p_pa", "differ_pa", "valid_bar_p", "valid_p", "differ_pb", "set_n_pa", "set_n_pb"]
-LOGIC_N = ["set_p_nb", "set_p_na", "differ_na", "differ_nb", "valid_bar_n", "valid_n", "set_n_na", "set_n_nb"]
-
+LOGIC_P = ["set_p_pb", "set_p_pa", "differ_pa", "valid_bar_p", "valid_p", "differ_pb",
+           "set_n_pa", "set_n_pb"]
+LOGIC_N = ["set_p_nb", "set_p_na", "differ_na", "differ_nb", "valid_bar_n", "valid_n",
+           "set_n_na", "set_n_nb"]
 
 
 def spacer(width):
@@ -34,7 +35,7 @@ def spacer(width):
 
 
 def quad_half(layout, devices):
-    """Left half of the input quad inside its guard ring, the lower ring bar left to the row."""
+    """Left half of the input quad inside its guard ring, whose lower bar is the row rail."""
     dummy = Mos("dummy", "n", "VSS", "VSS", "VSS", **circuit.INPUT)
     dummy_tile = transistor(layout, dummy, "VSS", "input_dummy")
 
@@ -87,19 +88,20 @@ def core(layout, devices):
     points += [Pin(net, half - TWIST, 0.0, stub=False) for pair in PAIRS for net in pair]
     points += [Pin(net, half - offset, 0.0, stub=False) for net, offset in STRAPS.items()]
 
-    for attempt in range(60):
-        lead = snap(0.5 + 0.25 * attempt)
+    # PMOS ROW PLACEMENT
+    # Slide the row until no two stubs of the channel block each other.
+    channel = None
+    lead = 0.5
+    while channel is None:
         if lead + pmos_width > half - 1.0:
-            break
+            raise RoutingError("no placement of the core PMOS row routes the core channel")
         tiles = [spacer(lead)] + pmos_tiles + [spacer(half - lead - pmos_width)]
-        pmos = row(layout, f"core_pmos_{attempt}", tiles, "VDD", "p", open_right=True)
+        pmos = row(layout, "core_pmos", tiles, "VDD", "p", open_right=True)
         try:
             channel = Channel(nmos.pins + points, pmos.pins, PAIRS)
-            break
         except RoutingError:
             layout.delete_cell(pmos.drawing.cell.cell_index())
-    else:
-        raise RoutingError("no placement of the core PMOS row routes the core channel")
+            lead = snap(lead + 0.25)
 
     drawing = Drawing(layout, "core_half")
     drawing.place(nmos.drawing.cell, 0, 0)
@@ -112,14 +114,14 @@ def core(layout, devices):
 
 
 def logic(layout, devices, straps):
-    """Clock inverter, output latch and VALID gates: PMOS row below, NMOS row flipped above."""
+    """Output latch and VALID gates, the PMOS row below and the NMOS row flipped above."""
     pmos_tiles = [transistor(layout, devices[n], "VDD") for n in LOGIC_P]
     nmos_tiles = [transistor(layout, devices[n], "VSS") for n in LOGIC_N]
     pmos = row(layout, "logic_pmos", pmos_tiles, "VDD", "p")
     points = [Pin(net, x, 0.0, stub=False) for net, x in straps]
     for attempt in range(60):
         lead = snap(0.25 * attempt)
-        nmos = row(layout, f"logic_nmos_{attempt}", [spacer(lead)] + nmos_tiles, "VSS", "n")
+        nmos = row(layout, "logic_nmos", [spacer(lead)] + nmos_tiles, "VSS", "n")
         try:
             channel = Channel(pmos.pins + points, nmos.pins)
             break
@@ -139,7 +141,7 @@ def logic(layout, devices, straps):
     return drawing, channel, bottom, ceiling, width
 
 
-def logic_span(layout, devices):
+def logic_span(devices):
     scratch = new_layout()
     return max(sum(transistor(scratch, devices[n], rail).width for n in names)
                for names, rail in ((LOGIC_P, "VDD"), (LOGIC_N, "VSS")))
@@ -162,7 +164,7 @@ def build(path):
     for net, offset in STRAPS.items():
         core_y = channel.y(net, bottom)
         straps += [(net, centre - offset, core_y), (SWAP[net], centre + offset, core_y)]
-    left = snap(centre - logic_span(layout, devices) / 2)
+    left = snap(centre - logic_span(devices) / 2)
     block, logic_channel, logic_bottom, logic_ceiling, logic_width = logic(
         layout, devices, [(net, x - left) for net, x, _ in straps])
     base = ceiling + 0.1

@@ -52,3 +52,13 @@ signed off. The specification is the locked `signoff/sar_adc.limits.toml`.
 
 `.ci/run` installs what it uses, runs `make test` and then `make`, fails when signoff says
 FAIL or ERROR, and prints the pending list and the minutes of each stage.
+
+| stage | minutes |
+|---|---|
+| install | 0.2 |
+| test | 0.6 |
+| signoff | 1.8 |
+
+These come from `.ci/run` on a clean clone of commit 73d6a64 with an empty HOME, held to two
+cores by `taskset -c 0,1`, on 2026-12-22. The verdict was SIGNOFF OPEN, with only rows of the
+pending list open.
