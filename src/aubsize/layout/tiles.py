@@ -44,7 +44,6 @@ class Tile:
     width: float
     height: float
     pins: list = field(default_factory=list)
-    rail_contacts: bool = True
 
 
 def _boxes(cell, layout, name):
@@ -155,12 +154,12 @@ def row(layout, name, tiles, rail, kind, draw_rail=True, open_right=False):
         if tile.drawing is not None:
             drawing.place(tile.drawing.cell, x, 0.0)
         pins += [p.moved(dx=x) for p in tile.pins]
-        spans.append((x, x + tile.width, tile.rail_contacts))
+        spans.append((x, x + tile.width))
         x += tile.width
     width = x
     height = max(t.height for t in tiles)
     if draw_rail:
-        contacted = [(left + MARGIN, right - MARGIN) for left, right, contacts in spans if contacts]
+        contacted = [(left + MARGIN, right - MARGIN) for left, right in spans]
         tap_bar(drawing, 0, 0, width, RAIL, p_plus=(kind == "n"), spans=contacted, open_right=open_right)
         if kind == "p":
             inset = (RAIL - TAP) / 2

@@ -2,6 +2,7 @@ import math
 import re
 from collections import defaultdict
 from dataclasses import dataclass
+from functools import lru_cache
 
 from .. import design
 from ..circuits import comparator as circuit
@@ -48,6 +49,7 @@ def wiring(path):
     return dict(total)
 
 
+@lru_cache(maxsize=None)
 def device_capacitance(corner="tt", temp=27):
     """Gate and drain capacitance in fF of every comparator device, biased on and at mid supply."""
     vdd = 1.2
@@ -80,6 +82,7 @@ def net_capacitance(net, wires, devices):
     return total
 
 
+@lru_cache(maxsize=None)
 def _integrator(corner, temp):
     """Current and transconductance of one side of the input stage, and its tail voltage,
     with the drains held at mid supply."""
