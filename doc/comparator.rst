@@ -135,7 +135,7 @@ holds the calculation. It takes the wiring capacitance of each net from the extr
 netlist and the currents, transconductances and device capacitances from ngspice operating
 points of the comparator's own devices at typical corner and 27 °C. The numbers below come
 from ``python -m aubsize.sizing.comparator build/extracted/comparator.spice`` after
-``signoff extract signoff/sar_adc.toml comparator``.
+``signoff extract signoff/sar_adc.toml comparator``, run at commit 59362bd.
 
 Noise. Each side integrates its drain noise current onto its node for the time the node
 takes to fall by VDD − V\ :sub:`th`, while the input difference builds up gm/C times that
@@ -212,7 +212,7 @@ from the falling edge until VALID, the integrator nodes and the latch nodes are 
 reset levels, whether OUTP and OUTN follow the sign of the input, and the energy from VDD and
 the CLK input over two periods, halved.
 
-.. list-table:: Decision bench on the extracted comparator, from ``make`` (signoff run) on 2026-12-22
+.. list-table:: Decision bench on the extracted comparator, from the signoff run of ``.ci/run`` on a clean clone of commit 59362bd
    :header-rows: 1
 
    * - corner

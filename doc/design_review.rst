@@ -6,7 +6,8 @@ and two reviews of the converter plan looked for ways in which it could fail.
 This note holds their findings. Each finding comes with its failing case, its
 severity, the fix, and the test or run that covers it. We wrote the note from
 the architecture note, the first design review, the second review of the
-converter plan and the pending list of the sign-off. No bench was run for it.
+converter plan and the pending list of the sign-off. The numbers in the tables
+are those of the two reviews, and no bench was run for it.
 
 Severity follows one scale in both tables.
 
