@@ -2,6 +2,10 @@
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 
+# One thread a process, so that parallel runs share the cores evenly.
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+
 # Python from an empty HOME needs an absolute interpreter, since pyenv shims read HOME.
 BASE_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) /usr/bin/python3)
 VENV := .venv
@@ -10,7 +14,7 @@ AUBSIZE := PYTHONPATH=src $(PYTHON) -m aubsize
 CELLS := comparator
 BENCHES := decision
 
-.PHONY: all signoff test netlist layout benches check-layout update clean
+.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean
 
 all: signoff
 
@@ -18,6 +22,13 @@ $(VENV)/installed: pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# SIZING
+devices: $(VENV)/installed
+	$(AUBSIZE) devices --out build/design/device_table.csv
+
+size: $(VENV)/installed
+	$(AUBSIZE) size --out build/design/sizes.json
 
 # SOURCES TO VIEWS
 netlist: $(VENV)/installed
@@ -29,8 +40,12 @@ layout: $(VENV)/installed
 benches: $(VENV)/installed
 	$(AUBSIZE) bench --out build/benches $(BENCHES)
 
-update: netlist
+# The sizing reads the committed device table, so the table is copied before it runs.
+update: netlist devices
 	cp build/netlist/*.spice netlist/
+	cp build/design/device_table.csv design/
+	$(MAKE) size
+	cp build/design/sizes.json design/
 
 # CHECKS
 check-layout: layout
@@ -39,7 +54,10 @@ check-layout: layout
 test: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m pytest -q
 
-signoff: netlist layout benches check-layout
+test-model: $(VENV)/installed
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_model_proof.py
+
+signoff: devices size netlist layout benches check-layout
 	signoff run signoff/sar_adc.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -1,9 +1,16 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
 from . import design
 from .kit import KitError
+from .model import ModelError
+from .sizing.capacitor import CapacitorError
+from .sizing.devices import DeviceTableError
+from .sizing.pair import PairError
+from .sizing.spice import SpiceError
+from .sizing.switch import SwitchError
 
 CELLS = ["comparator"]
 BENCHES = ["decision"]
@@ -31,35 +38,89 @@ def _write(path, text):
     print(f"wrote {path}")
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="aubsize")
-    commands = parser.add_subparsers(dest="command", required=True)
-    for name, what in (("netlist", "schematic netlists"), ("layout", "GDS layouts")):
-        command = commands.add_parser(name, help=f"write {what}")
-        command.add_argument("cells", nargs="*", metavar="CELL")
-        command.add_argument("--out", default={"netlist": "netlist", "layout": "build/gds"}[name])
-    bench = commands.add_parser("bench", help="write ngspice decks")
-    bench.add_argument("benches", nargs="*", metavar="BENCH")
-    bench.add_argument("--out", default="build/benches")
-    arguments = parser.parse_args(argv)
+def _predict(arguments):
+    from .model import converter
+
+    inl = converter.read_inl(arguments.inl)
+    bits = converter.bits_of(inl)
+    amplitude = converter.amplitude_codes(arguments.amplitude_dbfs, bits)
+    input_hz = arguments.sample_rate_hz * arguments.periods / arguments.samples
+    jitter = 2 * math.pi * input_hz * arguments.jitter_s
+    figures = converter.predict(inl, amplitude, arguments.samples, arguments.periods,
+                                noise_lsb=arguments.noise_lsb, jitter_rad=jitter)
+    print("\n".join(figures.lines()))
+
+
+def _views(arguments):
     known = BENCHES if arguments.command == "bench" else CELLS
-    names = getattr(arguments, "benches" if arguments.command == "bench" else "cells") or known
+    names = arguments.names or known
     unknown = [n for n in names if n not in known]
     if unknown:
-        parser.error(f"unknown {arguments.command} {', '.join(unknown)}; known: {', '.join(known)}")
-
-    try:
+        raise design.DesignError(f"unknown {arguments.command} {', '.join(unknown)}; known: {', '.join(known)}")
+    for name in names:
         if arguments.command == "netlist":
-            for cell in names:
-                _write(Path(arguments.out) / f"{cell}.spice", _netlist(cell))
+            _write(Path(arguments.out) / f"{name}.spice", _netlist(name))
         elif arguments.command == "layout":
-            for cell in names:
-                path = Path(arguments.out) / f"{cell}.gds"
-                _layout(cell, path)
-                print(f"wrote {path}")
+            path = Path(arguments.out) / f"{name}.gds"
+            _layout(name, path)
+            print(f"wrote {path}")
         else:
-            for name in names:
-                _write(Path(arguments.out) / f"{name}.sp", _deck(name))
-    except (KitError, design.DesignError) as error:
+            _write(Path(arguments.out) / f"{name}.sp", _deck(name))
+
+
+def _devices(arguments):
+    from .sizing import devices
+
+    _write(arguments.out, devices.generate())
+
+
+def _size(arguments):
+    from .sizing import size
+
+    _write(arguments.out, size.text())
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="aubsize")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    # VIEWS
+    for name, what, out in (("netlist", "schematic netlists", "netlist"), ("layout", "GDS layouts", "build/gds"),
+                            ("bench", "ngspice decks", "build/benches")):
+        command = commands.add_parser(name, help=f"write {what}")
+        command.add_argument("names", nargs="*", metavar="BENCH" if name == "bench" else "CELL")
+        command.add_argument("--out", default=out)
+        command.set_defaults(run=_views)
+
+    # SIZING
+    devices = commands.add_parser("devices", help="measure the device table of the kit's lv MOSFETs")
+    devices.add_argument("--out", default="design/device_table.csv")
+    devices.set_defaults(run=_devices)
+    size = commands.add_parser("size", help="size the converter from the design choices and the limits")
+    size.add_argument("--out", default="design/sizes.json")
+    size.set_defaults(run=_size)
+
+    # MODEL
+    choices = design.choices()
+    signal, clock = choices["test_signal"], choices["clock"]
+    predict = commands.add_parser("predict", help="predict the dynamic figures of an INL curve")
+    predict.add_argument("inl", metavar="INL_FILE", help="2**bits numbers in LSB, one a code")
+    predict.add_argument("--amplitude-dbfs", type=float, default=signal["amplitude_dbfs"])
+    predict.add_argument("--samples", type=int, default=signal["samples"], help="N")
+    predict.add_argument("--periods", type=int, default=signal["periods"], help="M, coprime to N")
+    predict.add_argument("--sample-rate-hz", type=float,
+                         default=clock["frequency_mhz"] * 1e6 / clock["cycles_per_conversion"])
+    predict.add_argument("--jitter-s", type=float, default=0.0, help="rms sampling jitter")
+    predict.add_argument("--noise-lsb", type=float, default=0.0, help="rms thermal noise")
+    predict.set_defaults(run=_predict)
+    return parser
+
+
+def main(argv=None):
+    try:
+        arguments = _parser().parse_args(argv)
+        arguments.run(arguments)
+    except (KitError, design.DesignError, ModelError, SpiceError, DeviceTableError, CapacitorError,
+            SwitchError, PairError) as error:
         print(f"aubsize: {error}", file=sys.stderr)
         sys.exit(2)

@@ -8,6 +8,7 @@ from pathlib import Path
 from .. import kit
 
 CORNER_LIBRARY = "cornerMOSlv.lib"
+CAPACITOR_LIBRARY = "cornerCAP.lib"
 
 
 class SpiceError(RuntimeError):
@@ -33,9 +34,14 @@ def run(deck, folder):
     return output
 
 
-def header(corner, temp):
+def header(corner, temp, capacitor=None):
+    """Library and temperature lines, with the MIM capacitor library section capacitor
+    (cap_typ, cap_typ_mismatch, cap_wcs, cap_bcs) when one is named."""
     models = kit.ngspice_models()
-    return f".lib {models / CORNER_LIBRARY} mos_{corner}\n.temp {temp}\n"
+    text = f".lib {models / CORNER_LIBRARY} mos_{corner}\n.temp {temp}\n"
+    if capacitor is not None:
+        text += f".lib {models / CAPACITOR_LIBRARY} {capacitor}\n"
+    return text
 
 
 def operating_point(circuit, probes, corner="tt", temp=27):
