@@ -1,0 +1,285 @@
+Sizing
+======
+
+``aubsize size`` sizes the CDAC unit capacitor, the sampling switch and the comparator input
+pair from the design choices in ``design/sar_adc.toml``, the locked specification and the
+device table. It writes ``design/sizes.json``, which sign-off holds equal to a rebuilt copy.
+``make update`` rebuilds the device table and the sizes and copies both into ``design/``.
+
+Every figure below comes from ``design/sizes.json`` as committed at ed00e88, unless a
+paragraph names another run. The LSB is the specification's least full scale over 1024,
+2.344 mV.
+
+Device table
+------------
+
+``aubsize devices`` writes ``design/device_table.csv``. It measures sg13_lv_nmos and
+sg13_lv_pmos in ngspice with the kit's models, at tt, ss and ff and at −40, 27 and 85 °C,
+for L of 0.13, 0.2, 0.3, 0.5 and 1 µm. Each sweep runs |Vgs| from 0 to 1.2 V in 50 mV steps
+at |Vds| = 0.6 V with the source on the bulk. The device is 10 µm wide in one finger, and
+every figure is given per µm of width.
+
+.. list-table::
+   :header-rows: 1
+
+   * - column
+     - content
+   * - id, gm, gds
+     - drain current, transconductance and output conductance
+   * - cgg, cgd
+     - gate and gate-drain capacitance with the overlaps
+   * - cdd
+     - drain capacitance with the overlap and the drain junction
+   * - sid
+     - one-sided drain-current thermal noise density
+   * - vth
+     - threshold voltage
+
+PSP's own cgg, cgd and cdd leave out the overlap capacitances, and its cdd leaves out the
+junction, so the generator adds cgsol, cgdol and cjd. ``tests/test_devices.py`` holds the
+table against a separate ``.noise`` run (sid within 10 % in power, so a two-sided density
+would fail) and against AC runs (cgg within 2 %, cdd within 5 %).
+
+The 10 µm device stands for narrow fingers only roughly. At the same current density a
+0.15 µm finger reaches a higher gm/id with a lower γ, and the pair check below shows it.
+
+Unit capacitor
+--------------
+
+The kit's cap_cmim gives 1.5 fF/µm² of area and 0.04 fF/µm of perimeter at the typical
+corner, 0.9 and 1.1 times the area term at bcs and wcs, and a mismatch of 1 % over the square
+root of the area in µm². ``aubsize.sizing.capacitor`` reads each of these from the kit's
+model files.
+
+The mid-code DNL is the error of the 511/512 step. With a MSB bits and b = 10 − a LSB bits,
+its sigma is
+
+   σ\ :sub:`DNL` = σ\ :sub:`unit` √((2\ :sup:`a` − 1) 4\ :sup:`b` + 2\ :sup:`b` − 1) LSB,
+
+or 127.06 σ\ :sub:`unit` for 6 + 4. The target of 0.13 LSB sets σ\ :sub:`unit`, the kit's
+coefficient sets the area, and the side is snapped up to the 5 nm grid. The kT/C target of
+0.02 LSB needs only 4.50 pF a side, so mismatch binds for every partition.
+
+.. list-table:: Unit and array a side, kT/C of the differential sample at ff_85 (the smallest capacitors at the highest temperature)
+   :header-rows: 1
+
+   * - partition
+     - unit side (µm)
+     - unit (fF)
+     - units (MSB + LSB)
+     - sampled (pF)
+     - kT/C (µV)
+     - DNL sigma (LSB)
+   * - 5 + 5
+     - 13.715
+     - 284.3
+     - 31 + 32
+     - 9.10
+     - 34.7
+     - 0.1300
+   * - **6 + 4**
+     - **9.775**
+     - **144.9**
+     - **63 + 16**
+     - **9.27**
+     - **34.4**
+     - **0.1300**
+   * - 7 + 3
+     - 6.940
+     - 73.4
+     - 127 + 8
+     - 9.39
+     - 34.2
+     - 0.1300
+
+The split changes the unit count and not the capacitance that mismatch demands. The LSB
+count includes the termination unit. The kT/C of 34.4 µV is 0.015 LSB.
+
+Two second simulations back these figures. We ran them with
+``capacitor.simulate_ktc`` and ``capacitor.simulate_mismatch`` at ed00e88.
+
+- kT/C. A 1.00 pF cap_cmim charged through an sg13_lv_nmos switch at tt and 85 °C holds 1.033
+  times kT/C in ``.noise`` integrated from 1 kHz to 1 THz. The switch model's channel noise at
+  zero drain bias lies 3.5 % above 4kT g\ :sub:`ds`. The test bound is 0.95 to 1.10 in power.
+- Mismatch. 200 pairs of the drawn unit with the kit's cap_typ_mismatch library and seed 1
+  give σ\ :sub:`pair`/√2 = 0.975 × 10\ :sup:`−3`, against 1.023 × 10\ :sup:`−3` from the
+  sizing (ratio 0.953). The bound of 0.85 to 1.15 is three standard errors of a 200-pair
+  estimate and leaves out a factor of √2.
+
+Sampling switch
+---------------
+
+The switch is an sg13_lv_nmos with its gate at vin + VDD while tracking. Its figures come
+from an exact tracking model. ``aubsize.sizing.switch`` tabulates the channel current against
+vin and the drop across the switch in one ngspice sweep a corner, and solves
+C dv\ :sub:`C`/dt = i(vin, vin − v\ :sub:`C`) over one input period at the N coherent
+instants. The differential held samples then give the SFDR.
+
+The architecture note sized the switch near 50 Ω from the first-order error
+R(vin) C dvin/dt. The tool finds that this error is not what limits the switch.
+
+- The two sides swing in opposite senses, so the differential sample keeps only the even part
+  of R about the common mode, and the kit's R(vin) is nearly straight. The first-order model
+  gives 89 to 108 dB at the drawn width.
+- The gate is held at VDD above the input terminal, so the capacitor end of the channel sees
+  VDD plus the drop. The drop follows the input slope, and its third-order part sets the
+  distortion.
+
+The least width that meets the design's 77 dB at every corner is 0.66 µm at L = 0.13 µm.
+The switch is sized against the wcs capacitors, 10.19 pF a side, at every corner.
+
+.. list-table:: Sized switch, W = 0.66 µm, L = 0.13 µm, 10.19 pF, 476.6 kHz at −0.5 dBFS
+   :header-rows: 1
+
+   * - corner
+     - Ron over the input (Ω)
+     - SFDR, tracking model (dB)
+     - SFDR, first order (dB)
+     - settling error (LSB)
+   * - tt_27
+     - 1098 to 1481
+     - 80.7
+     - 97.6
+     - 0.004
+   * - tt_m40
+     - 1006 to 1432
+     - 79.6
+     - 92.9
+     - 0.003
+   * - tt_85
+     - 1225 to 1595
+     - 80.5
+     - 105.0
+     - 0.010
+   * - ss_m40
+     - 1073 to 1560
+     - 77.0
+     - 89.5
+     - 0.008
+   * - ss_85
+     - 1304 to 1739
+     - 77.6
+     - 95.6
+     - 0.026
+   * - ff_m40
+     - 963 to 1303
+     - 83.2
+     - 101.5
+     - 0.001
+   * - ff_85
+     - 1193 to 1487
+     - 83.7
+     - 107.8
+     - 0.004
+
+- The SFDR binds at ss_m40, with 0.02 dB to spare. Settling of a full-scale step to the 0.25
+  LSB target in the 187.5 ns of tracking has 2.1 dB of resistance to spare (17.7 ns worst
+  time constant).
+- The gate capacitance with overlaps is 1.33 fF, so the boost capacitor at ten times that is
+  13.3 fF, a cap_cmim of 2.975 µm side.
+- The model assumes the full VDD across gate and input terminal. A drawn bootstrap shares its
+  boost charge with the parasitics of the boosted node, so it gives less, and the bootstrap
+  cell must be sized with margin over this width.
+
+A transient of two sg13_lv_nmos switches with behavioural gate sources, tracking a plain
+capacitor, agrees with the tracking model at the drawn width (80.70 dB against 80.70 dB at
+tt_27) and at a quarter of it (58.92 dB against 58.92 dB). We ran it with
+``switch.simulated_error`` at ed00e88. The test bound is 1 dB, and a factor of 2 in a harmonic
+would move the figure by 6 dB.
+
+Comparator input pair
+---------------------
+
+The integrating stage discharges each node of capacitance C by dV = VDD − V\ :sub:`th` of the
+latch's reset device, at the current I of its half of the pair. Its input-referred
+differential noise is
+
+   v\ :sub:`n`\ :sup:`2` = 4 k T γ / (C dV g\ :sub:`m`/I),
+
+as the comparator note derives in its section Hand calculation. The target is the
+comparator's 0.25 LSB (586 µV) at 85 °C. At
+the chosen L = 0.2 µm and g\ :sub:`m`/I\ :sub:`D` = 15 /V the table gives γ and the operating
+point, and the noise then sets the least node capacitance C\ :sub:`min`. The integration time
+of 1 ns sets I = C\ :sub:`min` dV / 1 ns, and the current density sets W. The width is split
+into 4 units of 2 fingers a side, each finger on the grid and at least the kit's minimum.
+
+.. list-table:: Pair at 85 °C
+   :header-rows: 1
+
+   * - process
+     - Vgs (V)
+     - tail node (V)
+     - γ
+     - dV (V)
+     - C\ :sub:`min` (fF)
+     - I a side (µA)
+     - W needed (µm)
+   * - tt
+     - 0.331
+     - 0.269
+     - 0.79
+     - 0.808
+     - 3.75
+     - 3.03
+     - 0.795
+   * - ss
+     - 0.393
+     - 0.207
+     - 0.80
+     - 0.759
+     - 4.06
+     - 3.09
+     - 0.760
+   * - ff
+     - 0.280
+     - 0.320
+     - 0.78
+     - 0.860
+     - 3.49
+     - 3.00
+     - 0.771
+
+The drawn pair is 8 fingers of 0.15 µm, 1.2 µm a side, since the kit's minimum finger width
+rounds every corner up. Its estimated noise is 0.230 LSB at the worst corner, and its own drain
+capacitance is 1.1 fF, well below C\ :sub:`min`.
+
+The comparator as drawn keeps its hand-sized pair, 16 µm a side at L = 0.2 µm, thirteen
+times the tool's width. On the same node and current it would run in weak inversion at
+g\ :sub:`m`/I\ :sub:`D` of about 24 /V, with an estimated 0.17 LSB. Its own drain capacitance is
+14.5 fF, nearly four times C\ :sub:`min`, and the extracted integrator node holds 22 fF, so the
+drawn comparator's noise lies well inside the target. The noise target alone does not call for
+the larger pair. Offset may, and the two are weighed when the pair is redrawn.
+
+``.noise`` of the sized pair with a tail current of 2I gives 0.90, 0.89 and 0.90 times the
+table's input-referred density in power at tt, ss and ff, from ``pair.simulated_density`` at
+ed00e88. The narrow fingers make the pair quieter than the 10 µm table. The test bound of 0.8
+to 1.1 leaves out a factor of 2 in power.
+
+Noise budget
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - rms (LSB)
+   * - kT/C, ff_85
+     - 0.015
+   * - comparator integrating stage, sized pair, worst process at 85 °C
+     - 0.230
+   * - total
+     - 0.230
+   * - specification limit
+     - 0.35
+
+The comparator figure covers the integrating stage only. The latch, the sampling network as
+drawn and the comparator as drawn have no noise bench yet.
+
+Not sized yet
+-------------
+
+- the bridge capacitor, which needs the extracted X-node parasitic
+- the range units and the nominal full scale, which need the extracted top-plate parasitic
+- the power and timing budgets
+
+These stand in the pending list as aubsize:model:sizing.

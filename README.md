@@ -5,9 +5,12 @@ aubsize is a sizing tool for a low-noise 10-bit 1 MS/s differential SAR ADC on I
 converter that the tool itself sizes, draws and extracts, and that ngspice simulates after
 extraction at every corner of the specification.
 
-The converter is built block by block. The comparator is drawn and signed off against its own
-timing and energy budget. The sampling switch, the CDAC, the SAR logic and the top level are
-not drawn yet, and every row, block and fault that waits for them stands in `signoff/pending`.
+The converter is built block by block. The converter model predicts SNDR, SFDR, THD, SNR and
+ENOB from an INL curve, jitter and noise, and its tests prove it against a quantiser. The
+sizing gives the CDAC unit capacitor, the sampling switch and the comparator input pair in
+`design/sizes.json`. The comparator is drawn and signed off against its own timing and
+energy budget. The sampling switch, the CDAC, the SAR logic and the top level are not drawn
+yet, and every row, block and fault that waits for them stands in `signoff/pending`.
 
 ## Set-up
 
@@ -17,8 +20,14 @@ Two commands on a fresh clone do all of it.
     make test   # the test suite
 
 `make` creates a local Python environment in `.venv` the first time and installs the package
-into it. `make layout` builds the GDS alone, `make update` rewrites the committed netlists
-from their generator, and `make check-layout` runs the guard-ring check.
+into it. `make layout` builds the GDS alone, `make update` rewrites the committed netlists,
+device table and sizes from their generators, and `make check-layout` runs the guard-ring
+check. `make test-model` runs the proof of the converter model alone.
+
+    aubsize predict INL_FILE --samples 4096 --periods 1001 --jitter-s 1e-12 --noise-lsb 0.2
+
+prints the predicted figures of an INL curve of 2**bits numbers in LSB, one for each code.
+The model is described in `doc/model.rst` and the sizing in `doc/sizing.rst`.
 
 ## Tools
 
@@ -26,8 +35,8 @@ from their generator, and `make check-layout` runs the guard-ring check.
 - the IHP SG13G2 process kit under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets
   `PDK=ihp-sg13g2`, since the machine's default kit is another one.
 - the sign-off command `signoff`
-- Python 3.11 with the packages the code imports (numpy, klayout, and pytest for the tests).
-  scipy and sympy join the list when the sizing and model code that needs them is written.
+- Python 3.11 with the packages the code imports (numpy, scipy, klayout, and pytest for the
+  tests). sympy joins the list when code that needs it is written.
 
 ## Sign-off
 
@@ -40,10 +49,10 @@ signed off. The specification is the locked `signoff/sar_adc.limits.toml`.
 
 | folder | contents |
 |---|---|
-| `src/aubsize` | the package: circuits, layout, benches, sizing |
+| `src/aubsize` | the package: converter model, sizing, circuits, layout, benches |
 | `netlist` | generated schematic netlists, held equal to their rebuilt copies |
 | `signoff` | the locked specification, the sign-off configuration and the pending list |
-| `design` | design choices that are not limits |
+| `design` | design choices that are not limits, and the generated device table and sizes |
 | `doc` | engineering notes |
 | `tests` | the test suite, and planted faults under `tests/faults` |
 | `.ci/run` | the CI script |
