@@ -169,7 +169,7 @@ together.
 
 - Quantisation leaves about 0.01 LSB rms on each harmonic of a 4096-sample record, and the first
   order in INL leaves a little more at the higher orders. Over the 48 cases, 172 harmonics were
-  judged, and the largest distance was 0.026 LSB (the test run of this note's commit).
+  judged, and the largest distance was 0.026 LSB, in a run of these cases at ed00e88.
 - A harmonic of half or twice its size, or of the opposite sign, misses by its own size, which
   is 0.05 LSB or more and so above the bound.
 - One test flips the sign of one Fourier coefficient of the prediction and one halves another.
@@ -180,7 +180,8 @@ together.
 Second calculations
 -------------------
 
-Each of these is a test in ``tests/test_model.py``, run at the commit of this note.
+Each of these is a test in ``tests/test_model.py``. The figures come from a run of the same
+cases at ed00e88.
 
 .. list-table::
    :header-rows: 1

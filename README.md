@@ -64,10 +64,10 @@ FAIL or ERROR, and prints the pending list and the minutes of each stage.
 
 | stage | minutes |
 |---|---|
-| install | 0.2 |
-| test | 0.6 |
-| signoff | 1.8 |
+| install | 0.3 |
+| test | 1.2 |
+| signoff | 1.9 |
 
-These come from `.ci/run` on a clean clone of commit 73d6a64 with an empty HOME, held to two
+These come from `.ci/run` on a clean clone of commit 02314d4 with an empty HOME, held to two
 cores by `taskset -c 0,1`, on 2026-12-22. The verdict was SIGNOFF OPEN, with only rows of the
 pending list open.
