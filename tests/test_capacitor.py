@@ -173,12 +173,6 @@ def test_missing_model_file_fails(tmp_path):
         capacitor.kit_values(tmp_path)
 
 
-def test_garbled_rule_value_fails():
-    assert capacitor._si("1.14u") == pytest.approx(1.14e-6)
-    with pytest.raises(CapacitorError, match="not a number"):
-        capacitor._si("1.14 um")
-
-
 def test_header_loads_capacitor_library_only_when_named():
     assert "cornerCAP.lib" not in header("tt", 27)
     assert header("tt", 27, "cap_wcs").splitlines()[-1].endswith("cornerCAP.lib cap_wcs")

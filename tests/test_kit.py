@@ -26,3 +26,15 @@ def test_kit_root_without_the_kit_fails(monkeypatch, tmp_path):
 
 def test_rules_come_from_the_kit():
     assert kit.rules()["Act_b"] > 0
+
+
+def test_rule_values_are_read_in_si_units():
+    assert kit.value("cmim_minLW") == pytest.approx(1.14e-6)
+    assert kit.microns("nmos_minW") == pytest.approx(0.15)
+    assert kit.grid_um() == pytest.approx(0.005)
+
+
+def test_garbled_rule_value_fails(monkeypatch):
+    monkeypatch.setattr(kit, "rules", lambda kit=kit.KIT: {"cmim_minLW": "1.14 um"})
+    with pytest.raises(kit.KitError, match="not a number"):
+        kit.value("cmim_minLW")

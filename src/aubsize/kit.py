@@ -1,4 +1,5 @@
 import json
+import re
 import os
 from pathlib import Path
 
@@ -34,3 +35,23 @@ def rules(kit=KIT):
 
 def ngspice_models(kit=KIT):
     return kit_path(kit) / "libs.tech" / "ngspice" / "models"
+
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
+
+
+def value(name, kit=KIT):
+    """A rule of the kit's technology table in SI units, '0.15u' read as 1.5e-7."""
+    text = str(rules(kit)[name]).strip()
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk]?)", text, re.I)
+    if not match:
+        raise KitError(f"the kit gives {name} as {text!r}, which is not a number")
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
+
+def microns(name, kit=KIT):
+    return value(name, kit) * 1e6
+
+
+def grid_um(kit=KIT):
+    return value("grid", kit)

@@ -5,11 +5,9 @@ import tempfile
 from pathlib import Path
 
 from .. import design, kit
+from . import BOLTZMANN, ZERO_CELSIUS, snap_up
 from .spice import SpiceError, header, run
 
-BOLTZMANN = 1.380649e-23
-ZERO_CELSIUS = 273.15
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 KTC_SAMPLE_PF = 1.0
@@ -135,23 +133,10 @@ def _sigmas(expression, body, path):
 
 
 # KIT RULES
-def _si(text):
-    match = re.fullmatch(rf"({NUMBER})\s*(meg|[fpnumk]?)", str(text).strip(), re.I)
-    if not match:
-        raise CapacitorError(f"kit rule value {text!r} is not a number")
-    return float(match.group(1)) * SI[match.group(2).lower()]
-
-
 def side_rules():
     """Drawing grid and the least and greatest side of the MIM capacitor, in um."""
-    rules = kit.rules()
-    return {"grid_um": float(rules["grid"]), "min_side_um": _si(rules["cmim_minLW"]) * 1e6,
-            "max_side_um": _si(rules["cmim_maxLW"]) * 1e6}
-
-
-def snap_up(length_um, grid_um):
-    steps = math.ceil(length_um / grid_um - 1e-6)
-    return round(steps * grid_um, 6)
+    return {"grid_um": kit.grid_um(), "min_side_um": kit.microns("cmim_minLW"),
+            "max_side_um": kit.microns("cmim_maxLW")}
 
 
 # HAND FORMULAS
@@ -317,8 +302,8 @@ def simulate_ktc(folder=None):
     values = kit_values()
     hottest = _hottest(design.limits())
     common = design.choices()["converter"]["common_mode_v"]
-    side = snap_up(math.sqrt(KTC_SAMPLE_PF * 1e-12 / values["area_f_per_um2"]), float(rules["grid"]))
-    length = _si(rules["nmos_minL"]) * 1e6
+    side = snap_up(math.sqrt(KTC_SAMPLE_PF * 1e-12 / values["area_f_per_um2"]), kit.grid_um())
+    length = kit.microns("nmos_minL")
 
     # Probe the node inside the subcircuit so that the noise of the model's series resistor,
     # white far beyond the RC corner, stays out of the integral.

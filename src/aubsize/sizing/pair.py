@@ -5,13 +5,12 @@ import tempfile
 from .. import design, kit
 from ..circuits import MODELS
 from ..circuits import comparator as circuit
-from . import devices
+from . import BOLTZMANN, ZERO_CELSIUS, devices, snap_up
 from .spice import SpiceError, header, run
 
 KIND = MODELS["n"]
 RESET_LENGTH_UM = 0.13
 TAIL_FLOOR_V = 0.1
-BOLTZMANN = 1.380649e-23
 
 
 class PairError(RuntimeError):
@@ -20,18 +19,11 @@ class PairError(RuntimeError):
 
 def noise(c_f, swing_v, gamma, gm_over_id, temp_c):
     """Input-referred rms noise of the integrating pair in volts, differential."""
-    return math.sqrt(4 * BOLTZMANN * (temp_c + 273.15) * gamma / (c_f * swing_v * gm_over_id))
+    return math.sqrt(4 * BOLTZMANN * (temp_c + ZERO_CELSIUS) * gamma / (c_f * swing_v * gm_over_id))
 
 
 def least_capacitance(target_v, swing_v, gamma, gm_over_id, temp_c):
-    return 4 * BOLTZMANN * (temp_c + 273.15) * gamma / (target_v ** 2 * swing_v * gm_over_id)
-
-
-def _microns(value):
-    match = re.fullmatch(r"([0-9.]+)u", str(value))
-    if not match:
-        raise PairError(f"the kit gives the width rule as {value!r}, not in um")
-    return float(match.group(1))
+    return 4 * BOLTZMANN * (temp_c + ZERO_CELSIUS) * gamma / (target_v ** 2 * swing_v * gm_over_id)
 
 
 def _hottest(limits):
@@ -56,7 +48,7 @@ def _corner(table, process, temp, vdd, target_v, common_mode_v, settings):
     reset = table.point(KIND, process, temp, RESET_LENGTH_UM, reset["vth_v"])
     swing_v = vdd - reset["vth_v"]
 
-    gamma = point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + 273.15) * point["gm_s_um"])
+    gamma = point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + ZERO_CELSIUS) * point["gm_s_um"])
     c_min = least_capacitance(target_v, swing_v, gamma, point["gm_over_id_per_v"], temp)
     current = c_min * swing_v / (settings["integration_ns"] * 1e-9)
     return {"vgs_v": point["vgs_v"], "tail_v": tail_v, "gamma": gamma,
@@ -68,7 +60,7 @@ def _corner(table, process, temp, vdd, target_v, common_mode_v, settings):
 def _noise_at(table, process, temp, width, length, figures, lsb_v):
     """Noise of a pair of another width on the same node, carrying the same current."""
     point = table.at_id(KIND, process, temp, length, figures["current_ua"] * 1e-6 / width)
-    gamma = point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + 273.15) * point["gm_s_um"])
+    gamma = point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + ZERO_CELSIUS) * point["gm_s_um"])
     value = noise(figures["c_min_ff"] * 1e-15, figures["swing_v"], gamma, point["gm_over_id_per_v"], temp)
     return {"vgs_v": point["vgs_v"], "gm_over_id_per_v": point["gm_over_id_per_v"], "gamma": gamma,
             "gm_s_um": point["gm_s_um"], "sid_a2_hz_um": point["sid_a2_hz_um"],
@@ -95,13 +87,10 @@ def size(choices=None, limits=None, table=None):
     worst = max(corners, key=lambda name: corners[name]["w_needed_um"])
 
     # FINGERS ON THE GRID
-    rules = kit.rules()
-    grid = rules["grid"]
     fingers = settings["units_a_side"] * settings["fingers_a_unit"]
-    finger = max(corners[worst]["w_needed_um"] / fingers, _microns(rules["nmos_minW"]))
-    finger = round(math.ceil(round(finger / grid, 6)) * grid, 6)
-    if finger > _microns(rules["nmos_maxW"]):
-        raise PairError(f"a finger of {finger:g} um is wider than the kit's {rules['nmos_maxW']}")
+    finger = snap_up(max(corners[worst]["w_needed_um"] / fingers, kit.microns("nmos_minW")), kit.grid_um())
+    if finger > kit.microns("nmos_maxW"):
+        raise PairError(f"a finger of {finger:g} um is wider than the kit's {kit.microns('nmos_maxW'):g} um")
     width = round(finger * fingers, 6)
 
     for process, figures in corners.items():

@@ -1,5 +1,4 @@
 import math
-import re
 import tempfile
 from dataclasses import dataclass
 from functools import cached_property, lru_cache
@@ -12,6 +11,7 @@ from .. import design, kit
 from ..model import coherent
 from ..model.spectrum import measure
 from ..circuits import MODELS
+from . import capacitor, snap_up
 from .spice import header, operating_point, run
 
 MODEL = MODELS["n"]
@@ -28,40 +28,18 @@ SEARCH_STEPS = 30
 DEFAULT_SLOPE_DB = np.array([40.0, 20.0])
 START_TIME_CONSTANTS = 40
 STEPS_A_SAMPLE = 32
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
 class SwitchError(RuntimeError):
     pass
 
 
-# KIT VALUES
-def _number(name):
-    text = str(kit.rules()[name])
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise SwitchError(f"the kit gives {name} as {text!r}, which is not a number")
-    return float(match.group(1)) * SUFFIXES[match.group(2)]
-
-
-def _microns(name):
-    return _number(name) * 1e6
-
-
-def grid_um():
-    return float(kit.rules()["grid"])
-
-
-def _snap_up(value_um, grid):
-    return round(math.ceil(round(value_um / grid, 6)) * grid, 6)
-
-
 def fingers(width_um):
     """Gate fingers of a switch of this total width: one, unless a finger would be wider than
     the kit allows, then the fewest fingers of equal width on the grid."""
-    widest = _microns("nmos_maxW")
+    widest = kit.microns("nmos_maxW")
     count = max(1, math.ceil(round(width_um / widest, 6)))
-    finger = _snap_up(width_um / count, grid_um())
+    finger = snap_up(width_um / count, kit.grid_um())
     return count, finger
 
 
@@ -89,7 +67,7 @@ class Channel:
 def _length(length_um):
     if length_um is None:
         length_um = _setting(design.choices(), "switch", "length_um")
-    if not length_um >= _microns("nmos_minL") - 1e-9:
+    if not length_um >= kit.microns("nmos_minL") - 1e-9:
         raise SwitchError(f"a length of {length_um} um is shorter than the kit's {kit.rules()['nmos_minL']}")
     return length_um
 
@@ -409,8 +387,8 @@ def _least_width(goal):
     Each margin is extrapolated to 0 along log width through the two widths that bracket
     the answer, or through the widths tried so far, and the widest of those crossings inside
     the bracket is tried next."""
-    grid = grid_um()
-    lowest = math.ceil(round(_microns("nmos_minW") / grid, 6))
+    grid = kit.grid_um()
+    lowest = math.ceil(round(kit.microns("nmos_minW") / grid, 6))
     highest = round(MOST_WIDTH_UM / grid)
     found = {}
 
@@ -478,7 +456,7 @@ def size(choices=None, limits=None, *, sampled_capacitance_f):
     worst_ron = max(rows, key=lambda row: row["ron_max_ohm"])
     worst_sfdr = min(rows, key=lambda row: row["sfdr_db"])
     sfdr_margin, settle_margin = margins_db(rows, goal).min(axis=0)
-    if width <= _microns("nmos_minW") + 1e-9 and min(sfdr_margin, settle_margin) > 0:
+    if width <= kit.microns("nmos_minW") + 1e-9 and min(sfdr_margin, settle_margin) > 0:
         binding = "minimum_width"
     else:
         binding = "sfdr" if sfdr_margin <= settle_margin else "settling"
@@ -486,8 +464,8 @@ def size(choices=None, limits=None, *, sampled_capacitance_f):
     # BOOST CAPACITOR
     gate_f = gate_capacitance(width, process, temp, goal.length_um, vdd)
     ratio = _setting(choices, "switch", "boost_ratio")
-    density_f_um2 = _number("cmim_caspec") * 1e-12
-    side = max(_snap_up(math.sqrt(ratio * gate_f / density_f_um2), grid_um()), _microns("cmim_minLW"))
+    density_f_um2 = capacitor.kit_values()["area_f_per_um2"]
+    side = max(snap_up(math.sqrt(ratio * gate_f / density_f_um2), kit.grid_um()), kit.microns("cmim_minLW"))
 
     return {"w_um": width, "l_um": goal.length_um, "fingers": count, "finger_um": finger, "binding": binding,
             "sampled_pf": goal.capacitance_f * 1e12, "f_in_khz": goal.f_in_hz / 1e3,
