@@ -53,9 +53,10 @@ def test_pair_noise_density_against_noise_run(sized):
 # that current. 10 % in rms noise separates a factor of 2 in power (41 %).
 def test_hand_pair_noise_against_fine_sweep(sized, tmp_path):
     figures = sized["corners"][sized["worst"]]
-    units = "\n".join(f"X{k} d g 0 0 sg13_lv_nmos w={circuit.INPUT['w']:g}u l={circuit.INPUT['l']:g}u "
-                      f"ng={circuit.INPUT['ng']}" for k in range(circuit.INPUT_UNITS))
-    names = [f"@n.x{k}.nsg13_lv_nmos[{name}]" for k in range(circuit.INPUT_UNITS) for name in ("ids", "gm", "sid")]
+    unit, count = circuit.HAND.unit, circuit.HAND.units_a_side
+    units = "\n".join(f"X{k} d g 0 0 sg13_lv_nmos w={unit['w']:g}u l={unit['l']:g}u ng={unit['ng']}"
+                      for k in range(count))
+    names = [f"@n.x{k}.nsg13_lv_nmos[{name}]" for k in range(count) for name in ("ids", "gm", "sid")]
     deck = "\n".join(["* hand pair", header(sized["worst"], sized["temp_c"]), units, "vg g 0 0", "vd d 0 0.6",
                       ".control", "set num_threads=1", "save " + " ".join(names), "dc vg 0 0.6 0.001",
                       "set wr_vecnames", "set wr_singlescale", "option numdgt=10",
@@ -63,7 +64,7 @@ def test_hand_pair_noise_against_fine_sweep(sized, tmp_path):
     run(deck, tmp_path)
     columns = (tmp_path / "sweep.txt").read_text().splitlines()[0].split()
     data = numpy.loadtxt(tmp_path / "sweep.txt", skiprows=1)
-    total = {name: sum(data[:, columns.index(f"@n.x{k}.nsg13_lv_nmos[{name}]")] for k in range(circuit.INPUT_UNITS))
+    total = {name: sum(data[:, columns.index(f"@n.x{k}.nsg13_lv_nmos[{name}]")] for k in range(count))
              for name in ("ids", "gm", "sid")}
     current = figures["current_ua"] * 1e-6
     gm = numpy.interp(current, total["ids"], total["gm"])

@@ -1,11 +1,51 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import design
 from . import Mos, inverter, nand2, subcircuit
 
 PORTS = ["INP", "INN", "CLK", "OUTP", "OUTN", "VALID", "VDD", "VSS"]
 
+
 # INPUT PAIR
-# Each side is four units of two fingers, drawn as a common-centroid quad.
-INPUT_UNITS = 4
-INPUT = dict(w=4.0, l=0.2, ng=2)
+# Each side is a number of units of equal fingers, drawn as a common-centroid quad.
+@dataclass(frozen=True)
+class InputPair:
+    units_a_side: int
+    fingers_a_unit: int
+    finger_um: float
+    l_um: float
+
+    @property
+    def unit(self):
+        return dict(w=round(self.finger_um * self.fingers_a_unit, 6), l=self.l_um, ng=self.fingers_a_unit)
+
+    @property
+    def w_um(self):
+        return round(self.finger_um * self.fingers_a_unit * self.units_a_side, 6)
+
+    @property
+    def area_um2(self):
+        return self.w_um * self.l_um
+
+
+# The pair sized by hand before the tool sized it, kept for comparison.
+HAND = InputPair(units_a_side=4, fingers_a_unit=2, finger_um=2.0, l_um=0.2)
+
+
+def drawn_pair(root=design.ROOT):
+    path = Path(root) / "design" / "sizes.json"
+    try:
+        drawn = json.loads(path.read_text())["comparator_pair"]["drawn"]
+        return InputPair(int(drawn["units_a_side"]), int(drawn["fingers_a_unit"]),
+                         float(drawn["finger_um"]), float(drawn["l_um"]))
+    except FileNotFoundError:
+        raise design.DesignError(f"{path} is missing; run aubsize size") from None
+    except (KeyError, TypeError, ValueError, json.JSONDecodeError) as error:
+        raise design.DesignError(f"{path} names no drawn comparator pair: {error}") from None
+
+
 PRECHARGE = dict(w=1.0, l=0.13)
 
 # Each tail is drawn as two halves, one on each side of the mirror line.
@@ -17,12 +57,14 @@ LATCH_N = dict(w=1.0, l=0.13)
 LATCH_RESET = dict(w=1.0, l=0.13)
 
 
-def input_units(side):
+def input_units(side, pair):
     gate, drain = {"p": ("INP", "stage1_p"), "n": ("INN", "stage1_n")}[side]
-    return [Mos(f"in{side}{k}", "n", drain, gate, "tail1", **INPUT) for k in range(INPUT_UNITS)]
+    return [Mos(f"in{side}{k}", "n", drain, gate, "tail1", **pair.unit) for k in range(pair.units_a_side)]
 
 
-def devices():
+def devices(pair=None):
+    pair = pair or drawn_pair()
+
     # CLOCK
     # One inverter on each side of the mirror line, in parallel.
     parts = inverter("clock_p", "CLK", "clk_bar") + inverter("clock_n", "CLK", "clk_bar")
@@ -30,7 +72,7 @@ def devices():
     # INTEGRATING STAGE
     parts.append(Mos("tail1_p", "n", "tail1", "CLK", "VSS", **TAIL1))
     parts.append(Mos("tail1_n", "n", "tail1", "CLK", "VSS", **TAIL1))
-    parts += input_units("p") + input_units("n")
+    parts += input_units("p", pair) + input_units("n", pair)
     parts.append(Mos("precharge_p", "p", "stage1_p", "CLK", "VDD", **PRECHARGE))
     parts.append(Mos("precharge_n", "p", "stage1_n", "CLK", "VDD", **PRECHARGE))
 
@@ -66,5 +108,5 @@ def devices():
     return parts
 
 
-def netlist():
-    return subcircuit("comparator", PORTS, devices(), "aubsize netlist comparator")
+def netlist(pair=None):
+    return subcircuit("comparator", PORTS, devices(pair), "aubsize netlist comparator")

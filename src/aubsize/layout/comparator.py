@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 from ..circuits import Mos
 from ..circuits import comparator as circuit
 from . import Drawing, new_layout, snap, write
@@ -36,7 +38,7 @@ def spacer(width):
 
 def quad_half(layout, devices):
     """Left half of the input quad inside its guard ring, whose lower bar is the row rail."""
-    dummy = Mos("dummy", "n", "VSS", "VSS", "VSS", **circuit.INPUT)
+    dummy = replace(devices["inp0"], name="dummy", drain="VSS", gate="VSS", source="VSS")
     dummy_tile = transistor(layout, dummy, "VSS", "input_dummy")
 
     def unit_row(name, names):

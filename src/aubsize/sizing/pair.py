@@ -96,14 +96,15 @@ def size(choices=None, limits=None, table=None):
     for process, figures in corners.items():
         point = figures.pop("point")
         figures["drawn"] = _noise_at(table, process, temp, width, settings["pair_length_um"], figures, lsb_v)
-        figures["hand"] = _noise_at(table, process, temp, circuit.INPUT["w"] * circuit.INPUT_UNITS,
-                                    circuit.INPUT["l"], figures, lsb_v)
+        figures["hand"] = _noise_at(table, process, temp, circuit.HAND.w_um, circuit.HAND.l_um, figures, lsb_v)
         figures["id_a_um"] = point["id_a_um"]
 
     return {"target_uv": target_v * 1e6, "lsb_uv": lsb_v * 1e6, "temp_c": temp, "worst": worst,
             "l_um": settings["pair_length_um"], "units_a_side": settings["units_a_side"],
             "fingers_a_unit": settings["fingers_a_unit"], "finger_um": finger, "w_um": width,
-            "hand": {"w_um": circuit.INPUT["w"] * circuit.INPUT_UNITS, "l_um": circuit.INPUT["l"]},
+            "hand": {"w_um": circuit.HAND.w_um, "l_um": circuit.HAND.l_um},
+            "drawn": {"units_a_side": circuit.HAND.units_a_side, "fingers_a_unit": circuit.HAND.fingers_a_unit,
+                      "finger_um": circuit.HAND.finger_um, "l_um": circuit.HAND.l_um},
             "corners": corners}
 
 
