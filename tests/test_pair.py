@@ -53,6 +53,7 @@ def test_pair_noise_density_against_noise_run(sized):
 # that current. 10 % in rms noise separates a factor of 2 in power (41 %).
 def test_hand_pair_noise_against_fine_sweep(sized, tmp_path):
     figures = sized["corners"][sized["worst"]]
+    hand = sized["hand"]["corners"][sized["worst"]]
     unit, count = circuit.HAND.unit, circuit.HAND.units_a_side
     units = "\n".join(f"X{k} d g 0 0 sg13_lv_nmos w={unit['w']:g}u l={unit['l']:g}u ng={unit['ng']}"
                       for k in range(count))
@@ -71,8 +72,8 @@ def test_hand_pair_noise_against_fine_sweep(sized, tmp_path):
     sid = numpy.interp(current, total["ids"], total["sid"])
     gamma = sid / (4 * BOLTZMANN * (sized["temp_c"] + 273.15) * gm)
     simulated = pair.noise(figures["c_min_ff"] * 1e-15, figures["swing_v"], gamma, gm / current, sized["temp_c"])
-    print(f"hand pair noise, table over 1 mV sweep = {figures['hand']['noise_uv'] / (simulated * 1e6):.3f}")
-    assert figures["hand"]["noise_uv"] == pytest.approx(simulated * 1e6, rel=0.1)
+    print(f"hand pair noise, table over 1 mV sweep = {hand['noise_uv'] / (simulated * 1e6):.3f}")
+    assert hand["noise_uv"] == pytest.approx(simulated * 1e6, rel=0.1)
 
 
 # NOISE TARGET
@@ -102,8 +103,8 @@ def test_narrow_pair_is_drawn_at_the_kit_minimum(sized):
     minimum = float(kit.rules()["nmos_minW"].rstrip("u"))
     fingers = sized["units_a_side"] * sized["fingers_a_unit"]
     assert sized["corners"][sized["worst"]]["w_needed_um"] / fingers < minimum
-    assert sized["finger_um"] == pytest.approx(minimum)
-    assert sized["w_um"] == pytest.approx(fingers * minimum)
+    assert sized["noise"]["finger_um"] == pytest.approx(minimum)
+    assert sized["noise"]["w_um"] == pytest.approx(fingers * minimum)
 
 
 # WORST CORNER AND LIMITS
@@ -113,8 +114,8 @@ def test_widest_corner_decides(table, scale, worst):
     needed = sized["corners"][worst]["w_needed_um"]
     assert sized["worst"] == worst
     assert all(figures["w_needed_um"] <= needed for figures in sized["corners"].values())
-    assert needed / 8 <= sized["finger_um"] < needed / 8 + 0.005
-    assert round(sized["finger_um"] / 0.005, 6).is_integer()
+    assert needed / 8 <= sized["noise"]["finger_um"] < needed / 8 + 0.005
+    assert round(sized["noise"]["finger_um"] / 0.005, 6).is_integer()
 
 
 def test_finger_wider_than_the_kit_allows_fails(table):
@@ -146,7 +147,7 @@ def test_tail_voltage_floor(table, margin, fails):
 @pytest.mark.parametrize("order", [(27, 85), (85, 27)])
 def test_hottest_corners_are_used(table, order):
     limits = {"corner": [{"name": f"x{temp}", "process": process, "vdd": 1.2, "temp": temp}
-                         for temp in order for process in ("tt", "ss")]}
+                         for temp in order for process in ("tt", "ss")], "spec": design.limits()["spec"]}
     sized = pair.size(limits=limits, table=table)
     assert sized["temp_c"] == 85
     assert set(sized["corners"]) == {"tt", "ss"}

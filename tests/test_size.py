@@ -4,6 +4,7 @@ import math
 import pytest
 
 from aubsize import design
+from aubsize.circuits import comparator as circuit
 from aubsize.sizing import size
 
 COMMITTED = design.ROOT / "design" / "sizes.json"
@@ -43,10 +44,40 @@ def test_tone_is_coherent_near_nyquist(rebuilt):
 
 def test_missing_noise_row_fails():
     with pytest.raises(design.DesignError, match="no row noise_lsb"):
-        size._spec_max({"spec": [{"name": "noise_lsb", "min": 0.1}]}, "noise_lsb")
+        design.spec_max({"spec": [{"name": "noise_lsb", "min": 0.1}]}, "noise_lsb")
 
 
 @pytest.mark.parametrize("value, expected", [(1.23456789, 1.23457), ([0.1234567, {"a": 2.0000001}], [0.123457, {"a": 2.0}]),
                                              ("text", "text"), (7, 7)])
 def test_figures_are_rounded_to_six_digits(value, expected):
     assert size._rounded(value) == expected
+
+
+# DRAWN PAIR
+def test_noise_budget_uses_the_drawn_pair(rebuilt):
+    pairs = rebuilt["comparator_pair"]
+    drawn = pairs["drawn"]
+    assert rebuilt["noise"]["comparator_lsb"] == drawn["noise_lsb"] == pairs[drawn["pair"]]["noise_lsb"]
+
+
+def test_drawn_pair_is_the_one_the_generators_read(rebuilt):
+    drawn = rebuilt["comparator_pair"]["drawn"]
+    pair = circuit.drawn_pair()
+    assert (pair.units_a_side, pair.fingers_a_unit, pair.finger_um, pair.l_um) == \
+        (drawn["units_a_side"], drawn["fingers_a_unit"], drawn["finger_um"], drawn["l_um"])
+
+
+def test_drawn_pair_estimates_hold_the_own_rows(rebuilt):
+    drawn = rebuilt["comparator_pair"]["drawn"]
+    configuration = design.configuration()
+    assert drawn["decision_ns"] <= design.spec_max(configuration, "decision_ns")
+    assert drawn["energy_fj"] <= design.spec_max(configuration, "energy_fj")
+
+
+def test_both_pairs_carry_their_costs(rebuilt):
+    pairs = rebuilt["comparator_pair"]
+    for name in ("noise", "offset"):
+        schematic = pairs[name]["schematic"]
+        assert (schematic["time_corner"], schematic["energy_corner"]) == ("ss_m40", "ff_85")
+        assert pairs[name]["energy_fj"] == pytest.approx(schematic["energy_fj"] + pairs["wiring"]["energy_fj"], rel=1e-5)
+        assert pairs[name]["decision_ns"] == pytest.approx(schematic["decision_ns"] * pairs["wiring"]["time_ratio"], rel=1e-5)

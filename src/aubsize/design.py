@@ -25,11 +25,23 @@ def limits(root=ROOT):
     return _read(Path(root) / "signoff" / "sar_adc.limits.toml")
 
 
+def configuration(root=ROOT):
+    """The sign-off configuration, whose own rows add to the locked limits."""
+    return _read(Path(root) / "signoff" / "sar_adc.toml")
+
+
 def spec_row(name, root=ROOT):
     for row in limits(root).get("spec", []):
         if row["name"] == name:
             return row
     raise DesignError(f"the specification has no row {name}")
+
+
+def spec_max(table, name):
+    for row in table.get("spec", []):
+        if row.get("name") == name and "max" in row:
+            return row["max"]
+    raise DesignError(f"the specification has no row {name} with a max")
 
 
 def lsb(root=ROOT):

@@ -1,16 +1,24 @@
 import math
 import re
 import tempfile
+from pathlib import Path
 
 from .. import design, kit
+from ..benches import MeasurementError, decision, read_table
 from ..circuits import MODELS
 from ..circuits import comparator as circuit
-from . import BOLTZMANN, ZERO_CELSIUS, devices, snap_up
-from .spice import SpiceError, header, run
+from . import BOLTZMANN, ZERO_CELSIUS, devices, mismatch, snap_up
+from .spice import SpiceError, bench, header, run
 
 KIND = MODELS["n"]
 RESET_LENGTH_UM = 0.13
 TAIL_FLOOR_V = 0.1
+COST_ROWS = ("decision_ns", "energy_fj")
+SPEED = {"ss": 0, "sf": 1, "fs": 1, "tt": 1, "ff": 2}
+
+# The kit's PCell draws no contacts on a finger under 0.3 um that is not a multiple of
+# 0.01 um, so the offset pair's fingers are drawn on that step rather than the 5 nm grid.
+FINGER_STEP_UM = 0.01
 
 
 class PairError(RuntimeError):
@@ -67,9 +75,37 @@ def _noise_at(table, process, temp, width, length, figures, lsb_v):
             "drain_ff": point["cdd_f_um"] * width * 1e15, "noise_uv": value * 1e6, "noise_lsb": value / lsb_v}
 
 
+def _pair(table, corners, temp, pair, coefficient, lsb_v):
+    """Geometry, offset sigma and noise estimate of one input pair on the sized node."""
+    noise = {process: _noise_at(table, process, temp, pair.w_um, pair.l_um, figures, lsb_v)
+             for process, figures in corners.items()}
+    worst = max(noise, key=lambda process: noise[process]["noise_lsb"])
+    return {"units_a_side": pair.units_a_side, "fingers_a_unit": pair.fingers_a_unit,
+            "finger_um": pair.finger_um, "l_um": pair.l_um, "w_um": pair.w_um, "area_um2": pair.area_um2,
+            "offset_sigma_mv": mismatch.pair_sigma_v(coefficient, pair.area_um2) * 1e3,
+            "noise_lsb": noise[worst]["noise_lsb"], "noise_worst": worst, "corners": noise}
+
+
+def _check_finger(finger_um, fingers_a_unit):
+    if finger_um * fingers_a_unit > kit.microns("nmos_maxW"):
+        raise PairError(f"a unit of {fingers_a_unit} fingers of {finger_um:g} um is wider than the kit's "
+                        f"{kit.microns('nmos_maxW'):g} um")
+
+
+def offset_pair(settings, area_um2, length_um):
+    """Pair of the design's units and fingers with at least area_um2 of gate a side at length_um,
+    each finger rounded up to the finger step."""
+    if length_um < kit.microns("nmos_minL"):
+        raise PairError(f"L = {length_um:g} um is shorter than the kit's {kit.microns('nmos_minL'):g} um")
+    fingers = settings["units_a_side"] * settings["fingers_a_unit"]
+    finger = snap_up(max(area_um2 / length_um / fingers, kit.microns("nmos_minW")), FINGER_STEP_UM)
+    _check_finger(finger, settings["fingers_a_unit"])
+    return circuit.InputPair(settings["units_a_side"], settings["fingers_a_unit"], finger, length_um)
+
+
 def size(choices=None, limits=None, table=None):
     """Input pair of the comparator from its noise target, at every process corner of the
-    hottest temperature, the widest corner deciding the drawn width."""
+    hottest temperature, the widest corner deciding the width, and the pair of the offset aim."""
     choices = design.choices() if choices is None else choices
     limits = design.limits() if limits is None else limits
     table = devices.load() if table is None else table
@@ -78,6 +114,7 @@ def size(choices=None, limits=None, table=None):
     lsb_v = design.lsb()
     target_v = settings["noise_lsb"] * lsb_v
     temp, hottest = _hottest(limits)
+    coefficient = mismatch.threshold_coefficient(KIND)
 
     # NOISE AND CURRENT AT EACH CORNER
     corners = {}
@@ -85,48 +122,141 @@ def size(choices=None, limits=None, table=None):
         corners[corner["process"]] = _corner(table, corner["process"], temp, corner["vdd"], target_v,
                                              common_mode_v, settings)
     worst = max(corners, key=lambda name: corners[name]["w_needed_um"])
+    for figures in corners.values():
+        figures["id_a_um"] = figures.pop("point")["id_a_um"]
 
-    # FINGERS ON THE GRID
+    # NOISE PAIR, FINGERS ON THE GRID
     fingers = settings["units_a_side"] * settings["fingers_a_unit"]
     finger = snap_up(max(corners[worst]["w_needed_um"] / fingers, kit.microns("nmos_minW")), kit.grid_um())
     if finger > kit.microns("nmos_maxW"):
         raise PairError(f"a finger of {finger:g} um is wider than the kit's {kit.microns('nmos_maxW'):g} um")
-    width = round(finger * fingers, 6)
+    noise_pair = circuit.InputPair(settings["units_a_side"], settings["fingers_a_unit"], finger,
+                                   settings["pair_length_um"])
 
-    for process, figures in corners.items():
-        point = figures.pop("point")
-        figures["drawn"] = _noise_at(table, process, temp, width, settings["pair_length_um"], figures, lsb_v)
-        figures["hand"] = _noise_at(table, process, temp, circuit.HAND.w_um, circuit.HAND.l_um, figures, lsb_v)
-        figures["id_a_um"] = point["id_a_um"]
+    # OFFSET PAIR AND ITS LENGTH STUDY
+    aim_v = design.spec_max(limits, "offset_sigma_mv") * 1e-3
+    area = mismatch.pair_area_um2(coefficient, aim_v)
+    lengths = sorted({settings["offset_length_um"], *settings["offset_lengths_studied"]})
+    study = [offset_pair(settings, area, length) for length in lengths]
+    offset = _pair(table, corners, temp, study[lengths.index(settings["offset_length_um"])], coefficient, lsb_v)
+    offset.update(aim_mv=aim_v * 1e3, area_needed_um2=area, lengths=[
+        {"l_um": pair.l_um, "finger_um": pair.finger_um, "w_um": pair.w_um, "area_um2": pair.area_um2,
+         "offset_sigma_mv": mismatch.pair_sigma_v(coefficient, pair.area_um2) * 1e3} for pair in study])
 
     return {"target_uv": target_v * 1e6, "lsb_uv": lsb_v * 1e6, "temp_c": temp, "worst": worst,
-            "l_um": settings["pair_length_um"], "units_a_side": settings["units_a_side"],
-            "fingers_a_unit": settings["fingers_a_unit"], "finger_um": finger, "w_um": width,
-            "hand": {"w_um": circuit.HAND.w_um, "l_um": circuit.HAND.l_um},
-            "drawn": {"units_a_side": circuit.HAND.units_a_side, "fingers_a_unit": circuit.HAND.fingers_a_unit,
-                      "finger_um": circuit.HAND.finger_um, "l_um": circuit.HAND.l_um},
-            "corners": corners}
+            "units_a_side": settings["units_a_side"], "fingers_a_unit": settings["fingers_a_unit"],
+            "corners": corners,
+            "noise": _pair(table, corners, temp, noise_pair, coefficient, lsb_v),
+            "offset": offset,
+            "hand": _pair(table, corners, temp, circuit.HAND, coefficient, lsb_v)}
+
+
+# COST OF A PAIR
+def cost_corners(limits):
+    """The slow-cold corner, which sets the decision time, and the fast-hot one, which sets the energy."""
+    corners = limits.get("corner", [])
+    if not corners:
+        raise PairError("the specification lists no corner")
+    unknown = sorted({corner["process"] for corner in corners} - set(SPEED))
+    if unknown:
+        raise PairError(f"no speed is known for process {', '.join(unknown)}")
+    slow = min(corners, key=lambda corner: (SPEED[corner["process"]], corner["temp"], corner["vdd"]))
+    fast = max(corners, key=lambda corner: (SPEED[corner["process"]], corner["temp"], corner["vdd"]))
+    return slow, fast
+
+
+def wiring(settings):
+    """Energy and time that extraction adds to a schematic decision, from the design file."""
+    energy, ratio = settings.get("wiring_energy_fj"), settings.get("wiring_time_ratio")
+    for name, value in (("wiring_energy_fj", energy), ("wiring_time_ratio", ratio)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise PairError(f"design/sar_adc.toml gives [comparator] {name} as {value!r}, which is not a number")
+    if energy < 0 or ratio < 1:
+        raise PairError(f"extraction adds wiring, so wiring_energy_fj = {energy:g} must not be negative and "
+                        f"wiring_time_ratio = {ratio:g} not below 1")
+    return {"energy_fj": energy, "time_ratio": ratio}
+
+
+def schematic_run(pair, corner):
+    """Figures of the decision bench on the schematic comparator with this pair, at one corner."""
+    with tempfile.TemporaryDirectory() as folder:
+        netlist = Path(folder) / "comparator.spice"
+        netlist.write_text(circuit.netlist(pair))
+        bench(decision.deck(), netlist, folder, corner["process"], corner["temp"], corner["vdd"])
+        try:
+            data = read_table(Path(folder) / decision.TABLE, decision.COLUMNS)
+            return decision.measure(data, corner["vdd"], decision.timing()[0] * 1e-9)
+        except MeasurementError as error:
+            raise PairError(f"the decision bench of the pair {pair} at {corner['name']}: {error}") from None
+
+
+def estimate(pair, limits, added, run=schematic_run):
+    """Decision time and energy of the extracted comparator with this pair, estimated from
+    the schematic and the wiring that extraction added to the hand pair."""
+    slow, fast = cost_corners(limits)
+    timed, spent = run(pair, slow), run(pair, fast)
+    for corner, figures in ((slow, timed), (fast, spent)):
+        if figures["sense_ok"] != 1:
+            raise PairError(f"the schematic comparator with the pair {pair} decides the wrong way at {corner['name']}")
+    return {"schematic": {"time_corner": slow["name"], "decision_ns": timed["decision_ns"],
+                          "energy_corner": fast["name"], "energy_fj": spent["energy_fj"]},
+            "decision_ns": timed["decision_ns"] * added["time_ratio"],
+            "energy_fj": spent["energy_fj"] + added["energy_fj"]}
+
+
+# CHOICE OF THE DRAWN PAIR
+def own_rows(configuration):
+    """Max of the comparator's own rows that the drawn pair must hold."""
+    return {name: design.spec_max(configuration, name) for name in COST_ROWS}
+
+
+def choose(pairs, rows):
+    """The larger of two pairs by gate area if its estimated time and energy hold the rows,
+    else the other."""
+    if len(pairs) != 2:
+        raise PairError(f"the choice is between two pairs, not {len(pairs)}")
+
+    def misses(name):
+        return [f"{row} of {pairs[name][row]:.4g} past its max of {rows[row]:g}"
+                for row in COST_ROWS if not pairs[name][row] <= rows[row]]
+
+    larger, other = sorted(pairs, key=lambda name: pairs[name]["area_um2"], reverse=True)
+    if not misses(larger):
+        drawn, reason = larger, "the larger pair by gate area, with its estimates inside decision_ns and energy_fj"
+    elif not misses(other):
+        drawn, reason = other, f"the {larger} pair has an estimated {' and '.join(misses(larger))}"
+    else:
+        raise PairError(f"neither pair holds the comparator's own rows: the {larger} pair has "
+                        f"{' and '.join(misses(larger))}, the {other} pair {' and '.join(misses(other))}")
+    keys = ("units_a_side", "fingers_a_unit", "finger_um", "l_um", "w_um", "area_um2", "noise_lsb",
+            "offset_sigma_mv", "decision_ns", "energy_fj")
+    return {"pair": drawn, "reason": reason, **{key: pairs[drawn][key] for key in keys}}
+
+
+def input_pair(entry):
+    return circuit.InputPair(entry["units_a_side"], entry["fingers_a_unit"], entry["finger_um"], entry["l_um"])
 
 
 def density(sized, process=None):
-    """Input-referred noise density of the drawn pair in V/sqrt(Hz) at its current, from the table."""
-    drawn = sized["corners"][process or sized["worst"]]["drawn"]
-    return math.sqrt(2 * drawn["sid_a2_hz_um"] * sized["w_um"]) / (drawn["gm_s_um"] * sized["w_um"])
+    """Input-referred noise density of the noise pair in V/sqrt(Hz) at its current, from the table."""
+    pair = sized["noise"]
+    figures = pair["corners"][process or sized["worst"]]
+    return math.sqrt(2 * figures["sid_a2_hz_um"] * pair["w_um"]) / (figures["gm_s_um"] * pair["w_um"])
 
 
 def simulated_density(sized, process=None, frequency_hz=1e9):
-    """Input-referred noise density of the drawn pair in V/sqrt(Hz) at its current, from an
+    """Input-referred noise density of the noise pair in V/sqrt(Hz) at its current, from an
     ngspice .noise run."""
     process = process or sized["worst"]
     figures = sized["corners"][process]
-    drawn = figures["drawn"]
+    pair = sized["noise"]
     common_mode_v = figures["vgs_v"] + figures["tail_v"]
-    drain_v = common_mode_v - drawn["vgs_v"] + devices.VDS_V
-    unit_w = sized["finger_um"] * sized["fingers_a_unit"]
+    drain_v = common_mode_v - pair["corners"][process]["vgs_v"] + devices.VDS_V
+    unit_w = pair["finger_um"] * pair["fingers_a_unit"]
     lines = ["* input pair noise, written by aubsize", header(process, sized["temp_c"])]
     for side, gate in (("p", "inp"), ("n", "inn")):
-        lines += [f"X{side}{k} d{side} {gate} tail 0 {KIND} w={unit_w:g}u l={sized['l_um']:g}u "
-                  f"ng={sized['fingers_a_unit']}" for k in range(sized["units_a_side"])]
+        lines += [f"X{side}{k} d{side} {gate} tail 0 {KIND} w={unit_w:g}u l={pair['l_um']:g}u "
+                  f"ng={pair['fingers_a_unit']}" for k in range(pair["units_a_side"])]
         lines += [f"vd{side} d{side} 0 {drain_v:g}", f"h{side} o{side} 0 vd{side} 1"]
     lines += [f"itail tail 0 {2 * figures['current_ua'] * 1e-6:g}", f"vcm inn 0 {common_mode_v:g}",
               "vin inp inn dc 0 ac 1",
@@ -145,20 +275,18 @@ def main():
 
     try:
         sized = size()
-    except (devices.DeviceTableError, PairError, design.DesignError) as error:
+    except (devices.DeviceTableError, PairError, design.DesignError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"target_uv = {sized['target_uv']:.1f}")
     print(f"worst = {sized['worst']}")
-    print(f"finger_um = {sized['finger_um']:.3f}")
-    print(f"w_um = {sized['w_um']:.3f}")
     for process, figures in sized["corners"].items():
         for name, value in figures.items():
-            if isinstance(value, dict):
-                for inner, number in value.items():
-                    print(f"{process}.{name}.{inner} = {number:.4g}")
-            else:
-                print(f"{process}.{name} = {value:.4g}")
+            print(f"{process}.{name} = {value:.4g}")
+    for name in ("noise", "offset", "hand"):
+        pair = sized[name]
+        for key in ("finger_um", "l_um", "w_um", "area_um2", "offset_sigma_mv", "noise_lsb"):
+            print(f"{name}.{key} = {pair[key]:.4g}")
 
 
 if __name__ == "__main__":

@@ -19,16 +19,10 @@ def _rounded(value):
     return value
 
 
-def _spec_max(limits, name):
-    for row in limits.get("spec", []):
-        if row.get("name") == name and "max" in row:
-            return row["max"]
-    raise design.DesignError(f"the specification has no row {name} with a max")
-
-
-def sizes(choices=None, limits=None):
+def sizes(choices=None, limits=None, configuration=None):
     choices = design.choices() if choices is None else choices
     limits = design.limits() if limits is None else limits
+    configuration = design.configuration() if configuration is None else configuration
     clock = choices["clock"]
     signal = choices["test_signal"]
     rate_mhz = clock["frequency_mhz"] / clock["cycles_per_conversion"]
@@ -48,12 +42,17 @@ def sizes(choices=None, limits=None):
 
     # COMPARATOR INPUT PAIR
     pairs = pair.size(choices, limits)
+    added = pair.wiring(choices["comparator"])
+    for name in ("noise", "offset"):
+        pairs[name].update(pair.estimate(pair.input_pair(pairs[name]), limits, added))
+    pairs["wiring"] = added
+    pairs["drawn"] = pair.choose({name: pairs[name] for name in ("noise", "offset")}, pair.own_rows(configuration))
 
     # NOISE BUDGET
-    comparator_lsb = max(corner["drawn"]["noise_lsb"] for corner in pairs["corners"].values())
+    comparator_lsb = pairs["drawn"]["noise_lsb"]
     noise = {"ktc_lsb": capacitors["ktc_lsb"], "comparator_lsb": comparator_lsb,
              "total_lsb": math.hypot(capacitors["ktc_lsb"], comparator_lsb),
-             "limit_lsb": _spec_max(limits, "noise_lsb")}
+             "limit_lsb": design.spec_max(limits, "noise_lsb")}
 
     converter = {"bits": choices["converter"]["bits"], "msb_bits": choices["converter"]["msb_bits"],
                  "lsb_uv": lsb * 1e6, "sample_rate_mhz": rate_mhz,
