@@ -65,6 +65,9 @@ nodes set the output SR latch, and a NAND of them, delayed by two inverters, giv
 latch never lets both nodes rise past an inverter threshold, so VALID, which is high once one
 of them has, is high once the two differ. The two delay stages let OUTP and OUTN settle first.
 
+The input pair is the one that ``aubsize size`` draws, the offset pair of ``doc/sizing.rst``.
+The hand calculation below was made with the first pair, 4 µm units at L = 0.2 µm.
+
 .. list-table:: Devices (W and L in µm, W is the total of all fingers)
    :header-rows: 1
 
@@ -76,8 +79,8 @@ of them has, is high once the two differ. The two delay stages let OUTP and OUTN
      - count
    * - input pair, one unit
      - NMOS
-     - 4
-     - 0.2
+     - 3.82
+     - 0.5
      - 2
      - 4 a side
    * - input stage tail, one half

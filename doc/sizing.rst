@@ -239,36 +239,144 @@ into 4 units of 2 fingers a side, each finger on the grid and at least the kit's
      - 3.00
      - 0.771
 
-The drawn pair is 8 fingers of 0.15 µm, 1.2 µm a side, since the kit's minimum finger width
+The noise pair is 8 fingers of 0.15 µm, 1.2 µm a side, since the kit's minimum finger width
 rounds every corner up. Its estimated noise is 0.230 LSB at the worst corner, and its own drain
 capacitance is 1.1 fF, well below C\ :sub:`min`.
 
-The comparator as drawn keeps its hand-sized pair, 16 µm a side at L = 0.2 µm, thirteen
-times the tool's width. On the same node and current it would run in weak inversion at
-g\ :sub:`m`/I\ :sub:`D` of about 24 /V, with an estimated 0.17 LSB. Its own drain capacitance is
-14.5 fF, nearly four times C\ :sub:`min`, and the extracted integrator node holds 22 fF, so the
-drawn comparator's noise lies well inside the target. The noise target alone does not call for
-the larger pair. Offset may, and the two are weighed when the pair is redrawn.
+The hand-sized pair that the comparator was first drawn with, 16 µm a side at L = 0.2 µm, is
+kept for comparison. On the same node and current it would run in weak inversion at
+g\ :sub:`m`/I\ :sub:`D` of about 24 /V, with an estimated 0.17 LSB.
 
 ``.noise`` of the sized pair with a tail current of 2I gives 0.90, 0.89 and 0.90 times the
 table's input-referred density in power at tt, ss and ff, from ``pair.simulated_density`` at
 ed00e88. The narrow fingers make the pair quieter than the 10 µm table. The test bound of 0.8
 to 1.1 leaves out a factor of 2 in power.
 
+Offset pair and the drawn pair
+------------------------------
+
+The noise pair has 0.24 µm² of gate a side and an offset sigma of 11.3 mV. The
+specification's stretch row offset_sigma_mv aims at 2.0 mV, so ``aubsize size`` sizes a second
+pair for that aim and draws one of the two. The figures in this section come from
+``design/sizes.json`` as made by ``aubsize size`` at b861d42.
+
+- The aim and the kit's Pelgrom coefficient of sg13_lv_nmos, read from its mismatch model
+  file, give the gate area a side from σ = √2 A\ :sub:`VT` / √(WL), 7.605 µm².
+- The length is a design choice, L = 0.5 µm. The area is fixed by the aim, so a longer device
+  is narrower and puts less drain capacitance on the integrator nodes.
+- The width is split into the design's 4 units of 2 fingers a side. Each finger is rounded up to
+  a multiple of 0.01 µm, since the kit's PCell draws no contacts on a narrow finger off that
+  step.
+
+We estimate what each pair costs from the decision bench's own deck, run on the schematic
+comparator with that pair. The time comes from the slow-cold corner and the energy from the
+fast-hot one, ss_m40 and ff_85 in the specification. Extraction adds wiring that the schematic
+lacks. For the hand pair at 3192056, signoff's extracted decision bench gave 2.599 ns and
+375.4 fJ, and the schematic with the same deck 1.049 ns and 179.6 fJ, so the design file adds
+196 fJ to the energy and multiplies the time by 2.48.
+
+The larger pair by gate area is drawn if its estimates hold the comparator's own rows
+decision_ns (20 ns) and energy_fj (436 fJ) in ``signoff/sar_adc.toml``, and the other pair if
+they don't. The offset pair holds both and is drawn.
+
+.. list-table:: The two pairs and the hand pair, noise at the worst process at 85 °C, time at ss_m40, energy at ff_85
+   :header-rows: 1
+
+   * - pair
+     - W a side (µm)
+     - L (µm)
+     - area (µm²)
+     - noise (LSB)
+     - offset σ (mV)
+     - time (ns)
+     - energy (fJ)
+   * - noise
+     - 1.2, 8 × 0.15
+     - 0.2
+     - 0.24
+     - 0.230
+     - 11.26
+     - 2.67
+     - 314.1
+   * - **offset, drawn**
+     - **15.28, 8 × 1.91**
+     - **0.5**
+     - **7.64**
+     - **0.178**
+     - **1.995**
+     - **2.47**
+     - **423.6**
+   * - hand
+     - 16.0, 8 × 2.0
+     - 0.2
+     - 3.2
+     - 0.175
+     - 3.08
+     - 2.60
+     - 375.4
+
+The hand pair's time and energy are the extracted figures that set the wiring inputs. The offset
+pair's noise estimate lies below the noise pair's, because at the same node current it runs in
+weak inversion at a higher g\ :sub:`m`/I\ :sub:`D`.
+
+The offset pair's estimate leaves 12.4 fJ of the energy row. signoff's decision bench on the
+drawn comparator, laid out by the layout generator at b861d42 and extracted, gave 431.8 fJ at
+ff_85 and 2.622 ns at ss_m40 (``signoff sim`` at each of the seven corners). Its wiring adds
+204 fJ, 8 fJ more than the hand pair's, and the energy row keeps 4.2 fJ. ff_85 and ss_m40 were
+also the worst corners of that run.
+
+``aubsize size`` estimates the chosen length only, which keeps it near 30 s on one core. We ran
+``pair.estimate`` on the studied lengths by hand at b861d42.
+
+.. list-table:: Offset pair against its length, 4 units of 2 fingers a side
+   :header-rows: 1
+
+   * - L (µm)
+     - finger (µm)
+     - W a side (µm)
+     - offset σ (mV)
+     - schematic time (ns)
+     - schematic energy (fJ)
+     - estimated energy (fJ)
+   * - 0.2
+     - 4.76
+     - 38.08
+     - 1.999
+     - 1.30
+     - 273.9
+     - 469.9
+   * - **0.5**
+     - **1.91**
+     - **15.28**
+     - **1.995**
+     - **1.00**
+     - **227.6**
+     - **423.6**
+   * - 0.8
+     - 1.19
+     - 9.52
+     - 1.999
+     - 1.00
+     - 217.7
+     - 413.7
+
+At L = 0.2 µm the pair is 2.5 times as wide and misses the energy row. L = 0.8 µm saves another
+10 fJ at the same time.
+
 Noise budget
 ------------
 
-.. list-table::
+.. list-table:: Noise budget of ``design/sizes.json`` at b861d42
    :header-rows: 1
 
    * - source
      - rms (LSB)
    * - kT/C, ff_85
      - 0.015
-   * - comparator integrating stage, sized pair, worst process at 85 °C
-     - 0.230
+   * - comparator integrating stage, drawn pair, worst process at 85 °C
+     - 0.178
    * - total
-     - 0.230
+     - 0.179
    * - specification limit
      - 0.35
 
