@@ -162,7 +162,7 @@ def test_cost_corners_in_both_orders(reverse):
     assert (slow["name"], fast["name"]) == ("a", "d")
 
 
-@pytest.mark.parametrize("limits, message", [({}, "no corner"), ({"corner": [corner("x", "sx", 27)]}, "sx")])
+@pytest.mark.parametrize("limits, message", [({}, "no corner"), ({"corner": [corner("x", "sf", 27)]}, "sf")])
 def test_cost_corners_unknown_or_missing_fail(limits, message):
     with pytest.raises(PairError, match=message):
         pair.cost_corners(limits)

@@ -14,7 +14,7 @@ KIND = MODELS["n"]
 RESET_LENGTH_UM = 0.13
 TAIL_FLOOR_V = 0.1
 COST_ROWS = ("decision_ns", "energy_fj")
-SPEED = {"ss": 0, "sf": 1, "fs": 1, "tt": 1, "ff": 2}
+SPEED = {"ss": 0, "tt": 1, "ff": 2}
 
 # The kit's PCell draws no contacts on a finger under 0.3 um that is not a multiple of
 # 0.01 um, so the offset pair's fingers are drawn on that step rather than the 5 nm grid.
@@ -86,12 +86,6 @@ def _pair(table, corners, temp, pair, coefficient, lsb_v):
             "noise_lsb": noise[worst]["noise_lsb"], "noise_worst": worst, "corners": noise}
 
 
-def _check_finger(finger_um, fingers_a_unit):
-    if finger_um * fingers_a_unit > kit.microns("nmos_maxW"):
-        raise PairError(f"a unit of {fingers_a_unit} fingers of {finger_um:g} um is wider than the kit's "
-                        f"{kit.microns('nmos_maxW'):g} um")
-
-
 def offset_pair(settings, area_um2, length_um):
     """Pair of the design's units and fingers with at least area_um2 of gate a side at length_um,
     each finger rounded up to the finger step."""
@@ -99,7 +93,9 @@ def offset_pair(settings, area_um2, length_um):
         raise PairError(f"L = {length_um:g} um is shorter than the kit's {kit.microns('nmos_minL'):g} um")
     fingers = settings["units_a_side"] * settings["fingers_a_unit"]
     finger = snap_up(max(area_um2 / length_um / fingers, kit.microns("nmos_minW")), FINGER_STEP_UM)
-    _check_finger(finger, settings["fingers_a_unit"])
+    if finger * settings["fingers_a_unit"] > kit.microns("nmos_maxW"):
+        raise PairError(f"a unit of {settings['fingers_a_unit']} fingers of {finger:g} um is wider than the kit's "
+                        f"{kit.microns('nmos_maxW'):g} um")
     return circuit.InputPair(settings["units_a_side"], settings["fingers_a_unit"], finger, length_um)
 
 
