@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import design
 from .kit import KitError
+from .layout import LayoutError
 from .model import ModelError
 from .sizing.capacitor import CapacitorError
 from .sizing.devices import DeviceTableError
@@ -16,14 +17,24 @@ CELLS = ["comparator"]
 BENCHES = ["decision"]
 
 
-def _netlist(cell):
+def _netlist(cell, pair=None):
     from .circuits import comparator
-    return {"comparator": comparator.netlist}[cell]()
+    return {"comparator": comparator.netlist}[cell](pair)
 
 
-def _layout(cell, path):
+def _layout(cell, path, pair=None):
     from .layout import comparator
-    {"comparator": comparator.build}[cell](path)
+    {"comparator": comparator.build}[cell](path, pair)
+
+
+def _pair(text):
+    from .circuits.comparator import InputPair
+
+    try:
+        units, fingers, finger_um, l_um = text.split(",")
+        return InputPair(int(units), int(fingers), float(finger_um), float(l_um))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not UNITS,FINGERS,FINGER_UM,L_UM") from None
 
 
 def _deck(name):
@@ -59,10 +70,10 @@ def _views(arguments):
         raise design.DesignError(f"unknown {arguments.command} {', '.join(unknown)}; known: {', '.join(known)}")
     for name in names:
         if arguments.command == "netlist":
-            _write(Path(arguments.out) / f"{name}.spice", _netlist(name))
+            _write(Path(arguments.out) / f"{name}.spice", _netlist(name, arguments.pair))
         elif arguments.command == "layout":
             path = Path(arguments.out) / f"{name}.gds"
-            _layout(name, path)
+            _layout(name, path, arguments.pair)
             print(f"wrote {path}")
         else:
             _write(Path(arguments.out) / f"{name}.sp", _deck(name))
@@ -90,6 +101,9 @@ def _parser():
         command = commands.add_parser(name, help=f"write {what}")
         command.add_argument("names", nargs="*", metavar="BENCH" if name == "bench" else "CELL")
         command.add_argument("--out", default=out)
+        if name != "bench":
+            command.add_argument("--pair", type=_pair, metavar="UNITS,FINGERS,FINGER_UM,L_UM",
+                                 help="the comparator input pair, instead of the drawn pair of design/sizes.json")
         command.set_defaults(run=_views)
 
     # SIZING
@@ -121,6 +135,6 @@ def main(argv=None):
         arguments = _parser().parse_args(argv)
         arguments.run(arguments)
     except (KitError, design.DesignError, ModelError, SpiceError, DeviceTableError, CapacitorError,
-            SwitchError, PairError) as error:
+            SwitchError, PairError, LayoutError) as error:
         print(f"aubsize: {error}", file=sys.stderr)
         sys.exit(2)

@@ -8,6 +8,10 @@ from .. import kit
 GRID = 0.005
 
 
+class LayoutError(RuntimeError):
+    pass
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 6)
 

@@ -1,13 +1,15 @@
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
-from ..circuits import Mos
+from .. import kit
 from ..circuits import comparator as circuit
-from . import Drawing, new_layout, snap, write
-from .route import REACH, TWIST, Channel, RoutingError, strap, twist
-from .tiles import MARGIN, PITCH, RAIL, Pin, Tile, row, tap_bar, transistor
+from . import Drawing, LayoutError, new_layout, snap, write
+from .route import REACH, TWIST, Channel, place, strap, twist
+from .tiles import ACTIVE_ENCLOSURE, CONTACT, MARGIN, PITCH, RAIL, Pin, Tile, lined_up, row, tap_bar, transistor
 
 QUAD = "input_quad"
-GAP = 0.6
+MIRROR_GAP_UM = 0.6
+PMOS_LEAD_UM = 0.5
+MIRROR_CLEARANCE_UM = 1.0
 
 # MIRROR
 # The integrating stage and the latch are drawn as a left half and its mirror image, with
@@ -17,9 +19,6 @@ SWAP = dict(PAIRS + [("latch_p_bar", "latch_n_bar")])
 SWAP.update({value: key for key, value in list(SWAP.items())})
 CROSSING = ["CLK", "tail2", "clk_bar"]
 
-# Left half of the quad: units A A over B B, so that the whole quad is A A B B over B B A A.
-LOWER = ["inp0", "inp1"]
-UPPER = ["inn2", "inn3"]
 EXITS = ["INP", "stage1_p", "tail1"]
 
 CORE_N = ["clock_p_n", "tail1_p", "bar_p_n", "reset_p", "latch_pn"]
@@ -32,21 +31,72 @@ LOGIC_N = ["set_p_nb", "set_p_na", "differ_na", "differ_nb", "valid_bar_n", "val
            "set_n_na", "set_n_nb"]
 
 
-def spacer(width):
-    return Tile(None, snap(width), 0.0, [])
+class SizeError(LayoutError):
+    pass
 
 
-def quad_half(layout, devices):
+@dataclass
+class Block:
+    drawing: Drawing
+    width_um: float
+    channel: Channel
+    bottom_um: float
+    ceiling_um: float
+
+
+def check_sizes(pair, devices):
+    """Raise SizeError unless the kit's PCells draw the quad of pair and every device as given."""
+    problems = []
+    if pair.units_a_side < 2 or pair.units_a_side % 2:
+        problems.append(f"{pair.units_a_side} units a side do not split evenly over the two halves of the quad")
+    grid_um = kit.grid_um()
+    contacted_um = CONTACT + 2 * ACTIVE_ENCLOSURE
+    for mos in devices:
+        kind = {"n": "nmos", "p": "pmos"}[mos.kind]
+        finger_um = round(mos.w / mos.ng, 6)
+        least = [("finger width", finger_um, kit.microns(f"{kind}_minW")),
+                 ("length", mos.l, kit.microns(f"{kind}_minL")), ("finger count", mos.ng, 1)]
+        most = [("width", mos.w, kit.microns(f"{kind}_maxW")), ("length", mos.l, kit.microns(f"{kind}_maxL")),
+                ("finger count", mos.ng, int(kit.rules()[f"{kind}_maxNG"]))]
+        problems += [f"{mos.name}: {what} {value:g} is below the kit's {bound:g}"
+                     for what, value, bound in least if value < bound - 1e-9]
+        problems += [f"{mos.name}: {what} {value:g} is above the kit's {bound:g}"
+                     for what, value, bound in most if value > bound + 1e-9]
+        for what, value_um in (("finger width", finger_um), ("length", mos.l)):
+            if abs(value_um / grid_um - round(value_um / grid_um)) > 1e-6:
+                problems.append(f"{mos.name}: {what} {value_um:g} um is off the {grid_um:g} um grid")
+
+        # The kit's PCell draws a finger narrower than a contact and its enclosure with no
+        # contacts unless its width is a whole number of 10 nm steps.
+        if finger_um < contacted_um and abs(finger_um * 100 - round(finger_um * 100)) > 1e-6:
+            problems.append(f"{mos.name}: finger width {finger_um:g} um, below {contacted_um:g} um, "
+                            "is no multiple of 0.01 um")
+    if problems:
+        raise SizeError(f"the comparator can't be drawn with {pair}: " + "; ".join(problems))
+
+
+def spacer(width_um):
+    return Tile(None, snap(width_um), 0.0, [])
+
+
+def quad_rows(pair):
+    """Units of the lower and upper rows of the left half, so that the quad is A A B B over B B A A."""
+    half = pair.units_a_side // 2
+    return [f"inp{k}" for k in range(half)], [f"inn{k}" for k in range(half, pair.units_a_side)]
+
+
+def quad_half(layout, devices, pair):
     """Left half of the input quad inside its guard ring, whose lower bar is the row rail."""
     dummy = replace(devices["inp0"], name="dummy", drain="VSS", gate="VSS", source="VSS")
     dummy_tile = transistor(layout, dummy, "VSS", "input_dummy")
 
     def unit_row(name, names):
-        tiles = [dummy_tile] + [transistor(layout, devices[n], "VSS") for n in names] + [spacer(GAP)]
+        tiles = [dummy_tile] + [transistor(layout, devices[n], "VSS") for n in names] + [spacer(MIRROR_GAP_UM)]
         return row(layout, name, tiles, "VSS", "n", draw_rail=False)
 
-    lower = unit_row("input_lower", LOWER)
-    upper = unit_row("input_upper", UPPER)
+    lower_names, upper_names = quad_rows(pair)
+    lower = unit_row("input_lower", lower_names)
+    upper = unit_row("input_upper", upper_names)
     width = RAIL + lower.width
 
     exits = [Pin(net, RAIL + MARGIN + 0.3 + k * PITCH, 0.0, via=False) for k, net in enumerate(EXITS)]
@@ -77,33 +127,25 @@ def quad_half(layout, devices):
     return Tile(drawing, width, height, pins)
 
 
-def core(layout, devices):
+def core(layout, devices, pair):
     """The left half of the integrating stage and latch, with its channel and PMOS row."""
-    quad = quad_half(layout, devices)
+    quad = quad_half(layout, devices, pair)
     side = [transistor(layout, devices[n], "VSS") for n in CORE_N]
     nmos = row(layout, "core_nmos", side + [quad], "VSS", "n", open_right=True)
     half = nmos.width
     pmos_tiles = [transistor(layout, devices[n], "VDD") for n in CORE_P]
-    pmos_width = sum(t.width for t in pmos_tiles)
+    pmos_width = snap(sum(t.width for t in pmos_tiles))
 
     points = [Pin(net, half, 0.0, stub=False) for net in CROSSING]
-    points += [Pin(net, half - TWIST, 0.0, stub=False) for pair in PAIRS for net in pair]
+    points += [Pin(net, half - TWIST, 0.0, stub=False) for nets in PAIRS for net in nets]
     points += [Pin(net, half - offset, 0.0, stub=False) for net, offset in STRAPS.items()]
+    below = nmos.pins + points
 
     # PMOS ROW PLACEMENT
-    # Slide the row until no two stubs of the channel block each other.
-    channel = None
-    lead = 0.5
-    while channel is None:
-        if lead + pmos_width > half - 1.0:
-            raise RoutingError("no placement of the core PMOS row routes the core channel")
-        tiles = [spacer(lead)] + pmos_tiles + [spacer(half - lead - pmos_width)]
-        pmos = row(layout, "core_pmos", tiles, "VDD", "p", open_right=True)
-        try:
-            channel = Channel(nmos.pins + points, pmos.pins, PAIRS)
-        except RoutingError:
-            layout.delete_cell(pmos.drawing.cell.cell_index())
-            lead = snap(lead + 0.25)
+    lead = place(below, lined_up(pmos_tiles)[1], PMOS_LEAD_UM, half - MIRROR_CLEARANCE_UM - pmos_width, PAIRS)
+    tiles = [spacer(lead)] + pmos_tiles + [spacer(half - lead - pmos_width)]
+    pmos = row(layout, "core_pmos", tiles, "VDD", "p", open_right=True)
+    channel = Channel(below, pmos.pins, PAIRS)
 
     drawing = Drawing(layout, "core_half")
     drawing.place(nmos.drawing.cell, 0, 0)
@@ -111,8 +153,8 @@ def core(layout, devices):
     ceiling = bottom + channel.height + pmos.height
     drawing.place(pmos.drawing.cell, 0, ceiling, flip="y")
     above = [p.moved(dy=ceiling - 2 * p.y) for p in pmos.pins]
-    channel.draw(drawing, bottom, nmos.pins + points, above)
-    return drawing, half, ceiling, channel, bottom
+    channel.draw(drawing, bottom, below, above)
+    return Block(drawing, half, channel, bottom, ceiling)
 
 
 def logic(layout, devices, straps):
@@ -120,17 +162,14 @@ def logic(layout, devices, straps):
     pmos_tiles = [transistor(layout, devices[n], "VDD") for n in LOGIC_P]
     nmos_tiles = [transistor(layout, devices[n], "VSS") for n in LOGIC_N]
     pmos = row(layout, "logic_pmos", pmos_tiles, "VDD", "p")
-    points = [Pin(net, x, 0.0, stub=False) for net, x in straps]
-    for attempt in range(60):
-        lead = snap(0.25 * attempt)
-        nmos = row(layout, "logic_nmos", [spacer(lead)] + nmos_tiles, "VSS", "n")
-        try:
-            channel = Channel(pmos.pins + points, nmos.pins)
-            break
-        except RoutingError:
-            layout.delete_cell(nmos.drawing.cell.cell_index())
-    else:
-        raise RoutingError("no placement of the logic NMOS row routes the logic channel")
+    below = pmos.pins + [Pin(net, x, 0.0, stub=False) for net, x in straps]
+
+    # NMOS ROW PLACEMENT
+    # The rows are equally wide, so the NMOS row may shift right by up to its widest tile.
+    shift_um = max(t.width for t in nmos_tiles)
+    lead = place(below, lined_up(nmos_tiles)[1], 0.0, shift_um)
+    nmos = row(layout, "logic_nmos", [spacer(lead)] + nmos_tiles, "VSS", "n")
+    channel = Channel(below, nmos.pins)
 
     drawing = Drawing(layout, "logic")
     drawing.place(pmos.drawing.cell, 0, 0)
@@ -138,9 +177,8 @@ def logic(layout, devices, straps):
     ceiling = bottom + channel.height + nmos.height
     drawing.place(nmos.drawing.cell, 0, ceiling, flip="y")
     above = [p.moved(dy=ceiling - 2 * p.y) for p in nmos.pins]
-    channel.draw(drawing, bottom, pmos.pins + points, above)
-    width = max(pmos.width, nmos.width)
-    return drawing, channel, bottom, ceiling, width
+    channel.draw(drawing, bottom, below, above)
+    return Block(drawing, max(pmos.width, nmos.width), channel, bottom, ceiling)
 
 
 def logic_span(devices):
@@ -149,13 +187,18 @@ def logic_span(devices):
                for names, rail in ((LOGIC_P, "VDD"), (LOGIC_N, "VSS")))
 
 
-def build(path):
+def build(path, pair=None):
+    """Draw the comparator around pair, by default the drawn pair of design/sizes.json, into path."""
+    pair = pair or circuit.drawn_pair()
+    devices = {m.name: m for m in circuit.devices(pair)}
+    check_sizes(pair, devices.values())
+
     layout = new_layout()
-    devices = {m.name: m for m in circuit.devices()}
-    half, centre, ceiling, channel, bottom = core(layout, devices)
+    half = core(layout, devices, pair)
+    centre, ceiling, channel, bottom = half.width_um, half.ceiling_um, half.channel, half.bottom_um
     top = Drawing(layout, "comparator")
-    top.place(half.cell, 0, 0)
-    top.place(half.cell, 2 * centre, 0, flip="x")
+    top.place(half.drawing.cell, 0, 0)
+    top.place(half.drawing.cell, 2 * centre, 0, flip="x")
 
     # CROSSINGS
     for lower, upper in ((a, b) if channel.level[a] < channel.level[b] else (b, a) for a, b in PAIRS):
@@ -167,16 +210,16 @@ def build(path):
         core_y = channel.y(net, bottom)
         straps += [(net, centre - offset, core_y), (SWAP[net], centre + offset, core_y)]
     left = snap(centre - logic_span(devices) / 2)
-    block, logic_channel, logic_bottom, logic_ceiling, logic_width = logic(
-        layout, devices, [(net, x - left) for net, x, _ in straps])
+    block = logic(layout, devices, [(net, x - left) for net, x, _ in straps])
+    logic_channel, logic_bottom = block.channel, block.bottom_um
     base = ceiling + 0.1
-    top.place(block.cell, left, base)
-    top.rect("Metal1", left, ceiling - RAIL / 2, left + logic_width, base + RAIL / 2)
+    top.place(block.drawing.cell, left, base)
+    top.rect("Metal1", left, ceiling - RAIL / 2, left + block.width_um, base + RAIL / 2)
     for net, x, core_y in straps:
         strap(top, x, core_y, base + logic_channel.y(net, logic_bottom))
 
     # SUPPLIES
-    summit = base + logic_ceiling
+    summit = base + block.ceiling_um
     top.rect("Metal1", -1.0, 0, 0, RAIL)
     top.rect("Metal1", -1.0, summit - RAIL, left, summit)
     top.rect("Metal2", -0.6, RAIL / 2 - REACH, -0.4, summit - RAIL / 2 + REACH)

@@ -1,18 +1,129 @@
 from collections import defaultdict
 
+from . import LayoutError, snap
 from .tiles import ENDCAP, VIA, WIRE, rules
 
 RULES = rules()
 REACH = VIA / 2 + ENDCAP
-CONFLICT = WIRE + RULES["Mn_b"] + 0.04
+CONFLICT = round(WIRE + RULES["Mn_b"] + 0.04, 6)
 TRACK_PITCH = 0.50
 SPACE = RULES["Mn_b"] + 0.09
 SHORTEST = 0.8
 TWIST = 0.7
 
 
-class RoutingError(RuntimeError):
-    pass
+class RoutingError(LayoutError):
+    def __init__(self, message, nets=()):
+        super().__init__(message)
+        self.nets = list(nets)
+
+
+def near(a, b):
+    """Whether two stubs at x = a and b stand closer than a wire pitch, read on the layout grid."""
+    return round(abs(a - b), 6) < CONFLICT
+
+
+def blocking(below, above):
+    """For each net above, the nets below whose stubs stand closer than a wire pitch to one of its stubs."""
+    under = defaultdict(set)
+    for a in below:
+        for b in above:
+            if a.stub and b.stub and a.net != b.net and near(a.x, b.x):
+                under[b.net].add(a.net)
+    return under
+
+
+def groups(nets, under, pairs):
+    """The nets in groups that take neighbouring tracks, each pair with its lower net first."""
+    paired = {}
+    for p, n in pairs:
+        if n in under[p] and p in under[n]:
+            raise RoutingError(f"the pair {p} and {n} must each lie below the other", [p, n])
+        paired[p] = paired[n] = (n, p) if n in under[p] else (p, n)
+    found, seen = [], set()
+    for net in nets:
+        if net in seen:
+            continue
+        group = paired.get(net, (net,))
+        seen.update(group)
+        found.append(group)
+    return found
+
+
+def stacking(found, under):
+    """The groups that each group must lie above, or a RoutingError naming the nets of a cycle."""
+    owner = {net: g for g in found for net in g}
+    needs = {g: {owner[u] for net in g for u in under[net]} - {g} for g in found}
+    done, ready = set(), True
+    while ready:
+        ready = {g for g in found if g not in done and needs[g] <= done}
+        done |= ready
+    if len(done) == len(found):
+        return needs
+
+    # Walk from a blocked group along its needs until a group repeats; the walk from there is a cycle.
+    walk = [min(g for g in found if g not in done)]
+    while walk.count(walk[-1]) < 2:
+        walk.append(min(needs[walk[-1]] - done))
+    cycle = walk[walk.index(walk[-1]):-1]
+    nets = sorted(net for g in cycle for net in g)
+    raise RoutingError("the stubs of " + ", ".join(nets) + " block each other across the channel", nets)
+
+
+def clashes(below, above, pairs=()):
+    """The nets whose stubs block each other across a channel, or an empty list when it routes."""
+    nets = list(dict.fromkeys(p.net for p in list(below) + list(above)))
+    under = blocking(below, above)
+    try:
+        stacking(groups(nets, under, [p for p in pairs if p[0] in nets and p[1] in nets]), under)
+    except RoutingError as error:
+        return error.nets
+    return []
+
+
+def place(below, above, low_um, high_um, pairs=()):
+    """The offset in [low_um, high_um] at which a row of pins above routes against the pins below.
+
+    Two stubs of different nets block each other only while the offset brings them closer than
+    CONFLICT, so the blocking changes only at the offsets that set them just CONFLICT apart, and
+    the track length changes slope only where a pin above stands over a pin of its own net. Of
+    these offsets and the ends of the range, the one that routes with the least track length wins,
+    the least offset on a tie.
+    """
+    low, high = snap(low_um), snap(high_um)
+    if high < low:
+        raise RoutingError(f"the row has no room: its offset must lie from {low:.3f} to {high:.3f} um")
+    candidates = {low, high}
+    for a in below:
+        for b in above:
+            if not (a.stub and b.stub):
+                continue
+            if a.net == b.net:
+                candidates.add(snap(a.x - b.x))
+            else:
+                candidates.update((snap(a.x - b.x - CONFLICT), snap(a.x - b.x + CONFLICT)))
+
+    best, first_clash = None, None
+    for offset in sorted(c for c in candidates if low <= c <= high):
+        moved = [p.moved(dx=offset) for p in above]
+        nets = clashes(below, moved, pairs)
+        if nets:
+            first_clash = first_clash or (offset, nets)
+        elif best is None or track_length(list(below) + moved) < best[0] - 1e-6:
+            best = (track_length(list(below) + moved), offset)
+    if best is None:
+        offset, nets = first_clash
+        raise RoutingError(f"no offset from {low:.3f} to {high:.3f} um routes the row; at {offset:.3f} um the "
+                           "stubs of " + ", ".join(nets) + " block each other", nets)
+    return best[1]
+
+
+def track_length(pins):
+    """Length in um of the tracks that join the pins of each net, stubs left out."""
+    xs = defaultdict(list)
+    for pin in pins:
+        xs[pin.net].append(pin.x)
+    return sum(max(v) - min(v) for v in xs.values())
 
 
 class Channel:
@@ -34,7 +145,7 @@ class Channel:
             self.nets[pin.net].append(pin)
         self.pairs = [tuple(p) for p in pairs if p[0] in self.nets and p[1] in self.nets]
         self._check_rows()
-        self.under = self._constraints()
+        self.under = blocking(self.below, self.above)
         self.level = self._assign()
         self.validate()
 
@@ -42,16 +153,9 @@ class Channel:
         for side in (self.below, self.above):
             ordered = sorted((p for p in side if p.stub), key=lambda p: p.x)
             for a, b in zip(ordered, ordered[1:]):
-                if (a.x != b.x and b.x - a.x < CONFLICT) or (a.x == b.x and a.net != b.net):
-                    raise RoutingError(f"pins of {a.net} and {b.net} at x = {a.x:.3f} and {b.x:.3f} are too close")
-
-    def _constraints(self):
-        under = defaultdict(set)
-        for a in self.below:
-            for b in self.above:
-                if a.stub and b.stub and a.net != b.net and abs(a.x - b.x) < CONFLICT:
-                    under[b.net].add(a.net)
-        return under
+                if (a.x != b.x and near(a.x, b.x)) or (a.x == b.x and a.net != b.net):
+                    raise RoutingError(f"pins of {a.net} and {b.net} at x = {a.x:.3f} and {b.x:.3f} are too close",
+                                       [a.net, b.net])
 
     def span(self, net):
         xs = [p.x for p in self.nets[net]]
@@ -61,31 +165,12 @@ class Channel:
             return middle - SHORTEST / 2, middle + SHORTEST / 2
         return low - REACH, high + REACH
 
-    def _groups(self):
-        paired = {}
-        for p, n in self.pairs:
-            if n in self.under[p] and p in self.under[n]:
-                raise RoutingError(f"the pair {p} and {n} must each lie below the other")
-            paired[p] = paired[n] = (n, p) if n in self.under[p] else (p, n)
-        groups, seen = [], set()
-        for net in self.nets:
-            if net in seen:
-                continue
-            group = paired.get(net, (net,))
-            seen.update(group)
-            groups.append(group)
-        return groups
-
     def _assign(self):
-        groups = self._groups()
-        owner = {net: g for g in groups for net in g}
-        needs = {g: {owner[u] for net in g for u in self.under[net]} - {g} for g in groups}
+        found = groups(self.nets, self.under, self.pairs)
+        needs = stacking(found, self.under)
         order, done = [], set()
-        while len(order) < len(groups):
-            ready = [g for g in groups if g not in done and needs[g] <= done]
-            if not ready:
-                left = sorted(n for g in groups if g not in done for n in g)
-                raise RoutingError("the vertical constraints between the rows form a cycle: " + ", ".join(left))
+        while len(order) < len(found):
+            ready = [g for g in found if g not in done and needs[g] <= done]
             first = min(ready, key=lambda g: (min(self.span(n)[0] for n in g), g))
             order.append(first)
             done.add(first)
@@ -157,7 +242,7 @@ class Channel:
             xs = sorted(xs)
             group = [xs[0]]
             for x in xs[1:] + [None]:
-                if x is not None and x - group[-1] < CONFLICT:
+                if x is not None and near(x, group[-1]):
                     group.append(x)
                     continue
                 drawing.centred("Via2", group[0], y, VIA, VIA)

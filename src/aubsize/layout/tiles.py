@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from . import Drawing, db, pcell, rules
+from . import Drawing, db, pcell, rules, snap
 
 RULES = rules()
 CONTACT = RULES["Cnt_a"]
@@ -35,7 +35,7 @@ class Pin:
     stub: bool = True
 
     def moved(self, dx=0.0, dy=0.0, net=None):
-        return Pin(net or self.net, self.x + dx, self.y + dy, self.via, self.stub)
+        return Pin(net or self.net, snap(self.x + dx), snap(self.y + dy), self.via, self.stub)
 
 
 @dataclass
@@ -132,8 +132,10 @@ def transistor(layout, mos, rail, name=None):
         if nets[-1] != rail:
             raise RuntimeError(f"{mos.name}: a gate on the rail needs its last terminal on the rail too")
         drawing.centred("Metal1", gate_x, gate_y, PAD, GATE_PAD)
-        left = strips[-1][0] + x0
-        drawing.rect("Metal1", left, top - 0.01, left + CONTACT, gate_y + CONTACT / 2)
+        # A finger narrower than a contact and its enclosure has a strip that ends below the
+        # diffusion, so the tie starts on the strip.
+        left, strip_top = strips[-1][0] + x0, strips[-1][3] + y0
+        drawing.rect("Metal1", left, strip_top - 0.01, left + CONTACT, gate_y + CONTACT / 2)
         drawing.rect("Metal1", left, gate_y - CONTACT / 2, gate_x, gate_y + CONTACT / 2)
     else:
         via1(drawing, gate_x, gate_y, GATE_PAD)
@@ -144,19 +146,27 @@ def transistor(layout, mos, rail, name=None):
     return Tile(drawing, round(width, 3), round(height, 3), pins)
 
 
+def lined_up(tiles):
+    """The left end of each tile set side by side from x = 0, and the pins of all of them."""
+    starts, pins = [], []
+    x = 0.0
+    for tile in tiles:
+        starts.append(x)
+        pins += [p.moved(dx=x) for p in tile.pins]
+        x = snap(x + tile.width)
+    return starts, pins
+
+
 def row(layout, name, tiles, rail, kind, draw_rail=True, open_right=False):
     """Tiles side by side on a rail at y = 0, their pins facing +y."""
     drawing = Drawing(layout, name)
-    pins = []
-    x = 0.0
+    starts, pins = lined_up(tiles)
     spans = []
-    for tile in tiles:
+    for tile, x in zip(tiles, starts):
         if tile.drawing is not None:
             drawing.place(tile.drawing.cell, x, 0.0)
-        pins += [p.moved(dx=x) for p in tile.pins]
         spans.append((x, x + tile.width))
-        x += tile.width
-    width = x
+    width = snap(starts[-1] + tiles[-1].width)
     height = max(t.height for t in tiles)
     if draw_rail:
         contacted = [(left + MARGIN, right - MARGIN) for left, right in spans]
