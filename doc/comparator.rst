@@ -180,14 +180,19 @@ Layout
 ------
 
 ``aubsize.layout.comparator`` draws the comparator with the kit's SG13_dev PCells in
-klayout.db and writes ``build/gds/comparator.gds`` (``make layout``).
+klayout.db and writes ``build/gds/comparator.gds`` (``make layout``). It draws the input pair
+that ``comparator_pair.drawn`` in ``design/sizes.json`` names, today the hand pair of 4 units a
+side, each of 2 fingers of 2.0 µm at L 0.2 µm. ``build(path, pair)`` and
+``aubsize layout --pair UNITS,FINGERS,FINGER_UM,L_UM`` draw any other pair, and
+``aubsize netlist --pair`` writes its netlist.
 
 - The integrating stage and the latch are a left half and its mirror image, INP side left.
   Every device of the INP side has its INN twin at the mirrored place, and the tails and the
   clock inverter are split into halves.
-- The input pair is a common-centroid quad, A A B B over B B A A (A on INP, B on INN), each
-  unit of two fingers, with a dummy unit at each end of both rows. A closed p+ guard ring
-  tied to VSS encloses it.
+- The input pair is a common-centroid quad. Each half holds half the units of each side, the
+  INP units in its lower row and the INN units in its upper row, so that four units a side
+  read A A B B over B B A A (A on INP, B on INN). A dummy unit of the same size ends both rows
+  of each half, and a closed p+ guard ring tied to VSS encloses the quad.
 - Devices stand in rows with their terminals brought to Via1 pads, and a channel router
   joins them with Metal2 stubs and Metal3 tracks. The two nets of each pair (INP and INN,
   the integrator nodes, the latch nodes) take neighbouring tracks with an empty track on
@@ -195,6 +200,82 @@ klayout.db and writes ``build/gds/comparator.gds`` (``make layout``).
   bridge.
 - The SR latch and the VALID gates sit in a small block above the centre, reached by Metal4
   straps from the inverted latch nodes at mirrored places.
+
+Before anything is drawn, every device is checked against the range of the kit's PCell, and
+a size outside it stops the build with a SizeError that names the device.
+
+.. list-table:: Sizes that the generator draws
+   :header-rows: 1
+
+   * - size
+     - range
+   * - finger width
+     - at least 0.15 µm, on the 5 nm grid
+   * - device width, all fingers
+     - at most 10 µm
+   * - length
+     - 0.13 µm to 10 µm, on the 5 nm grid
+   * - fingers
+     - 1 to 100
+   * - input units a side
+     - even, at least 2
+
+A finger narrower than 0.3 µm must also be a whole number of 10 nm, because the kit's PCell
+draws such a finger with no contacts otherwise.
+
+Row placement
+~~~~~~~~~~~~~
+
+Each half has its NMOS row at the bottom, fixed by its devices and the quad, and its PMOS row
+flipped above a channel. The logic block has its PMOS row below and its NMOS row above. We
+place the upper row of each channel from the pin positions before anything is routed.
+
+- Two stubs of different nets that stand closer than a wire pitch (0.45 µm) force the net
+  of the lower pin onto the lower track. The channel routes unless these orders form a cycle.
+- The orders change only at the offsets that set two such stubs just a pitch apart, and the
+  total track length changes its slope only where a pin stands over a pin of its own net. The
+  placer takes these offsets and the ends of the allowed range, drops those whose orders form
+  a cycle, and keeps the one with the least track length, the least offset on a tie.
+- The core PMOS row may start from 0.5 µm to its right edge lying 1.0 µm short of the mirror
+  line. The logic NMOS row may move right of its PMOS row by up to its widest device.
+- The channel is then routed once. When no offset routes, the build stops with a
+  RoutingError that names the nets whose stubs block each other.
+
+Since most nets of a half meet at the mirror line, the least track length puts the core PMOS
+row against its right limit for every pair we drew. The former generator slid the row from
+0.5 µm in 0.25 µm steps and kept the first offset that routed. With the offset pair below, the
+new placement cut the extracted wiring from 140.4 fF to 126.6 fF and the energy at ff_85 from
+432 fJ to 409 fJ (signoff runs of the decision bench at commit b441562, the former layout drawn
+by the generator of commit 4ba32ac).
+
+.. list-table:: Pairs drawn clean, each by ``signoff run`` (drc, lvs, pex) and ``make check-layout`` on its own netlist and layout, at commit COMMIT
+   :header-rows: 1
+
+   * - pair (units a side × fingers × finger width, L)
+     - use
+     - bounding box (µm)
+     - wiring_fF
+   * - 4 × 2 × 1.91 µm, L 0.5 µm
+     - offset pair the sizing will most likely choose
+     - BOX_OFFSET
+     - WIRE_OFFSET
+   * - 4 × 2 × 2.0 µm, L 0.2 µm
+     - hand pair, drawn today
+     - BOX_HAND
+     - WIRE_HAND
+   * - 4 × 2 × 0.15 µm, L 0.13 µm
+     - kit minimum, drawn by the planted fault comparator_min_size
+     - BOX_MIN
+     - WIRE_MIN
+   * - 4 × 2 × 0.15 µm, L 0.2 µm
+     - the tool's noise pair
+     - BOX_NOISE
+     - WIRE_NOISE
+
+``tests/test_layout_record.py`` builds the drawn comparator and compares its bounding box and
+every label with ``tests/cases/comparator_layout.json``, to the nanometre, so that any change
+of the drawing shows in review. ``python -m aubsize.layout.record`` rewrites the record after
+a deliberate change.
 
 The layout check ``python -m aubsize.layout.check build/gds/comparator.gds``
 (``make check-layout``) fails unless every gate of the input quad lies inside one closed p+

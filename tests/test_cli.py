@@ -35,3 +35,25 @@ def test_deck_names_its_writer_and_supply(tmp_path):
     deck = (tmp_path / "decision.sp").read_text()
     assert deck.startswith("* decision bench")
     assert "{vdd}" in deck
+
+
+def test_pair_option_writes_that_pair(tmp_path):
+    cli.main(["netlist", "--out", str(tmp_path), "--pair", "4,2,1.91,0.5", "comparator"])
+    cards = [line for line in (tmp_path / "comparator.spice").read_text().splitlines() if line.startswith("XMinp")]
+    assert len(cards) == 4
+    assert all("w=3.82u l=0.5u ng=2" in card for card in cards)
+
+
+def test_garbled_pair_fails(capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["netlist", "--pair", "4,2,1.91", "comparator"])
+    assert stop.value.code == 2
+    assert "is not UNITS,FINGERS,FINGER_UM,L_UM" in capsys.readouterr().err
+
+
+def test_pair_past_the_kit_is_not_drawn(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["layout", "--out", str(tmp_path), "--pair", "4,2,0.1,0.2", "comparator"])
+    assert stop.value.code == 2
+    assert "can't be drawn" in capsys.readouterr().err
+    assert not (tmp_path / "comparator.gds").exists()

@@ -52,10 +52,13 @@ def check_sizes(pair, devices):
     grid_um = kit.grid_um()
     contacted_um = CONTACT + 2 * ACTIVE_ENCLOSURE
     for mos in devices:
+        if mos.ng < 1:
+            problems.append(f"{mos.name}: finger count {mos.ng} is below the kit's 1")
+            continue
         kind = {"n": "nmos", "p": "pmos"}[mos.kind]
         finger_um = round(mos.w / mos.ng, 6)
         least = [("finger width", finger_um, kit.microns(f"{kind}_minW")),
-                 ("length", mos.l, kit.microns(f"{kind}_minL")), ("finger count", mos.ng, 1)]
+                 ("length", mos.l, kit.microns(f"{kind}_minL"))]
         most = [("width", mos.w, kit.microns(f"{kind}_maxW")), ("length", mos.l, kit.microns(f"{kind}_maxL")),
                 ("finger count", mos.ng, int(kit.rules()[f"{kind}_maxNG"]))]
         problems += [f"{mos.name}: {what} {value:g} is below the kit's {bound:g}"
@@ -132,29 +135,30 @@ def core(layout, devices, pair):
     quad = quad_half(layout, devices, pair)
     side = [transistor(layout, devices[n], "VSS") for n in CORE_N]
     nmos = row(layout, "core_nmos", side + [quad], "VSS", "n", open_right=True)
-    half = nmos.width
+    half_um = nmos.width
     pmos_tiles = [transistor(layout, devices[n], "VDD") for n in CORE_P]
-    pmos_width = snap(sum(t.width for t in pmos_tiles))
+    pmos_um = snap(sum(t.width for t in pmos_tiles))
 
-    points = [Pin(net, half, 0.0, stub=False) for net in CROSSING]
-    points += [Pin(net, half - TWIST, 0.0, stub=False) for nets in PAIRS for net in nets]
-    points += [Pin(net, half - offset, 0.0, stub=False) for net, offset in STRAPS.items()]
+    points = [Pin(net, half_um, 0.0, stub=False) for net in CROSSING]
+    points += [Pin(net, half_um - TWIST, 0.0, stub=False) for nets in PAIRS for net in nets]
+    points += [Pin(net, half_um - offset, 0.0, stub=False) for net, offset in STRAPS.items()]
     below = nmos.pins + points
 
     # PMOS ROW PLACEMENT
-    lead = place(below, lined_up(pmos_tiles)[1], PMOS_LEAD_UM, half - MIRROR_CLEARANCE_UM - pmos_width, PAIRS)
-    tiles = [spacer(lead)] + pmos_tiles + [spacer(half - lead - pmos_width)]
+    last_um = half_um - MIRROR_CLEARANCE_UM - pmos_um
+    lead_um = place(below, lined_up(pmos_tiles)[1], PMOS_LEAD_UM, last_um, PAIRS)
+    tiles = [spacer(lead_um)] + pmos_tiles + [spacer(half_um - lead_um - pmos_um)]
     pmos = row(layout, "core_pmos", tiles, "VDD", "p", open_right=True)
     channel = Channel(below, pmos.pins, PAIRS)
 
     drawing = Drawing(layout, "core_half")
     drawing.place(nmos.drawing.cell, 0, 0)
-    bottom = nmos.height
-    ceiling = bottom + channel.height + pmos.height
-    drawing.place(pmos.drawing.cell, 0, ceiling, flip="y")
-    above = [p.moved(dy=ceiling - 2 * p.y) for p in pmos.pins]
-    channel.draw(drawing, bottom, below, above)
-    return Block(drawing, half, channel, bottom, ceiling)
+    bottom_um = nmos.height
+    ceiling_um = bottom_um + channel.height + pmos.height
+    drawing.place(pmos.drawing.cell, 0, ceiling_um, flip="y")
+    above = [p.moved(dy=ceiling_um - 2 * p.y) for p in pmos.pins]
+    channel.draw(drawing, bottom_um, below, above)
+    return Block(drawing, half_um, channel, bottom_um, ceiling_um)
 
 
 def logic(layout, devices, straps):
@@ -165,20 +169,21 @@ def logic(layout, devices, straps):
     below = pmos.pins + [Pin(net, x, 0.0, stub=False) for net, x in straps]
 
     # NMOS ROW PLACEMENT
-    # The rows are equally wide, so the NMOS row may shift right by up to its widest tile.
-    shift_um = max(t.width for t in nmos_tiles)
-    lead = place(below, lined_up(nmos_tiles)[1], 0.0, shift_um)
-    nmos = row(layout, "logic_nmos", [spacer(lead)] + nmos_tiles, "VSS", "n")
+    # The two rows are equally wide. The NMOS row may move right by up to its widest tile,
+    # which widens the block by as much.
+    last_um = max(t.width for t in nmos_tiles)
+    lead_um = place(below, lined_up(nmos_tiles)[1], 0.0, last_um)
+    nmos = row(layout, "logic_nmos", [spacer(lead_um)] + nmos_tiles, "VSS", "n")
     channel = Channel(below, nmos.pins)
 
     drawing = Drawing(layout, "logic")
     drawing.place(pmos.drawing.cell, 0, 0)
-    bottom = pmos.height
-    ceiling = bottom + channel.height + nmos.height
-    drawing.place(nmos.drawing.cell, 0, ceiling, flip="y")
-    above = [p.moved(dy=ceiling - 2 * p.y) for p in nmos.pins]
-    channel.draw(drawing, bottom, below, above)
-    return Block(drawing, max(pmos.width, nmos.width), channel, bottom, ceiling)
+    bottom_um = pmos.height
+    ceiling_um = bottom_um + channel.height + nmos.height
+    drawing.place(nmos.drawing.cell, 0, ceiling_um, flip="y")
+    above = [p.moved(dy=ceiling_um - 2 * p.y) for p in nmos.pins]
+    channel.draw(drawing, bottom_um, below, above)
+    return Block(drawing, max(pmos.width, nmos.width), channel, bottom_um, ceiling_um)
 
 
 def logic_span(devices):
@@ -195,46 +200,45 @@ def build(path, pair=None):
 
     layout = new_layout()
     half = core(layout, devices, pair)
-    centre, ceiling, channel, bottom = half.width_um, half.ceiling_um, half.channel, half.bottom_um
+    centre_um, channel = half.width_um, half.channel
     top = Drawing(layout, "comparator")
     top.place(half.drawing.cell, 0, 0)
-    top.place(half.drawing.cell, 2 * centre, 0, flip="x")
+    top.place(half.drawing.cell, 2 * centre_um, 0, flip="x")
 
     # CROSSINGS
     for lower, upper in ((a, b) if channel.level[a] < channel.level[b] else (b, a) for a, b in PAIRS):
-        twist(top, centre, channel.y(lower, bottom), channel.y(upper, bottom))
+        twist(top, centre_um, channel.y(lower, half.bottom_um), channel.y(upper, half.bottom_um))
 
     # VALID LOGIC ABOVE THE CENTRE
     straps = []
     for net, offset in STRAPS.items():
-        core_y = channel.y(net, bottom)
-        straps += [(net, centre - offset, core_y), (SWAP[net], centre + offset, core_y)]
-    left = snap(centre - logic_span(devices) / 2)
-    block = logic(layout, devices, [(net, x - left) for net, x, _ in straps])
-    logic_channel, logic_bottom = block.channel, block.bottom_um
-    base = ceiling + 0.1
-    top.place(block.drawing.cell, left, base)
-    top.rect("Metal1", left, ceiling - RAIL / 2, left + block.width_um, base + RAIL / 2)
+        core_y = channel.y(net, half.bottom_um)
+        straps += [(net, centre_um - offset, core_y), (SWAP[net], centre_um + offset, core_y)]
+    left_um = snap(centre_um - logic_span(devices) / 2)
+    block = logic(layout, devices, [(net, x - left_um) for net, x, _ in straps])
+    base_um = half.ceiling_um + 0.1
+    top.place(block.drawing.cell, left_um, base_um)
+    top.rect("Metal1", left_um, half.ceiling_um - RAIL / 2, left_um + block.width_um, base_um + RAIL / 2)
     for net, x, core_y in straps:
-        strap(top, x, core_y, base + logic_channel.y(net, logic_bottom))
+        strap(top, x, core_y, base_um + block.channel.y(net, block.bottom_um))
 
     # SUPPLIES
-    summit = base + block.ceiling_um
+    summit_um = base_um + block.ceiling_um
     top.rect("Metal1", -1.0, 0, 0, RAIL)
-    top.rect("Metal1", -1.0, summit - RAIL, left, summit)
-    top.rect("Metal2", -0.6, RAIL / 2 - REACH, -0.4, summit - RAIL / 2 + REACH)
-    for y in (RAIL / 2, summit - RAIL / 2):
+    top.rect("Metal1", -1.0, summit_um - RAIL, left_um, summit_um)
+    top.rect("Metal2", -0.6, RAIL / 2 - REACH, -0.4, summit_um - RAIL / 2 + REACH)
+    for y in (RAIL / 2, summit_um - RAIL / 2):
         top.centred("Metal1", -0.5, y, 0.29, 0.32)
         top.centred("Via1", -0.5, y, 0.19, 0.19)
 
     # PORTS
     for net in ("INP", "INN", "CLK"):
         low, high = channel.span(net)
-        top.label("Metal3", net, (low + min(high, centre)) / 2, channel.y(net, bottom))
+        top.label("Metal3", net, (low + min(high, centre_um)) / 2, channel.y(net, half.bottom_um))
     for net in ("OUTP", "OUTN", "VALID"):
-        low, high = logic_channel.span(net)
-        top.label("Metal3", net, left + (low + high) / 2, base + logic_channel.y(net, logic_bottom))
+        low, high = block.channel.span(net)
+        top.label("Metal3", net, left_um + (low + high) / 2, base_um + block.channel.y(net, block.bottom_um))
     top.label("Metal1", "VSS", 1.0, RAIL / 2)
-    top.label("Metal1", "VDD", 1.0, ceiling - RAIL / 2)
+    top.label("Metal1", "VDD", 1.0, half.ceiling_um - RAIL / 2)
     write(layout, path)
     return top

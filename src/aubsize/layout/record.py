@@ -100,12 +100,19 @@ def record(pair=None):
         return {"generated_by": GENERATED_BY, "pair": asdict(pair), **measure(path)}
 
 
+def text(found):
+    """The record as JSON with one label a line, so that a change reads as a line in review."""
+    head = [f" {json.dumps(key)}: {json.dumps(value)}," for key, value in found.items() if key != "labels"]
+    labels = ",\n".join(f"  {json.dumps(label)}" for label in found["labels"])
+    return "{\n" + "\n".join(head) + '\n "labels": [\n' + labels + "\n ]\n}\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.layout.record",
                                      description="record the comparator's bounding box and labels")
     parser.add_argument("out", nargs="?", default="tests/cases/comparator_layout.json")
     arguments = parser.parse_args(argv)
-    Path(arguments.out).write_text(json.dumps(record(), indent=1) + "\n")
+    Path(arguments.out).write_text(text(record()))
     print(f"wrote {arguments.out}")
     return 0
 
