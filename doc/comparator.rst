@@ -236,8 +236,9 @@ place the upper row of each channel from the pin positions before anything is ro
   total track length changes its slope only where a pin stands over a pin of its own net. The
   placer takes these offsets and the ends of the allowed range, drops those whose orders form
   a cycle, and keeps the one with the least track length, the least offset on a tie.
-- The core PMOS row may start from 0.5 µm to its right edge lying 1.0 µm short of the mirror
-  line. The logic NMOS row may move right of its PMOS row by up to its widest device.
+- The core PMOS row starts at least 0.5 µm from the outer end of its half and ends at least
+  1.0 µm short of the mirror line. The logic NMOS row may move right of its PMOS row by up to
+  its widest device.
 - The channel is then routed once. When no offset routes, the build stops with a
   RoutingError that names the nets whose stubs block each other.
 
@@ -248,7 +249,7 @@ new placement cut the extracted wiring from 140.4 fF to 126.6 fF and the energy 
 432 fJ to 409 fJ (signoff runs of the decision bench at commit b441562, the former layout drawn
 by the generator of commit 4ba32ac).
 
-.. list-table:: Pairs drawn clean, each by ``signoff run`` (drc, lvs, pex) and ``make check-layout`` on its own netlist and layout, at commit COMMIT
+.. list-table:: Pairs drawn clean, each by ``signoff run`` (drc, lvs, pex) and ``make check-layout`` on its own netlist and layout, at commit 8ee6266
    :header-rows: 1
 
    * - pair (units a side × fingers × finger width, L)
@@ -257,20 +258,20 @@ by the generator of commit 4ba32ac).
      - wiring_fF
    * - 4 × 2 × 1.91 µm, L 0.5 µm
      - offset pair the sizing will most likely choose
-     - BOX_OFFSET
-     - WIRE_OFFSET
+     - 42.19 × 30.55
+     - 126.6
    * - 4 × 2 × 2.0 µm, L 0.2 µm
      - hand pair, drawn today
-     - BOX_HAND
-     - WIRE_HAND
+     - 38.59 × 30.73
+     - 125.0
    * - 4 × 2 × 0.15 µm, L 0.13 µm
-     - kit minimum, drawn by the planted fault comparator_min_size
-     - BOX_MIN
-     - WIRE_MIN
+     - kit minimum, the pair of the planted fault comparator_min_size
+     - 38.47 × 27.33
+     - 112.6
    * - 4 × 2 × 0.15 µm, L 0.2 µm
      - the tool's noise pair
-     - BOX_NOISE
-     - WIRE_NOISE
+     - 39.31 × 27.33
+     - 112.6
 
 ``tests/test_layout_record.py`` builds the drawn comparator and compares its bounding box and
 every label with ``tests/cases/comparator_layout.json``, to the nanometre, so that any change

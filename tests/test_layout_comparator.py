@@ -99,6 +99,10 @@ def test_row_takes_the_shortest_tracks(below, best):
     assert place(_pins(*below), _pins(("b", 0.0)), 0.0, 5.0) == best
 
 
+def test_row_meets_a_point_without_a_stub():
+    assert place([Pin("a", 3.0, 0.0, stub=False)], _pins(("a", 0.0)), 0.0, 5.0) == 3.0
+
+
 def test_equal_tracks_take_the_least_offset():
     assert place(_pins(("a", 0.0), ("a", 4.0)), _pins(("a", 0.0)), 1.0, 3.0) == 1.0
 

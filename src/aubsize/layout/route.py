@@ -96,11 +96,9 @@ def place(below, above, low_um, high_um, pairs=()):
     candidates = {low, high}
     for a in below:
         for b in above:
-            if not (a.stub and b.stub):
-                continue
             if a.net == b.net:
                 candidates.add(snap(a.x - b.x))
-            else:
+            elif a.stub and b.stub:
                 candidates.update((snap(a.x - b.x - CONFLICT), snap(a.x - b.x + CONFLICT)))
 
     best, first_clash = None, None
