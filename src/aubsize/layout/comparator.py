@@ -1,13 +1,15 @@
-from dataclasses import replace
+from dataclasses import dataclass, replace
 
-from ..circuits import Mos
+from .. import kit
 from ..circuits import comparator as circuit
-from . import Drawing, new_layout, snap, write
-from .route import REACH, TWIST, Channel, RoutingError, strap, twist
-from .tiles import MARGIN, PITCH, RAIL, Pin, Tile, row, tap_bar, transistor
+from . import Drawing, LayoutError, new_layout, snap, write
+from .route import REACH, TWIST, Channel, place, strap, twist
+from .tiles import ACTIVE_ENCLOSURE, CONTACT, MARGIN, PITCH, RAIL, Pin, Tile, lined_up, row, tap_bar, transistor
 
 QUAD = "input_quad"
-GAP = 0.6
+MIRROR_GAP_UM = 0.6
+PMOS_LEAD_UM = 0.5
+MIRROR_CLEARANCE_UM = 1.0
 
 # MIRROR
 # The integrating stage and the latch are drawn as a left half and its mirror image, with
@@ -17,9 +19,6 @@ SWAP = dict(PAIRS + [("latch_p_bar", "latch_n_bar")])
 SWAP.update({value: key for key, value in list(SWAP.items())})
 CROSSING = ["CLK", "tail2", "clk_bar"]
 
-# Left half of the quad: units A A over B B, so that the whole quad is A A B B over B B A A.
-LOWER = ["inp0", "inp1"]
-UPPER = ["inn2", "inn3"]
 EXITS = ["INP", "stage1_p", "tail1"]
 
 CORE_N = ["clock_p_n", "tail1_p", "bar_p_n", "reset_p", "latch_pn"]
@@ -32,21 +31,75 @@ LOGIC_N = ["set_p_nb", "set_p_na", "differ_na", "differ_nb", "valid_bar_n", "val
            "set_n_na", "set_n_nb"]
 
 
-def spacer(width):
-    return Tile(None, snap(width), 0.0, [])
+class SizeError(LayoutError):
+    pass
 
 
-def quad_half(layout, devices):
+@dataclass
+class Block:
+    drawing: Drawing
+    width_um: float
+    channel: Channel
+    bottom_um: float
+    ceiling_um: float
+
+
+def check_sizes(pair, devices):
+    """Raise SizeError unless the kit's PCells draw the quad of pair and every device as given."""
+    problems = []
+    if pair.units_a_side < 2 or pair.units_a_side % 2:
+        problems.append(f"{pair.units_a_side} units a side do not split evenly over the two halves of the quad")
+    grid_um = kit.grid_um()
+    contacted_um = CONTACT + 2 * ACTIVE_ENCLOSURE
+    for mos in devices:
+        if mos.ng < 1:
+            problems.append(f"{mos.name}: finger count {mos.ng} is below the kit's 1")
+            continue
+        kind = {"n": "nmos", "p": "pmos"}[mos.kind]
+        finger_um = round(mos.w / mos.ng, 6)
+        least = [("finger width", finger_um, kit.microns(f"{kind}_minW")),
+                 ("length", mos.l, kit.microns(f"{kind}_minL"))]
+        most = [("width", mos.w, kit.microns(f"{kind}_maxW")), ("length", mos.l, kit.microns(f"{kind}_maxL")),
+                ("finger count", mos.ng, int(kit.rules()[f"{kind}_maxNG"]))]
+        problems += [f"{mos.name}: {what} {value:g} is below the kit's {bound:g}"
+                     for what, value, bound in least if value < bound - 1e-9]
+        problems += [f"{mos.name}: {what} {value:g} is above the kit's {bound:g}"
+                     for what, value, bound in most if value > bound + 1e-9]
+        for what, value_um in (("finger width", finger_um), ("length", mos.l)):
+            if abs(value_um / grid_um - round(value_um / grid_um)) > 1e-6:
+                problems.append(f"{mos.name}: {what} {value_um:g} um is off the {grid_um:g} um grid")
+
+        # The kit's PCell draws a finger narrower than a contact and its enclosure with no
+        # contacts unless its width is a whole number of 10 nm steps.
+        if finger_um < contacted_um and abs(finger_um * 100 - round(finger_um * 100)) > 1e-6:
+            problems.append(f"{mos.name}: finger width {finger_um:g} um, below {contacted_um:g} um, "
+                            "is no multiple of 0.01 um")
+    if problems:
+        raise SizeError(f"the comparator can't be drawn with {pair}: " + "; ".join(problems))
+
+
+def spacer(width_um):
+    return Tile(None, snap(width_um), 0.0, [])
+
+
+def quad_rows(pair):
+    """Units of the lower and upper rows of the left half, so that the quad is A A B B over B B A A."""
+    half = pair.units_a_side // 2
+    return [f"inp{k}" for k in range(half)], [f"inn{k}" for k in range(half, pair.units_a_side)]
+
+
+def quad_half(layout, devices, pair):
     """Left half of the input quad inside its guard ring, whose lower bar is the row rail."""
     dummy = replace(devices["inp0"], name="dummy", drain="VSS", gate="VSS", source="VSS")
     dummy_tile = transistor(layout, dummy, "VSS", "input_dummy")
 
     def unit_row(name, names):
-        tiles = [dummy_tile] + [transistor(layout, devices[n], "VSS") for n in names] + [spacer(GAP)]
+        tiles = [dummy_tile] + [transistor(layout, devices[n], "VSS") for n in names] + [spacer(MIRROR_GAP_UM)]
         return row(layout, name, tiles, "VSS", "n", draw_rail=False)
 
-    lower = unit_row("input_lower", LOWER)
-    upper = unit_row("input_upper", UPPER)
+    lower_names, upper_names = quad_rows(pair)
+    lower = unit_row("input_lower", lower_names)
+    upper = unit_row("input_upper", upper_names)
     width = RAIL + lower.width
 
     exits = [Pin(net, RAIL + MARGIN + 0.3 + k * PITCH, 0.0, via=False) for k, net in enumerate(EXITS)]
@@ -77,42 +130,35 @@ def quad_half(layout, devices):
     return Tile(drawing, width, height, pins)
 
 
-def core(layout, devices):
+def core(layout, devices, pair):
     """The left half of the integrating stage and latch, with its channel and PMOS row."""
-    quad = quad_half(layout, devices)
+    quad = quad_half(layout, devices, pair)
     side = [transistor(layout, devices[n], "VSS") for n in CORE_N]
     nmos = row(layout, "core_nmos", side + [quad], "VSS", "n", open_right=True)
-    half = nmos.width
+    half_um = nmos.width
     pmos_tiles = [transistor(layout, devices[n], "VDD") for n in CORE_P]
-    pmos_width = sum(t.width for t in pmos_tiles)
+    pmos_um = snap(sum(t.width for t in pmos_tiles))
 
-    points = [Pin(net, half, 0.0, stub=False) for net in CROSSING]
-    points += [Pin(net, half - TWIST, 0.0, stub=False) for pair in PAIRS for net in pair]
-    points += [Pin(net, half - offset, 0.0, stub=False) for net, offset in STRAPS.items()]
+    points = [Pin(net, half_um, 0.0, stub=False) for net in CROSSING]
+    points += [Pin(net, half_um - TWIST, 0.0, stub=False) for nets in PAIRS for net in nets]
+    points += [Pin(net, half_um - offset, 0.0, stub=False) for net, offset in STRAPS.items()]
+    below = nmos.pins + points
 
     # PMOS ROW PLACEMENT
-    # Slide the row until no two stubs of the channel block each other.
-    channel = None
-    lead = 0.5
-    while channel is None:
-        if lead + pmos_width > half - 1.0:
-            raise RoutingError("no placement of the core PMOS row routes the core channel")
-        tiles = [spacer(lead)] + pmos_tiles + [spacer(half - lead - pmos_width)]
-        pmos = row(layout, "core_pmos", tiles, "VDD", "p", open_right=True)
-        try:
-            channel = Channel(nmos.pins + points, pmos.pins, PAIRS)
-        except RoutingError:
-            layout.delete_cell(pmos.drawing.cell.cell_index())
-            lead = snap(lead + 0.25)
+    last_um = half_um - MIRROR_CLEARANCE_UM - pmos_um
+    lead_um = place(below, lined_up(pmos_tiles)[1], PMOS_LEAD_UM, last_um, PAIRS)
+    tiles = [spacer(lead_um)] + pmos_tiles + [spacer(half_um - lead_um - pmos_um)]
+    pmos = row(layout, "core_pmos", tiles, "VDD", "p", open_right=True)
+    channel = Channel(below, pmos.pins, PAIRS)
 
     drawing = Drawing(layout, "core_half")
     drawing.place(nmos.drawing.cell, 0, 0)
-    bottom = nmos.height
-    ceiling = bottom + channel.height + pmos.height
-    drawing.place(pmos.drawing.cell, 0, ceiling, flip="y")
-    above = [p.moved(dy=ceiling - 2 * p.y) for p in pmos.pins]
-    channel.draw(drawing, bottom, nmos.pins + points, above)
-    return drawing, half, ceiling, channel, bottom
+    bottom_um = nmos.height
+    ceiling_um = bottom_um + channel.height + pmos.height
+    drawing.place(pmos.drawing.cell, 0, ceiling_um, flip="y")
+    above = [p.moved(dy=ceiling_um - 2 * p.y) for p in pmos.pins]
+    channel.draw(drawing, bottom_um, below, above)
+    return Block(drawing, half_um, channel, bottom_um, ceiling_um)
 
 
 def logic(layout, devices, straps):
@@ -120,27 +166,24 @@ def logic(layout, devices, straps):
     pmos_tiles = [transistor(layout, devices[n], "VDD") for n in LOGIC_P]
     nmos_tiles = [transistor(layout, devices[n], "VSS") for n in LOGIC_N]
     pmos = row(layout, "logic_pmos", pmos_tiles, "VDD", "p")
-    points = [Pin(net, x, 0.0, stub=False) for net, x in straps]
-    for attempt in range(60):
-        lead = snap(0.25 * attempt)
-        nmos = row(layout, "logic_nmos", [spacer(lead)] + nmos_tiles, "VSS", "n")
-        try:
-            channel = Channel(pmos.pins + points, nmos.pins)
-            break
-        except RoutingError:
-            layout.delete_cell(nmos.drawing.cell.cell_index())
-    else:
-        raise RoutingError("no placement of the logic NMOS row routes the logic channel")
+    below = pmos.pins + [Pin(net, x, 0.0, stub=False) for net, x in straps]
+
+    # NMOS ROW PLACEMENT
+    # The two rows are equally wide. The NMOS row may move right by up to its widest tile,
+    # which widens the block by as much.
+    last_um = max(t.width for t in nmos_tiles)
+    lead_um = place(below, lined_up(nmos_tiles)[1], 0.0, last_um)
+    nmos = row(layout, "logic_nmos", [spacer(lead_um)] + nmos_tiles, "VSS", "n")
+    channel = Channel(below, nmos.pins)
 
     drawing = Drawing(layout, "logic")
     drawing.place(pmos.drawing.cell, 0, 0)
-    bottom = pmos.height
-    ceiling = bottom + channel.height + nmos.height
-    drawing.place(nmos.drawing.cell, 0, ceiling, flip="y")
-    above = [p.moved(dy=ceiling - 2 * p.y) for p in nmos.pins]
-    channel.draw(drawing, bottom, pmos.pins + points, above)
-    width = max(pmos.width, nmos.width)
-    return drawing, channel, bottom, ceiling, width
+    bottom_um = pmos.height
+    ceiling_um = bottom_um + channel.height + nmos.height
+    drawing.place(nmos.drawing.cell, 0, ceiling_um, flip="y")
+    above = [p.moved(dy=ceiling_um - 2 * p.y) for p in nmos.pins]
+    channel.draw(drawing, bottom_um, below, above)
+    return Block(drawing, max(pmos.width, nmos.width), channel, bottom_um, ceiling_um)
 
 
 def logic_span(devices):
@@ -149,49 +192,53 @@ def logic_span(devices):
                for names, rail in ((LOGIC_P, "VDD"), (LOGIC_N, "VSS")))
 
 
-def build(path):
+def build(path, pair=None):
+    """Draw the comparator around pair, by default the drawn pair of design/sizes.json, into path."""
+    pair = pair or circuit.drawn_pair()
+    devices = {m.name: m for m in circuit.devices(pair)}
+    check_sizes(pair, devices.values())
+
     layout = new_layout()
-    devices = {m.name: m for m in circuit.devices()}
-    half, centre, ceiling, channel, bottom = core(layout, devices)
+    half = core(layout, devices, pair)
+    centre_um, channel = half.width_um, half.channel
     top = Drawing(layout, "comparator")
-    top.place(half.cell, 0, 0)
-    top.place(half.cell, 2 * centre, 0, flip="x")
+    top.place(half.drawing.cell, 0, 0)
+    top.place(half.drawing.cell, 2 * centre_um, 0, flip="x")
 
     # CROSSINGS
     for lower, upper in ((a, b) if channel.level[a] < channel.level[b] else (b, a) for a, b in PAIRS):
-        twist(top, centre, channel.y(lower, bottom), channel.y(upper, bottom))
+        twist(top, centre_um, channel.y(lower, half.bottom_um), channel.y(upper, half.bottom_um))
 
     # VALID LOGIC ABOVE THE CENTRE
     straps = []
     for net, offset in STRAPS.items():
-        core_y = channel.y(net, bottom)
-        straps += [(net, centre - offset, core_y), (SWAP[net], centre + offset, core_y)]
-    left = snap(centre - logic_span(devices) / 2)
-    block, logic_channel, logic_bottom, logic_ceiling, logic_width = logic(
-        layout, devices, [(net, x - left) for net, x, _ in straps])
-    base = ceiling + 0.1
-    top.place(block.cell, left, base)
-    top.rect("Metal1", left, ceiling - RAIL / 2, left + logic_width, base + RAIL / 2)
+        core_y = channel.y(net, half.bottom_um)
+        straps += [(net, centre_um - offset, core_y), (SWAP[net], centre_um + offset, core_y)]
+    left_um = snap(centre_um - logic_span(devices) / 2)
+    block = logic(layout, devices, [(net, x - left_um) for net, x, _ in straps])
+    base_um = half.ceiling_um + 0.1
+    top.place(block.drawing.cell, left_um, base_um)
+    top.rect("Metal1", left_um, half.ceiling_um - RAIL / 2, left_um + block.width_um, base_um + RAIL / 2)
     for net, x, core_y in straps:
-        strap(top, x, core_y, base + logic_channel.y(net, logic_bottom))
+        strap(top, x, core_y, base_um + block.channel.y(net, block.bottom_um))
 
     # SUPPLIES
-    summit = base + logic_ceiling
+    summit_um = base_um + block.ceiling_um
     top.rect("Metal1", -1.0, 0, 0, RAIL)
-    top.rect("Metal1", -1.0, summit - RAIL, left, summit)
-    top.rect("Metal2", -0.6, RAIL / 2 - REACH, -0.4, summit - RAIL / 2 + REACH)
-    for y in (RAIL / 2, summit - RAIL / 2):
+    top.rect("Metal1", -1.0, summit_um - RAIL, left_um, summit_um)
+    top.rect("Metal2", -0.6, RAIL / 2 - REACH, -0.4, summit_um - RAIL / 2 + REACH)
+    for y in (RAIL / 2, summit_um - RAIL / 2):
         top.centred("Metal1", -0.5, y, 0.29, 0.32)
         top.centred("Via1", -0.5, y, 0.19, 0.19)
 
     # PORTS
     for net in ("INP", "INN", "CLK"):
         low, high = channel.span(net)
-        top.label("Metal3", net, (low + min(high, centre)) / 2, channel.y(net, bottom))
+        top.label("Metal3", net, (low + min(high, centre_um)) / 2, channel.y(net, half.bottom_um))
     for net in ("OUTP", "OUTN", "VALID"):
-        low, high = logic_channel.span(net)
-        top.label("Metal3", net, left + (low + high) / 2, base + logic_channel.y(net, logic_bottom))
+        low, high = block.channel.span(net)
+        top.label("Metal3", net, left_um + (low + high) / 2, base_um + block.channel.y(net, block.bottom_um))
     top.label("Metal1", "VSS", 1.0, RAIL / 2)
-    top.label("Metal1", "VDD", 1.0, ceiling - RAIL / 2)
+    top.label("Metal1", "VDD", 1.0, half.ceiling_um - RAIL / 2)
     write(layout, path)
     return top
