@@ -12,9 +12,9 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 AUBSIZE := PYTHONPATH=src $(PYTHON) -m aubsize
 CELLS := comparator
-BENCHES := decision
+BENCHES := decision offset
 
-.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean
+.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc
 
 all: signoff
 
@@ -60,6 +60,16 @@ test-model: $(VENV)/installed
 signoff: devices size netlist layout benches check-layout
 	signoff run signoff/sar_adc.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# MONTE CARLO
+# Outside CI. The offset bench on 200 mismatch samples at the typical corner, reported in doc/runs.
+MC_SAMPLES := 200
+MC_SIM := signoff sim signoff/sar_adc.toml offset --corner tt_27 --samples $(MC_SAMPLES) --out build/mc
+
+mc: layout benches
+	$(MC_SIM)
+	PYTHONPATH=src $(PYTHON) -m aubsize.benches.offset_mc build/mc/spec/offset --samples $(MC_SAMPLES) \
+	  --corner tt_27 --command "$(MC_SIM)" --csv doc/runs/offset_mc.csv --rst doc/runs/offset_mc.rst
 
 clean:
 	rm -rf build

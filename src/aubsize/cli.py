@@ -13,7 +13,7 @@ from .sizing.spice import SpiceError
 from .sizing.switch import SwitchError
 
 CELLS = ["comparator"]
-BENCHES = ["decision"]
+BENCHES = ["decision", "offset"]
 
 
 def _netlist(cell):
@@ -27,8 +27,8 @@ def _layout(cell, path):
 
 
 def _deck(name):
-    from .benches import decision
-    return {"decision": decision.deck}[name]()
+    from .benches import decision, offset
+    return {"decision": decision.deck, "offset": offset.deck}[name]()
 
 
 def _write(path, text):
