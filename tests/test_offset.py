@@ -271,7 +271,7 @@ def test_table_names_its_generator():
 
 
 # HAND ESTIMATE
-def test_estimate_adds_the_latch_through_the_integrator_gain():
+def test_estimate_adds_the_enable_pair_through_the_integrator_gain():
     found = hand.estimate()
     pair = circuit.drawn_pair()
     assert found.pair_mv == pytest.approx(mismatch.pair_sigma_v(mismatch.threshold_coefficient("sg13_lv_nmos"),
@@ -279,8 +279,52 @@ def test_estimate_adds_the_latch_through_the_integrator_gain():
     enable = next(m for m in circuit.devices() if m.name == "enable_p")
     assert found.enable_mv == pytest.approx(mismatch.pair_sigma_v(mismatch.threshold_coefficient("sg13_lv_pmos"),
                                                                     enable.w * enable.l) * 1e3)
-    latch = math.hypot(found.enable_mv, found.reset_mv) / found.gain
-    assert found.total_mv == pytest.approx(math.hypot(found.pair_mv, latch))
+    assert found.total_mv == pytest.approx(math.hypot(found.pair_mv, found.enable_mv / found.gain))
+
+
+def test_pair_of_two_models_fails():
+    parts = {m.name: m for m in circuit.devices()}
+    with pytest.raises(design.DesignError, match="mixes"):
+        hand._pelgrom_mv([parts["enable_p"], parts["reset_p"]])
+
+
+# GATE SHIFTS
+EXTRACTED = """.subckt comparator INP INN CLK OUTP OUTN VALID VDD VSS
+X1 stack_p stage1_p__a_1t2 tail2__a_3t1 VDD__label1xt2 sg13_lv_pmos ad=0.1p w=0.6u l=0.13u pre_layout=0
+X2 tail2 stage1_p stack_p__b VDD sg13_lv_pmos w=0.4u l=0.13u
+X3 stack_n stage1_n tail2 VDD sg13_lv_pmos w=1u l=0.13u
+X4 latch_p stage1_p VSS VSS sg13_lv_nmos w=1u l=0.13u
+C1 stage1_p__a_1t2 VSS 1f
+.ends comparator
+"""
+
+
+def enable():
+    return [m for m in circuit.devices() if m.name == "enable_p"]
+
+
+def test_fingers_of_a_device_are_found_by_their_nets():
+    assert hand.matching(EXTRACTED.splitlines(), enable()) == [1, 2]
+
+
+def test_missing_finger_fails():
+    lines = [line for line in EXTRACTED.splitlines() if not line.startswith("X2 ")]
+    with pytest.raises(design.DesignError, match="um2 of gate"):
+        hand.matching(lines, enable())
+
+
+def test_device_without_sizes_fails():
+    lines = EXTRACTED.replace("w=0.4u l=0.13u", "w=0.4u").splitlines()
+    with pytest.raises(design.DesignError, match="no w and l"):
+        hand.matching(lines, enable())
+
+
+def test_shifted_netlist_moves_only_the_chosen_gates():
+    text = hand.shifted(EXTRACTED, enable(), 0.02)
+    assert "X1 stack_p stage1_p__a_1t2_shifted_X1 tail2__a_3t1" in text
+    assert "Vshift_X1 stage1_p__a_1t2_shifted_X1 stage1_p__a_1t2 0.02" in text
+    assert "Vshift_X2 stage1_p_shifted_X2 stage1_p 0.02" in text
+    assert "X3 stack_n stage1_n tail2 VDD" in text and "X4 latch_p stage1_p VSS" in text
 
 
 def test_unknown_corner_fails():

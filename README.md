@@ -22,7 +22,9 @@ Two commands on a fresh clone do all of it.
 `make` creates a local Python environment in `.venv` the first time and installs the package
 into it. `make layout` builds the GDS alone, `make update` rewrites the committed netlists,
 device table and sizes from their generators, and `make check-layout` runs the guard-ring
-check. `make test-model` runs the proof of the converter model alone.
+check. `make test-model` runs the proof of the converter model alone. `make mc`, which CI
+does not run, simulates the comparator offset on 200 mismatch samples and writes
+`doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`.
 
     aubsize predict INL_FILE --samples 4096 --periods 1001 --jitter-s 1e-12 --noise-lsb 0.2
 
