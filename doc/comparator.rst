@@ -257,5 +257,200 @@ the CLK input over two periods, halved.
      - 375
 
 The sense holds at ±0.5 LSB at every corner, so the offset that the drawn wiring leaves is
-below 1.17 mV. Offset from device mismatch, kickback and the comparator noise have no bench
-yet (aubsize:bench:offset, aubsize:bench:noise, aubsize:bench:kickback).
+below 1.17 mV. The offset bench below measures it. Kickback and the comparator noise have no
+bench yet (aubsize:bench:noise, aubsize:bench:kickback).
+
+Offset
+------
+
+The offset bench (``aubsize.benches.offset``) finds the trip point of the extracted
+comparator, the difference INP − INN at which the decision turns from OUTN to OUTP. A
+positive offset means that INP must lie that far above INN for OUTP. One ngspice run holds
+one mismatch sample, and its control section searches by bisection.
+
+- Each step sets the input difference with ``alterparam``, resets the circuit and runs one
+  decision at a common mode of 0.6 V. CLK rises 0.1 ns after the operating point, and OUTP,
+  OUTN and VALID are read 6 ns after the edge, inside the high phase of the 16 MHz clock.
+- The search decides at both ends of ±8 LSB (±18.75 mV) first and then halves the bracket
+  10 times, to 36.6 µV. That is 12 transients of 6.2 ns, about 4.1 s of CPU time a run.
+- The output latch starts each step holding OUTN high, as a decision leaves it. Left to the
+  operating point it sat balanced between its states, and its fall to one side during the
+  decision kicked the latch nodes, so that the schematic tripped at −0.24 mV and not at
+  zero. Started from OUTP high, the extracted comparator trips at the same 0.128 mV at
+  tt_27.
+- The post script reads the logged steps back. It fails unless every step decided (VALID
+  high, OUTP and OUTN at opposite rails), OUTN wins at the lower end and OUTP at the upper,
+  every later step lies inside the bracket of the steps before it, and the last bracket is
+  no wider than 36.6 µV. It prints the middle of that bracket as ``offset_mv``. A trip point
+  outside the range fails the run and never reads as an end of the range.
+
+For a row with ``samples = N``, signoff runs the deck once for each sample with
+``.option seed`` from 1 to N, and loads the kit's mismatch sections (``mos_tt_mismatch`` of
+``cornerMOSlv.lib``, and the ``_mismatch`` sections of the resistor, capacitor and HBT
+libraries) in place of the typical ones. There every sg13_lv_nmos and sg13_lv_pmos draws
+four Gaussian deviations.
+
+.. list-table:: Mismatch of one device in the kit's model, W and L in µm
+   :header-rows: 1
+
+   * - parameter
+     - NMOS
+     - PMOS
+   * - threshold, delvto
+     - 3.9 mV / √(W L)
+     - 2.2 mV / √(W L)
+   * - current factor, factuo
+     - 0.5 % / √(W L)
+     - 0.33 % / √(W L)
+   * - W
+     - 4 nm
+     - 4 nm
+   * - L
+     - 2 nm
+     - 2 nm
+
+We printed the delvto of three devices of seed 3 before and after an ``alterparam`` and
+``reset`` in one run by hand, and they were equal, so a search keeps its sample. The
+extracted netlist gives each finger of the input pair as a device of its own, which leaves
+the gate area of a side unchanged.
+
+.. list-table:: Offset rows, all stretch rows on the figure offset.offset_mv
+   :header-rows: 1
+
+   * - row
+     - runs
+     - bounds (mV)
+     - reason
+   * - offset_sigma_mv
+     - 40 samples at tt_27, sigma
+     - at most 2
+     - the locked specification
+   * - offset_mean_mv
+     - 40 samples at tt_27, mean
+     - −1.5 to 1.5
+     - the nominal bound widened by 0.5 mV, the spread of a 40-sample mean
+   * - offset_nominal_mv
+     - no mismatch, every corner
+     - −1 to 1
+     - under half an LSB and half the sigma target
+
+Results
+~~~~~~~
+
+The rows come from ``signoff run signoff/sar_adc.toml`` at commit ffd7092, and the 200
+samples from ``make mc`` at the same commit (``doc/runs/offset_mc.rst``, every sample in
+``doc/runs/offset_mc.csv``).
+
+.. list-table:: Offset of the extracted comparator, commit ffd7092
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sigma, 40 samples
+     - 4.37 mV (row missed, at most 2)
+   * - mean, 40 samples
+     - 0.25 mV
+   * - sigma, 200 samples
+     - 4.23 mV, 95 % interval 3.85 to 4.69 mV
+   * - mean, 200 samples
+     - 0.44 mV, 95 % interval −0.15 to 1.03 mV
+   * - largest of 200
+     - 13.2 mV (seed 168)
+   * - nominal at tt_27, tt_m40, tt_85, ff_m40, ff_85
+     - 0.128 mV
+   * - nominal at ss_m40, ss_85
+     - 0.092 mV
+
+Without mismatch the comparator trips at 0.09 to 0.13 mV at every corner, so the wiring
+leaves little systematic offset. The sigma misses the stretch row by a factor of two.
+
+Hand calculation
+~~~~~~~~~~~~~~~~
+
+``python -m aubsize.sizing.offset`` estimates the sigma from the kit's threshold coefficients
+(read by ``aubsize.sizing.mismatch``) and the drawn sizes.
+
+- The input pair adds its Pelgrom sigma, √2 A\ :sub:`VT` / √(W L) with W L the gate area of
+  a side.
+- The enable PMOS have their gates on the integrator nodes, so their Pelgrom sigma adds to the
+  integrator difference and reaches the input divided by the integrator gain.
+- The gain is the drawn pair's gm/Id at its evaluation bias (an ngspice operating point with
+  the drains at mid supply) times the fall of the integrator nodes until the latch takes over.
+  The latch takes over once the enable PMOS conduct, one PMOS threshold below VDD, read from
+  the device table at L = 0.13 µm.
+
+With ``--extracted`` the command also checks the gain by simulation. It raises the gates of
+the INP-side device of each latch pair by 20 mV through a source in the extracted netlist,
+and the offset bench finds how far the trip point moves at tt_27 without mismatch. Each
+pair's share at the input is its Pelgrom sigma times that shift over 20 mV. With ``--values``
+it holds the estimate against the 40-sample sigma of a signoff run, and fails outside 0.7 to
+1.4.
+
+The figures below come from this command at commit 4fa152d, on the signoff run of ffd7092.
+
+::
+
+    python -m aubsize.sizing.offset --extracted build/extracted/comparator.spice \
+        --values build/signoff/sar_adc/spec/values.csv
+
+.. list-table:: Hand estimate at tt_27
+   :header-rows: 1
+
+   * - term
+     - value
+   * - input pair, 3.2 µm² a side
+     - 3.08 mV
+   * - gm/Id at evaluation
+     - 17.95 /V
+   * - fall until the latch takes over
+     - 0.411 V
+   * - integrator gain
+     - 7.38
+   * - enable pair, 0.13 µm² a side, at the integrator nodes
+     - 8.63 mV
+   * - enable pair at the input
+     - 1.17 mV
+   * - estimate
+     - 3.30 mV
+   * - 40-sample sigma over the estimate
+     - 1.33
+   * - 200-sample sigma over the estimate
+     - 1.28
+
+.. list-table:: Gate shifts of 20 mV on the extracted comparator
+   :header-rows: 1
+
+   * - pair
+     - trip point moves by
+     - share at the input
+   * - enable PMOS
+     - 2.856 mV, a gain of 7.00
+     - 1.23 mV
+   * - reset NMOS
+     - −0.110 mV
+     - 0.08 mV
+   * - cross-coupled latch PMOS
+     - 1.831 mV
+     - 0.79 mV
+   * - cross-coupled latch NMOS
+     - 0.842 mV
+     - 0.64 mV
+   * - input pair and all four, root sum square
+     -
+     - 3.47 mV
+
+We first took the fall until the reset NMOS let go of the latch nodes (0.78 V, a gain of 14)
+and counted the reset pair beside the enable pair. The gate shifts showed that the reset pair
+hardly moves the trip point and that the enable pair acts through a gain of 7.0, so the
+estimate now ends the integration where the enable devices conduct.
+
+The simulated sigma lies 1.28 to 1.33 times above the estimate, inside the band. The
+estimate counts threshold mismatch only, and two parts of the kit's model lie outside it.
+The cross-coupled pairs add 0.8 and 0.6 mV. The current factor, W and L vary as well, and
+an L sigma of 2 nm is 1.5 % of the 0.13 µm latch devices and 1 % of each 0.2 µm finger of
+the pair.
+
+With the larger pair of about 7.6 µm² a side, the pair's threshold term falls to about
+2.0 mV. The latch pairs keep their 1.6 mV of threshold terms at the present gain, so the
+total would stay near 2.6 mV, still above the 2 mV row. The enable and cross-coupled devices
+need a larger area too, or the integrator a larger gain.
