@@ -14,7 +14,7 @@ AUBSIZE := PYTHONPATH=src $(PYTHON) -m aubsize
 CELLS := comparator
 BENCHES := decision offset
 
-.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc
+.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc plots
 
 all: signoff
 
@@ -70,6 +70,12 @@ mc: layout benches
 	$(MC_SIM)
 	PYTHONPATH=src $(PYTHON) -m aubsize.benches.offset_mc build/mc/spec/offset --samples $(MC_SAMPLES) \
 	  --corner tt_27 --command "$(MC_SIM)" --csv doc/runs/offset_mc.csv --rst doc/runs/offset_mc.rst
+
+# PLOTS
+# Outside CI, so that CI needs no plotting package.
+plots: $(VENV)/installed
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[plots]'
+	PYTHONPATH=src $(PYTHON) -m aubsize.plots
 
 clean:
 	rm -rf build

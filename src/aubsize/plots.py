@@ -1,0 +1,81 @@
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import design
+from .benches import MeasurementError
+from .sizing import offset
+
+WIDTH_IN = 5.0
+HEIGHT_IN = 3.2
+DPI = 110
+
+
+def _pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def offsets(path):
+    """Offsets in mV of the committed Monte Carlo table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    rows = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+    reader = csv.DictReader(rows)
+    if reader.fieldnames != ["seed", "offset_mv"]:
+        raise MeasurementError(f"{path} has the columns {reader.fieldnames}, not seed and offset_mv")
+    try:
+        values = [float(row["offset_mv"]) for row in reader]
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{path} holds an offset that is not a number") from None
+    if len(values) < 3:
+        raise MeasurementError(f"{path} holds {len(values)} offsets, too few for a histogram")
+    return np.array(values)
+
+
+def offset_histogram(table, out, estimate_mv=None):
+    values = offsets(table)
+    sigma = float(np.std(values, ddof=1))
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    bins = np.linspace(-4 * sigma, 4 * sigma, 33)
+    axes.hist(values, bins=bins, color="0.75", edgecolor="0.3", label=f"{len(values)} samples")
+    grid = np.linspace(bins[0], bins[-1], 200)
+    scale = len(values) * (bins[1] - bins[0])
+    mean = float(np.mean(values))
+    axes.plot(grid, scale * np.exp(-0.5 * ((grid - mean) / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi)),
+              color="k", label=f"sigma {sigma:.2f} mV")
+    if estimate_mv:
+        axes.plot(grid, scale * np.exp(-0.5 * (grid / estimate_mv) ** 2) / (estimate_mv * math.sqrt(2 * math.pi)),
+                  color="k", linestyle="--", label=f"Pelgrom {estimate_mv:.2f} mV")
+    axes.set_xlabel("input offset (mV)")
+    axes.set_ylabel("samples a bin")
+    axes.legend(frameon=False, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m aubsize.plots")
+    parser.add_argument("--offsets", default=str(design.ROOT / "doc" / "runs" / "offset_mc.csv"))
+    parser.add_argument("--out", default=str(design.ROOT / "doc"))
+    arguments = parser.parse_args(argv)
+    try:
+        estimate = offset.estimate().total_mv
+        offset_histogram(arguments.offsets, Path(arguments.out) / "offset_histogram.png", estimate)
+    except (MeasurementError, design.DesignError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
