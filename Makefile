@@ -14,7 +14,7 @@ AUBSIZE := PYTHONPATH=src $(PYTHON) -m aubsize
 CELLS := comparator
 BENCHES := decision offset
 
-.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc plots
+.PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc plots check-offset
 
 all: signoff
 
@@ -57,9 +57,14 @@ test: $(VENV)/installed
 test-model: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_model_proof.py
 
+# The Pelgrom hand estimate against the 40-sample offset sigma of the run above.
+check-offset:
+	PYTHONPATH=src $(PYTHON) -m aubsize.sizing.offset --values build/signoff/sar_adc/spec/values.csv
+
 signoff: devices size netlist layout benches check-layout
 	signoff run signoff/sar_adc.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	$(MAKE) check-offset
 
 # MONTE CARLO
 # Outside CI. The offset bench on 200 mismatch samples at the typical corner, reported in doc/runs.

@@ -24,7 +24,8 @@ into it. `make layout` builds the GDS alone, `make update` rewrites the committe
 device table and sizes from their generators, and `make check-layout` runs the guard-ring
 check. `make test-model` runs the proof of the converter model alone. `make mc`, which CI
 does not run, simulates the comparator offset on 200 mismatch samples and writes
-`doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`.
+`doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`. `make plots`, which installs
+matplotlib and is not run by CI either, draws the PNG figures of the notes from those runs.
 
     aubsize predict INL_FILE --samples 4096 --periods 1001 --jitter-s 1e-12 --noise-lsb 0.2
 
@@ -37,8 +38,8 @@ The model is described in `doc/model.rst` and the sizing in `doc/sizing.rst`.
 - the IHP SG13G2 process kit under `PDK_ROOT` (default `/opt/pdk`). The Makefile sets
   `PDK=ihp-sg13g2`, since the machine's default kit is another one.
 - the sign-off command `signoff`
-- Python 3.11 with the packages the code imports (numpy, scipy, klayout, and pytest for the
-  tests). sympy joins the list when code that needs it is written.
+- Python 3.11 with the packages the code imports (numpy, scipy, klayout, pytest for the tests
+  and matplotlib for `make plots`). sympy joins the list when code that needs it is written.
 
 ## Sign-off
 
