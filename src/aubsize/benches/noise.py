@@ -1,0 +1,466 @@
+import json
+import math
+import os
+import re
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import design
+from ..circuits import comparator as circuit
+from ..sizing import spice
+from . import (MeasurementError, crossing, extracted, main_guard, read_table, run_folder, scurve, sources, supply,
+               value_at)
+from .decision import EDGE_NS, timing
+
+# NOISE SOURCES
+NOISE_STEP = 50e-12
+WHITE_HZ = 1e9
+# The window ends at this many times the decision time at the design overdrive, past the
+# slowest decision of the S-curve, whose input lies close to the trip point.
+WINDOW_RATIO = 2.5
+# The integration time must hold this many noise steps, or the straight lines between the
+# samples would lose a visible part of the noise that the integrator sees.
+LEAST_STEPS = 8
+FLICKER_SWEEP = (1e3, 1e10)
+
+# COUNTS
+SCURVE_DECISIONS = 800
+SCURVE_SIGMAS = 1.5
+SEARCH_DECISIONS = 24
+SEARCH_SPAN_LSB = 2.0
+SEARCH_SIGMAS = 3.0
+SEARCH_SHORT = 40
+SEARCH_REFINEMENTS = 2
+# Spread of the prior on memory over sigma in the fit of the coarse ladder, whose decisions
+# often separate without scatter.
+SEARCH_LEAN = 3.0
+SIGMA_FLOOR_LSB = 0.02
+RUN_DECISIONS = 40
+KICKBACK_DECISIONS = 8
+
+# TIMING
+START = 10e-9
+# The inputs move this long before a rising edge, while the comparator is held in reset.
+INPUT_LEAD = 15e-9
+INPUT_RAMP = 1e-9
+
+
+@dataclass(frozen=True)
+class Context:
+    folder: Path
+    header: Path
+    netlist: Path
+    corner: str
+    vdd: float
+    period: float
+    high: float
+    rng: np.random.Generator
+
+
+@dataclass(frozen=True)
+class Profile:
+    """The noiseless decision at zero input whose operating points the noise sources follow,
+    and the slower of two noiseless decisions at the design overdrive."""
+    time: np.ndarray
+    voltages: dict
+    edge: float
+    reference: float
+    integration: float
+
+    def at(self, node, offsets):
+        return np.interp(self.edge + np.asarray(offsets), self.time, self.voltages[node.lower()])
+
+    @property
+    def window(self):
+        """Offsets from the start of the rising edge at which the noise is sampled."""
+        points = math.ceil(round(WINDOW_RATIO * self.reference / NOISE_STEP, 6)) + 1
+        return NOISE_STEP * np.arange(points)
+
+
+def signoff_file(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    path = Path(value)
+    if not path.is_file():
+        raise MeasurementError(f"{name} names {path}, which is missing")
+    return path.resolve()
+
+
+def context():
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise MeasurementError("SIGNOFF_CORNER is not set")
+    seed = zlib.crc32(f"{os.environ.get('SIGNOFF_SEED', '')}:{corner}".encode())
+    period, high = timing()
+    return Context(run_folder().resolve(), signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST"), corner,
+                   supply(), period * 1e-9, high * 1e-9, np.random.default_rng(seed))
+
+
+def simulate(deck, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        return spice.run(deck, folder)
+    except spice.SpiceError as error:
+        raise MeasurementError(f"{folder.name}: {error}") from None
+
+
+def head(title, setup, netlist, options="klu"):
+    return f"""* {title}, written by aubsize.benches.noise
+.include {setup.header}
+.include {netlist}
+.param period={setup.period * 1e9:.4f}n high={setup.high * 1e9:.4f}n edge={EDGE_NS}n start={START * 1e9:.4f}n
+vdd vdd 0 {setup.vdd}
+vss vss 0 0
+vclk clk 0 pulse(0 {setup.vdd} {{start}} {{edge}} {{edge}} {{high-edge}} {{period}})
+xdut inp inn clk outp outn valid vdd vss comparator
+.option {options}
+"""
+
+
+def control(table, columns):
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {table} {' '.join(columns)}
+.endc
+.end
+"""
+
+
+def inputs(levels, edges, common):
+    """PWL sources of INP and INN holding each differential level from the reset before its edge."""
+    points = {+1: [f"0 {common + levels[0] / 2:.7f}"], -1: [f"0 {common - levels[0] / 2:.7f}"]}
+    for before, level, edge in zip(levels, levels[1:], edges[1:]):
+        if level == before:
+            continue
+        move = edge - INPUT_LEAD
+        for sign in (+1, -1):
+            points[sign] += [f"{move * 1e9:.4f}n {common + sign * before / 2:.7f}",
+                             f"{(move + INPUT_RAMP) * 1e9:.4f}n {common + sign * level / 2:.7f}"]
+    return [f"vinp inp 0 pwl({' '.join(points[+1])})", f"vinn inn 0 pwl({' '.join(points[-1])})"]
+
+
+# OPERATING POINTS OF THE EVALUATION PHASE
+def probe(node):
+    """The vector of a node of the comparator, whose ports are the nets of the same names above it."""
+    return f"v({node.lower()})" if node.upper() in circuit.PORTS else f"v(xdut.{node.lower()})"
+
+
+def profile(setup, devices):
+    """Terminal voltages of the noisy devices through a noiseless decision at zero input, after
+    decisions at plus and minus the design overdrive; the first decision of all starts from the
+    operating point, not from a reset, and is not used."""
+    nodes = sorted({node.lower() for device in devices for node in device.nodes})
+    probes = {node: probe(node) for node in nodes}
+    columns = ["v(clk)", "v(valid)"] + sorted(set(probes.values()) - {"v(clk)", "v(valid)"})
+    common = design.choices()["converter"]["common_mode_v"]
+    overdrive = design.choices()["comparator"]["overdrive_lsb"] * design.lsb()
+    edges = START + setup.period * np.arange(4)
+    deck = (head("noiseless decisions at the design overdrive and at zero input", setup, setup.netlist)
+            + "\n".join(inputs([0.0, overdrive, -overdrive, 0.0], edges, common))
+            + f"\n.tran 10p {(edges[-1] + setup.high) * 1e9:.4f}n 0 50p\n" + control("profile.txt", columns))
+    folder = setup.folder / "profile"
+    simulate(deck, folder)
+    data = read_table(folder / "profile.txt", ["time"] + columns)
+    time = data["time"]
+    reference = max(crossing(time, data["v(valid)"], setup.vdd / 2, True, edge, edge + setup.high) - edge
+                    for edge in edges[1:3])
+
+    # The integration ends when the integrator nodes, the input devices' drains, reach a third
+    # of the supply, about where the reset devices let the latch go.
+    edge = edges[-1]
+    drains = [probes[d.schematic_drain.lower()] for d in devices if d.role == "input"]
+    falling = np.mean([data[d] for d in drains], axis=0)
+    middle = edge + EDGE_NS * 1e-9 / 2
+    integration = crossing(time, falling, setup.vdd / 3, False, middle, edge + setup.high) - middle
+    voltages = {node: data[column] for node, column in probes.items()}
+    return Profile(time, voltages, edge, reference, integration)
+
+
+def noise_deck(title, setup, devices, biases):
+    """A deck of copies of devices, each with its terminals on sources and its drain current
+    through a 1 V/A transresistance to an output node."""
+    lines = [f"* {title}, written by aubsize.benches.noise", f".include {setup.header}"]
+    for k, device in enumerate(devices):
+        lines.append(device.card(f"x{k}", [f"d{k}", f"g{k}", f"s{k}", f"b{k}"]))
+        for terminal, value in zip("dgsb", biases[k]):
+            lines.append(f"v{terminal}{k} {terminal}{k} 0 dc {value:.6f}" + (" ac 1" if terminal == "g" else ""))
+        lines.append(f"h{k} o{k} 0 vd{k} 1")
+    return lines
+
+
+def densities(setup, devices, biases, folder):
+    """One-sided drain noise density in A^2/Hz of each device at each of its biases, from .noise
+    at WHITE_HZ. biases[k] holds the drain, gate, source and bulk voltages of device k, each an
+    array with a value for each point."""
+    points = len(biases[0][0])
+    lines = noise_deck("drain noise at its operating points", setup, devices, [[b[0] for b in bias] for bias in biases])
+    lines += [".control", "set num_threads=1"]
+    for i in range(points):
+        for k in range(len(devices)):
+            lines += [f"alter v{terminal}{k} dc = {biases[k][n][i]:.6f}" for n, terminal in enumerate("dgsb")]
+        for k in range(len(devices)):
+            lines += [f"noise v(o{k}) vg{k} lin 1 {WHITE_HZ:g} {WHITE_HZ:g}", f"echo density {i} {k}",
+                      "print onoise_spectrum", "destroy all"]
+    lines += [".endc", ".end", ""]
+    output = simulate("\n".join(lines), folder)
+    found = {(int(i), int(k)): value for i, k, value in
+             re.findall(r"^density (\d+) (\d+)\s*\n\s*onoise_spectrum\s*=\s*(\S+)", output, re.M)}
+    table = np.zeros((len(devices), points))
+    for i in range(points):
+        for k in range(len(devices)):
+            if (i, k) not in found:
+                raise MeasurementError(f"{folder.name}: ngspice printed no density of {devices[k].name} at point {i}")
+            try:
+                table[k, i] = float(found[(i, k)]) ** 2
+            except ValueError:
+                raise MeasurementError(f"{folder.name}: ngspice printed {found[(i, k)]!r} as a density") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{folder.name}: a density is not finite")
+    return table
+
+
+def spectrum(setup, device, bias, folder, sweep):
+    """Drain noise density in A^2/Hz of one device against frequency (a ngspice noise sweep)."""
+    lines = noise_deck("drain noise spectrum", setup, [device], [bias])
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"noise v(o0) vg0 {sweep}", "setplot noise1", "wrdata spectrum.txt onoise_spectrum",
+              ".endc", ".end", ""]
+    simulate("\n".join(lines), folder)
+    data = read_table(folder / "spectrum.txt", ["frequency", "onoise_spectrum"])
+    return data["frequency"], data["onoise_spectrum"] ** 2
+
+
+def flicker_corner(frequency, density, white):
+    """Frequency below which the density exceeds twice the white density."""
+    above = density > 2 * white
+    if not above[0]:
+        raise MeasurementError(f"the density at {frequency[0]:g} Hz is already below twice the white density")
+    if above[-1]:
+        raise MeasurementError("the density stays above twice the white density through the sweep")
+    k = int(np.nonzero(~above)[0][0])
+    slope = math.log(density[k] / density[k - 1]) / math.log(frequency[k] / frequency[k - 1])
+    return frequency[k - 1] * (2 * white / density[k - 1]) ** (1 / slope)
+
+
+def bias_at(profile, device, offset):
+    return [float(profile.at(node, [offset])[0]) for node in device.nodes]
+
+
+def evaluation_bias(profile, device):
+    """Terminal voltages of a device halfway through the integration."""
+    return bias_at(profile, device, EDGE_NS * 1e-9 / 2 + profile.integration / 2)
+
+
+def check_step(profile):
+    if profile.integration < LEAST_STEPS * NOISE_STEP:
+        raise MeasurementError(f"the integration takes {profile.integration * 1e9:.3f} ns, fewer than "
+                               f"{LEAST_STEPS} noise steps of {NOISE_STEP * 1e12:g} ps")
+
+
+# DECISIONS WITH NOISE
+def decide(setup, devices, table, levels, name):
+    """Outputs, the output of the decision before each, and decision times at the given
+    differential input levels. Each ngspice run makes RUN_DECISIONS of them after one decision at
+    zero input without noise."""
+    common = design.choices()["converter"]["common_mode_v"]
+    columns = ["v(clk)", "v(valid)", "v(outp)", "v(outn)"]
+    ones, previous, delays = [], [], []
+    for first in range(0, len(levels), RUN_DECISIONS):
+        part = list(levels[first:first + RUN_DECISIONS])
+        edges = START + setup.period * np.arange(len(part) + 1)
+        lines = []
+        for k, device in enumerate(devices):
+            times, values = sources.windowed(edges[1:], NOISE_STEP, table[k], setup.rng)
+            lines.append(f"inoise{k} {device.drain} {device.source} {sources.pwl(times, values)}")
+        folder = setup.folder / f"{name}_{first // RUN_DECISIONS:02d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        noisy = folder / "comparator_noisy.spice"
+        noisy.write_text(extracted.with_sources(setup.netlist, lines))
+        stop = edges[-1] + setup.high + 2e-9
+        deck = (head(f"{name} decisions {first + 1} to {first + len(part)}", setup, noisy)
+                + "\n".join(inputs([0.0] + part, edges, common))
+                + f"\n.tran 1n {stop * 1e9:.4f}n 0 1n\n" + control("decisions.txt", columns))
+        simulate(deck, folder)
+        data = read_table(folder / "decisions.txt", ["time"] + columns)
+        outputs, times = scurve.decisions(data, setup.vdd, edges, setup.high)
+        noisy.unlink()
+        ones += list(outputs[1:])
+        previous += list(outputs[:-1])
+        delays += list(times[1:])
+    return np.array(ones), np.array(previous), np.array(delays)
+
+
+def levels_about(trip, memory, sigma, count):
+    """Levels of an S-curve, SCURVE_SIGMAS either side of the trip point after a one and of the
+    trip point after a zero, count decisions in all. Without memory they are the two levels of
+    the usual S-curve."""
+    centres = [trip - memory / 2, trip + memory / 2]
+    return np.repeat([c + sign * SCURVE_SIGMAS * sigma for c in centres for sign in (-1, 1)], count // 4)
+
+
+def search(setup, devices, table, lsb):
+    """Trip point, memory and a first sigma from a coarse ladder, a fine ladder around its trip
+    point and short S-curves, each fitted with all decisions before it."""
+    floor = SIGMA_FLOOR_LSB * lsb
+    coarse = np.linspace(-SEARCH_SPAN_LSB, SEARCH_SPAN_LSB, SEARCH_DECISIONS) * lsb
+    record = [np.empty(0), np.empty(0, int), np.empty(0, int), np.empty(0)]
+
+    def stage(levels, name, lean=None):
+        levels = setup.rng.permutation(levels)
+        for k, values in enumerate((levels, *decide(setup, devices, table, levels, name))):
+            record[k] = np.concatenate([record[k], values])
+        return scurve.fit(record[0], record[1], record[2], floor, lean)
+
+    trip, memory, sigma = stage(coarse, "search_a", SEARCH_LEAN)
+    half = max(SEARCH_SIGMAS * sigma + abs(memory) / 2, 1.5 * (coarse[1] - coarse[0]))
+    trip, memory, sigma = stage(trip + np.linspace(-half, half, SEARCH_DECISIONS), "search_b")
+    for k in range(SEARCH_REFINEMENTS):
+        trip, memory, sigma = stage(levels_about(trip, memory, sigma, SEARCH_SHORT), f"search_c{k}")
+    scurve.write(setup.folder / "search.txt", *record)
+    return trip, memory, sigma, record[3]
+
+
+# KICKBACK
+def kickback_steps(time, difference, starts, moves):
+    """Change of the differential input from the start of each decision to the start of the next,
+    less the change across the bottom-plate step between them (moves holds the times just before
+    and just after each step)."""
+    if len(moves) != len(starts) - 1:
+        raise MeasurementError("a bottom-plate step is needed between each two decision starts")
+    steps = []
+    for (begin, end), (before, after) in zip(zip(starts, starts[1:]), moves):
+        if not begin < before < after < end:
+            raise MeasurementError(f"the bottom-plate step at {before:g} s is not between decisions at {begin:g} and {end:g} s")
+        known = value_at(time, difference, after) - value_at(time, difference, before)
+        steps.append(value_at(time, difference, end) - value_at(time, difference, begin) - known)
+    return np.array(steps)
+
+
+def kickback(setup, lsb):
+    """Largest differential kickback step in volts, with each input on the sampled capacitance of
+    its side, floating, and decisions of both signs in turn."""
+    sizes = json.loads((design.ROOT / "design" / "sizes.json").read_text())["capacitor"]
+    units = round(sizes["sampled_pf"] * 1e3 / sizes["unit_ff"])
+    if abs(units * sizes["unit_ff"] - sizes["sampled_pf"] * 1e3) > 0.01 * sizes["sampled_pf"] * 1e3:
+        raise MeasurementError(f"{units} units of {sizes['unit_ff']} fF do not make {sizes['sampled_pf']} pF")
+    side = sizes["unit_side_um"]
+    common = design.choices()["converter"]["common_mode_v"]
+    overdrive = design.choices()["comparator"]["overdrive_lsb"] * lsb
+    edges = START + setup.period * np.arange(KICKBACK_DECISIONS + 2)
+    signs = [1 if j % 2 == 0 else -1 for j in range(len(edges))]
+
+    # BOTTOM PLATES
+    # Each step during the reset moves the top plates from one sign of the overdrive to the other.
+    plates = {+1: [f"0 {common:.6f}"], -1: [f"0 {common:.6f}"]}
+    level = 0.0
+    moves = []
+    for j in range(1, len(edges)):
+        move = edges[j] - INPUT_LEAD
+        step = (signs[j] - signs[j - 1]) * overdrive / 2
+        for sign in (+1, -1):
+            plates[sign] += [f"{move * 1e9:.4f}n {common + sign * level:.6f}",
+                             f"{(move + INPUT_RAMP) * 1e9:.4f}n {common + sign * (level + step):.6f}"]
+        level += step
+        moves.append((move - 1e-9, move + INPUT_RAMP + 1e-9))
+
+    lines = [f"xsample_p{k} inp bottom_p cap_cmim w={side}u l={side}u" for k in range(units)]
+    lines += [f"xsample_n{k} inn bottom_n cap_cmim w={side}u l={side}u" for k in range(units)]
+    lines += [f"vbottom_p bottom_p 0 pwl({' '.join(plates[+1])})", f"vbottom_n bottom_n 0 pwl({' '.join(plates[-1])})",
+              f".ic v(inp)={common + overdrive / 2:.6f} v(inn)={common - overdrive / 2:.6f}"]
+    stop = edges[-1] + 1e-9
+    # With trapezoidal integration this transient stopped on a time step too small at ff_m40.
+    deck = (head(f"kickback onto {units} units of cap_cmim a side", setup, setup.netlist, "klu method=gear")
+            + "\n".join(lines)
+            + f"\n.tran 1n {stop * 1e9:.4f}n 0 1n\n" + control("kickback.txt", ["v(clk)", "v(inp)", "v(inn)"]))
+    folder = setup.folder / "kickback"
+    simulate(deck, folder)
+    data = read_table(folder / "kickback.txt", ["time", "v(clk)", "v(inp)", "v(inn)"])
+    starts = list(edges[1:] - 0.1e-9)
+    steps = kickback_steps(data["time"], data["v(inp)"] - data["v(inn)"], starts, moves[1:])
+    return float(np.max(np.abs(steps))), units
+
+
+# BENCH
+def typical():
+    return os.environ.get("SIGNOFF_PROCESS") == "tt" and os.environ.get("SIGNOFF_TEMP") == "27"
+
+
+def print_curve(corner, search, scurve_record):
+    """The points of an S-curve plot, and of one for each last decision, in the run log."""
+    for name, (levels, ones, previous) in (("s-curve", scurve_record), ("search", search)):
+        print(f"{name} at {corner}: differential input in uV, then ones and decisions in all, "
+              "after a one and after a zero")
+        for level in np.unique(levels):
+            row = f"  {level * 1e6:9.1f}"
+            for chosen in (levels == level, (levels == level) & (previous == 1), (levels == level) & (previous == 0)):
+                row += f" {int(ones[chosen].sum()):4d} {int(chosen.sum()):4d}"
+            print(row)
+
+
+def measure():
+    setup = context()
+    lsb = design.lsb()
+    devices = extracted.noisy(extracted.read(setup.netlist), extracted.schematic_roles())
+
+    # SOURCES
+    shape = profile(setup, devices)
+    check_step(shape)
+    offsets = shape.window
+    biases = [[shape.at(node, offsets) for node in device.nodes] for device in devices]
+    table = densities(setup, devices, biases, setup.folder / "densities")
+    unit = next(d for d in devices if d.role == "input")
+    frequency, density = spectrum(setup, unit, evaluation_bias(shape, unit), setup.folder / "spectrum",
+                                  f"dec 10 {FLICKER_SWEEP[0]:g} {FLICKER_SWEEP[1]:g}")
+    white = float(np.interp(math.log(WHITE_HZ), np.log(frequency), density))
+    corner_hz = flicker_corner(frequency, density, white)
+    if corner_hz > WHITE_HZ / 10:
+        raise MeasurementError(f"the flicker corner {corner_hz:g} Hz is not a decade below {WHITE_HZ:g} Hz")
+
+    # S-CURVE
+    trip, memory, sigma, search_delays = search(setup, devices, table, lsb)
+    levels = setup.rng.permutation(levels_about(trip, memory, sigma, SCURVE_DECISIONS))
+    scurve.write(setup.folder / "scurve.txt", levels, *decide(setup, devices, table, levels, "scurve"))
+    levels, ones, previous, delays = scurve.read(setup.folder / "scurve.txt")
+    found = scurve.estimate(levels, ones, previous)
+    latest = max(search_delays.max(), delays.max())
+    if latest > offsets[-1]:
+        raise MeasurementError(f"a decision took {latest * 1e9:.3f} ns, past the noise window of "
+                               f"{offsets[-1] * 1e9:.3f} ns")
+    if typical():
+        print_curve(setup.corner, scurve.read(setup.folder / "search.txt")[:3], (levels, ones, previous))
+
+    # KICKBACK
+    largest, _ = kickback(setup, lsb)
+
+    return {
+        "comparator_uv": found.sigma * 1e6,
+        "comparator_uv_spread": found.sigma_spread * 1e6,
+        "comparator_noise_lsb": found.sigma / lsb,
+        "comparator_noise_lsb_spread": found.sigma_spread / lsb,
+        "trip_uv": found.trip * 1e6,
+        "trip_uv_spread": found.trip_spread * 1e6,
+        "memory_uv": found.memory * 1e6,
+        "memory_uv_spread": found.memory_spread * 1e6,
+        "memory_lsb": found.memory / lsb,
+        "memory_lsb_spread": found.memory_spread / lsb,
+        "integration_ns": shape.integration * 1e9,
+        "reference_decision_ns": shape.reference * 1e9,
+        "window_ns": offsets[-1] * 1e9,
+        "latest_decision_ns": latest * 1e9,
+        "flicker_corner_mhz": corner_hz * 1e-6,
+        "kickback_lsb": largest / lsb,
+    }
+
+
+def main():
+    main_guard(measure)
+
+
+if __name__ == "__main__":
+    main()
