@@ -108,7 +108,15 @@ def simulate(deck, folder):
         raise MeasurementError(f"{folder.name}: {error}") from None
 
 
-def head(title, setup, netlist, options="klu"):
+def head(title, setup, netlist):
+    """The start of a deck of the comparator with its supply and clock.
+
+    The decks hold the truncation error seven times tighter than ngspice's default (trtol).
+    With the default and steps of up to 1 ns through the reset, the extracted comparator
+    repeated its last decision at inputs of up to 1.4 mV at ss_m40, and the kickback deck
+    stopped on a time step too small at ff_m40. Gear's method mended both, but it held the latch
+    at its balance point through a whole CLK high phase at ff_m40.
+    """
     return f"""* {title}, written by aubsize.benches.noise
 .include {setup.header}
 .include {netlist}
@@ -117,7 +125,7 @@ vdd vdd 0 {setup.vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {setup.vdd} {{start}} {{edge}} {{edge}} {{high-edge}} {{period}})
 xdut inp inn clk outp outn valid vdd vss comparator
-.option {options}
+.option klu trtol=1
 """
 
 
@@ -267,8 +275,9 @@ def check_step(profile):
 def decide(setup, devices, table, levels, name):
     """Outputs, the output of the decision before each, and decision times at the given
     differential input levels. Each ngspice run makes RUN_DECISIONS of them after one decision at
-    zero input without noise."""
+    the design overdrive without noise, which takes the comparator out of its operating point."""
     common = design.choices()["converter"]["common_mode_v"]
+    overdrive = design.choices()["comparator"]["overdrive_lsb"] * design.lsb()
     columns = ["v(clk)", "v(valid)", "v(outp)", "v(outn)"]
     ones, previous, delays = [], [], []
     for first in range(0, len(levels), RUN_DECISIONS):
@@ -284,7 +293,7 @@ def decide(setup, devices, table, levels, name):
         noisy.write_text(extracted.with_sources(setup.netlist, lines))
         stop = edges[-1] + setup.high + 2e-9
         deck = (head(f"{name} decisions {first + 1} to {first + len(part)}", setup, noisy)
-                + "\n".join(inputs([0.0] + part, edges, common))
+                + "\n".join(inputs([overdrive] + part, edges, common))
                 + f"\n.tran 1n {stop * 1e9:.4f}n 0 1n\n" + control("decisions.txt", columns))
         simulate(deck, folder)
         data = read_table(folder / "decisions.txt", ["time"] + columns)
@@ -374,8 +383,7 @@ def kickback(setup, lsb):
     lines += [f"vbottom_p bottom_p 0 pwl({' '.join(plates[+1])})", f"vbottom_n bottom_n 0 pwl({' '.join(plates[-1])})",
               f".ic v(inp)={common + overdrive / 2:.6f} v(inn)={common - overdrive / 2:.6f}"]
     stop = edges[-1] + 1e-9
-    # With trapezoidal integration this transient stopped on a time step too small at ff_m40.
-    deck = (head(f"kickback onto {units} units of cap_cmim a side", setup, setup.netlist, "klu method=gear")
+    deck = (head(f"kickback onto {units} units of cap_cmim a side", setup, setup.netlist)
             + "\n".join(lines)
             + f"\n.tran 1n {stop * 1e9:.4f}n 0 1n\n" + control("kickback.txt", ["v(clk)", "v(inp)", "v(inn)"]))
     folder = setup.folder / "kickback"
