@@ -145,9 +145,8 @@ time. Referred to the input, the two sides give
 
 With C = 22 fF on each integrator node (17.6 fF of it wiring), gm/I = 18 /V, VDD − V\ :sub:`th`
 = 0.8 V, γ = 1 and 85 °C this is 263 µV, or 0.11 LSB of 2.34 mV. The target for the whole
-comparator is 0.25 LSB (0.59 mV), which leaves room for the latch. The noise bench, which
-will measure the comparator noise with the latch included, is not built yet and stands in the
-pending list as aubsize:bench:noise.
+comparator is 0.25 LSB (0.59 mV), which leaves room for the latch. The noise bench measures
+the comparator noise with the latch included (section Noise, memory and kickback).
 
 Decision time. The estimate adds three phases.
 
@@ -257,5 +256,123 @@ the CLK input over two periods, halved.
      - 375
 
 The sense holds at ±0.5 LSB at every corner, so the offset that the drawn wiring leaves is
-below 1.17 mV. Offset from device mismatch, kickback and the comparator noise have no bench
-yet (aubsize:bench:offset, aubsize:bench:noise, aubsize:bench:kickback).
+below 1.17 mV. Offset from device mismatch has no bench yet (aubsize:bench:offset).
+
+Noise, memory and kickback
+--------------------------
+
+The noise bench (``aubsize.benches.noise``) measures the input-referred noise of the extracted
+comparator from the noise of its own devices, the shift of its trip point with its last
+decision, and the kickback onto inputs that float on the sampled capacitance. signoff runs it
+once a corner as a command bench, and it runs ngspice itself in the corner's run folder. The
+static check of its noise sources is a second command bench, ``aubsize.benches.trnoise_static``.
+
+Noise sources
+~~~~~~~~~~~~~
+
+- We place a current source drain to source on every device of the input pair and of the
+  latch stage (the enable, latch, reset and latch tail devices), in a copy of the extracted
+  netlist that the bench writes for each run. The bench finds these devices by matching their
+  gate net and their pair of drain and source nets to the schematic, so the netlist may swap
+  drain and source and the pair may change size. The hand pair gives 26 such devices, one for
+  each finger. A single source at INP or INN would only measure itself, so there is none.
+- The density of each source follows its device through the evaluation. A noiseless decision
+  at zero input gives the terminal voltages of each device every 50 ps from the start of the
+  rising CLK edge, and ``.noise`` at 1 GHz gives the drain-current density of a copy of the
+  device held at those voltages. At tt_27 an input finger carries 1.3 pA/√Hz while it
+  integrates and 3.2 pA/√Hz once it is in triode, and a reset device 4 pA/√Hz while it holds
+  its latch node.
+- Each source draws independent Gaussian samples 50 ps apart, joined by straight lines. A
+  sample of one-sided density S has the rms √(S / (2 × 50 ps)), the rule of ngspice's
+  trnoise. The seed comes from SIGNOFF_SEED and the corner name.
+- The samples fill a window from the start of each rising CLK edge to 2.5 times the decision
+  time at 0.5 LSB overdrive, and the sources are zero elsewhere. The comparator holds its nodes
+  through the reset, and a source of breakpoints every 50 ps through the whole period would
+  cost about eight times as much.
+- We include the white density only. The flicker corner of an input finger at its integration
+  point lies at 2 to 4 MHz (table below). Over one decision the flicker noise acts as a slowly
+  moving offset, which the offset budget covers.
+
+The straight lines between samples lose part of the noise that an integrator of time T sees.
+For a rectangular integration window the loss in variance is about 0.46 × 50 ps / T, which is
+4 % at tt_27 (T = 0.58 ns) and 5.4 % at ff_m40 (T = 0.43 ns), so sigma reads 2 to 3 % low. The
+bench fails when T holds fewer than eight noise steps.
+
+The bench places no source on the precharge devices, whose sampled kT/C on the integrator
+nodes is divided by the integrator gain, nor on the input stage tail, whose noise is common
+to both sides. The wiring resistors of the extracted netlist carry no noise in a transient.
+
+S-curve
+~~~~~~~
+
+- A short search finds the trip point and a first sigma: a ladder of 24 decisions over
+  ±2 LSB, a ladder of 24 across its trip point, and two short S-curves of 40 decisions. Each
+  step fits all decisions before it.
+- The S-curve is 800 decisions at the clock of the design (16 MHz, 60 % high), in a random
+  order over four levels, 1.5 sigma either side of the trip point after a one and after a
+  zero. Without memory these are the two levels of the usual S-curve, 400 decisions each.
+- Each ngspice run makes 40 decisions after one noiseless decision at 0.5 LSB, which takes the
+  comparator out of its operating point. The bench reads OUTP and OUTN 1 ns before each
+  falling CLK edge and fails on a decision that VALID does not mark or that ends after its
+  noise window.
+- The estimator is the cumulative Gaussian most likely to give the record, with the trip
+  point moved half a memory term towards the last decision. Sigma, the trip point and the
+  memory come with spreads from the Fisher information. Every level must hold ones and zeros,
+  and the lowest and highest levels must lie either side of one half.
+
+The record of each corner is ``scurve.txt`` in the run folder of the noise bench, with the
+level, the output, the output before it and the decision time of each decision, and
+``search.txt`` holds the search. At tt_27 the run log of the bench (``command.log``) also
+prints the points of the plot: each level with its ones and decisions in all, after a one and
+after a zero.
+
+Memory and the integration rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ngspice's default truncation control and steps of up to 1 ns through the reset, the
+extracted comparator appeared to remember its last decision. At ss_m40 it repeated the last
+decision for inputs of up to ±1.4 mV, and at ff_m40 it leaned the other way by 0.7 mV. A run
+with steps of at most 10 ps, as in the decision bench, showed no such shift (trip point
+between 50 and 100 µV at ss_m40 after either decision, in 50 µV steps), and neither did the
+same run with trtol = 1. Gear's method removed the shift too, but it held the latch at its
+balance point through a whole CLK high phase at ff_m40. The bench therefore runs with
+trtol = 1, which cost 3 % more steps. The memory figure stays in the bench as a check of
+this: memory_uv is the trip point after a zero less the trip point after a one.
+
+Kickback
+~~~~~~~~
+
+Each input of the extracted comparator sits on 64 kit cap_cmim units of 9.775 µm a side
+(capacitor.sampled_pf, 9.27 pF), top plate on the input. The top plates float as during a
+conversion, set by ``.ic`` without uic. Ideal sources drive the bottom plates and step them
+15 ns before each rising edge, in the reset, so that the differential input alternates
+between +0.5 and −0.5 LSB. After one decision from the operating point, the bench takes the
+change of the differential input from the start of each of eight decisions to the start of
+the next, less its change across the bottom-plate step between them. kickback_lsb is the
+largest of these in LSB.
+
+Static check of the sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``aubsize.benches.trnoise_static`` holds one unit of the drawn pair (two fingers) at the
+terminal voltages that an input finger of the extracted comparator has halfway through the
+integration of the noiseless decision, and compares two sources on it with ``.noise`` of the
+same unit.
+
+- trnoise_ratio: a trnoise current source, drain to source, with the rms of its samples from
+  the 1 GHz density and a step of 50 ps, over 2.5 µs.
+- window_ratio: the windowed source exactly as the noise bench writes it (the same function,
+  window and step), with the same density at every point, over 12 runs of 100 periods.
+
+Each ratio is the power of the drain current between 100 MHz and 1 GHz, from an FFT of the
+record, over the integral of the ``.noise`` density across the same band, the latter times
+the fraction of time that drawn samples cover for the windowed source. The band starts a
+decade or more above the flicker corner, which the bench checks, and ends where the straight
+lines lose under 2 % of the density. The spread of each ratio follows from the sample
+variances for Gaussian samples (1/√K for K bins of a continuous record), and the bench fails
+if it exceeds 0.025. The rows hold each ratio between 0.9 and 1.1, four spreads of 0.025. A
+source at twice or half the power, which includes a one-sided density read as two-sided, lies
+far outside (``tests/test_noise.py``).
+
+The S-curve uses the windowed source, so window_ratio is the check that covers it.
+trnoise_ratio checks trnoise, which the bench does not use.

@@ -20,7 +20,7 @@ NOISE_STEP = 50e-12
 WHITE_HZ = 1e9
 # The window ends at this many times the decision time at the design overdrive, past the
 # slowest decision of the S-curve, whose input lies close to the trip point.
-WINDOW_RATIO = 2.5
+WINDOW_RATIO = 3.0
 # The integration time must hold this many noise steps, or the straight lines between the
 # samples would lose a visible part of the noise that the integrator sees.
 LEAST_STEPS = 8
