@@ -23,7 +23,7 @@ First design review
 -------------------
 
 The first design review found nine failing cases, and the fixes are part of
-the architecture note. Findings 2 and 8 are covered now.
+the architecture note. Findings 2 and 8 are covered now, and finding 7 in its noise part.
 
 .. list-table::
    :header-rows: 1
@@ -110,9 +110,13 @@ the architecture note. Findings 2 and 8 are covered now.
        least 10 dB above the noise floor. Run the S-curve with 2 × 400
        decisions at ±1.5 sigma, and print each noise figure with the spread
        of its estimator.
-     - ``aubsize:bench:trnoise_static`` (judged against the spread),
-       ``aubsize:bench:noise``, ``aubsize:bench:fft`` and
-       ``aubsize:check:prediction``.
+     - The own rows trnoise_ratio and window_ratio of the trnoise_static
+       bench, each held between 0.9 and 1.1, four spreads of its estimator.
+       The noise bench prints comparator_uv and comparator_noise_lsb with
+       their spreads from an S-curve of 2 × 200 decisions, not 2 × 400,
+       which took too long for CI (``aubsize:miss:scurve_count``).
+       ``aubsize:bench:fft`` and ``aubsize:check:prediction`` stand for the
+       rest.
    * - 8
      - The first count of CI came to 118 to 121 CPU minutes, more than 60
        minutes of wall time on two cores.

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design
-from .benches import MeasurementError
+from .benches import MeasurementError, scurve
 from .sizing import offset
 
 WIDTH_IN = 5.0
@@ -64,14 +64,47 @@ def offset_histogram(table, out, estimate_mv=None):
     print(f"wrote {out}")
 
 
+def scurve_plot(record, out, corner):
+    from scipy import special
+
+    levels, ones, previous, _ = scurve.read(record)
+    found = scurve.estimate(levels, ones, previous)
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI)
+    for last, marker in ((1, "o"), (0, "s")):
+        points = sorted(set(levels[previous == last]))
+        chosen = [(levels == level) & (previous == last) for level in points]
+        fraction = [ones[c].mean() for c in chosen]
+        counts = [c.sum() for c in chosen]
+        error = [np.sqrt(max(f * (1 - f), 0.25 / n) / n) for f, n in zip(fraction, counts)]
+        axes.errorbar(np.array(points) * 1e6, fraction, yerr=error, fmt=marker, color="k", markersize=4,
+                      fillstyle="none" if last else "full", capsize=2, label=f"after a {'one' if last else 'zero'}")
+    span = np.linspace(levels.min() - found.sigma, levels.max() + found.sigma, 200)
+    sense = 1.0 if levels[ones == 1].mean() > levels[ones == 0].mean() else -1.0
+    for last, style in ((1, "--"), (0, "-")):
+        history = 0.5 if last else -0.5
+        axes.plot(span * 1e6, special.ndtr(sense * (span - found.trip + found.memory * history) / found.sigma),
+                  color="k", linestyle=style, linewidth=1)
+    axes.set_xlabel("differential input (uV)")
+    axes.set_ylabel("fraction of OUTP decisions")
+    axes.set_title(f"{corner}: sigma {found.sigma * 1e6:.0f} uV, {len(levels)} decisions", fontsize=9)
+    axes.legend(frameon=False, fontsize=8, loc="upper left")
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.plots")
     parser.add_argument("--offsets", default=str(design.ROOT / "doc" / "runs" / "offset_mc.csv"))
+    parser.add_argument("--scurve", default=str(design.ROOT / "build" / "signoff" / "sar_adc" / "spec" / "noise"
+                                                  / "tt_27" / "scurve.txt"))
     parser.add_argument("--out", default=str(design.ROOT / "doc"))
     arguments = parser.parse_args(argv)
     try:
         estimate = offset.estimate().total_mv
         offset_histogram(arguments.offsets, Path(arguments.out) / "offset_histogram.png", estimate)
+        scurve_plot(arguments.scurve, Path(arguments.out) / "scurve.png", Path(arguments.scurve).parent.name)
     except (MeasurementError, design.DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
