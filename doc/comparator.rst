@@ -285,13 +285,15 @@ Noise sources
 - Each source draws independent Gaussian samples 50 ps apart, joined by straight lines. A
   sample of one-sided density S has the rms √(S / (2 × 50 ps)), the rule of ngspice's
   trnoise. The seed comes from SIGNOFF_SEED and the corner name.
-- The samples fill a window from the start of each rising CLK edge to 2.5 times the decision
-  time at 0.5 LSB overdrive, and the sources are zero elsewhere. The comparator holds its nodes
-  through the reset, and a source of breakpoints every 50 ps through the whole period would
-  cost about eight times as much.
-- We include the white density only. The flicker corner of an input finger at its integration
-  point lies at 2 to 4 MHz (table below). Over one decision the flicker noise acts as a slowly
-  moving offset, which the offset budget covers.
+- The samples fill a window from the start of each rising CLK edge to three times the
+  decision time at 0.5 LSB overdrive, and the sources are zero elsewhere, since the comparator
+  holds its nodes through the reset. Each sample is a breakpoint that costs ngspice about four
+  time steps, so a window of 5.7 ns at tt_27 holds 115 breakpoints a decision where a source
+  through the whole period would hold 1250.
+- We include the white density only, and the bench prints the flicker corner of an input
+  finger at its integration point. By hand, the flicker density from 20 kHz, about the span of
+  one S-curve, up to 1 GHz would add about 3 % to the variance of the decisions at tt_27, or
+  under 2 % to sigma.
 
 The straight lines between samples lose part of the noise that an integrator of time T sees.
 For a rectangular integration window the loss in variance is about 0.46 × 50 ps / T, which is

@@ -442,3 +442,17 @@ def test_command_without_header_fails(monkeypatch, tmp_path, capsys, bench):
         bench.main()
     assert stop.value.code == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+# STIMULUS
+def test_inputs_move_during_the_reset_before_each_edge():
+    edges = [10e-9, 72.5e-9, 135e-9]
+    inp, inn = noise.inputs([0.0, 2e-3, 2e-3], edges, 0.6)
+    assert inp == "vinp inp 0 pwl(0 0.6000000 57.5000n 0.6000000 58.5000n 0.6010000)"
+    assert inn == "vinn inn 0 pwl(0 0.6000000 57.5000n 0.6000000 58.5000n 0.5990000)"
+
+
+def test_levels_of_an_s_curve_without_memory_are_two():
+    levels = noise.levels_about(1e-4, 0.0, 2e-4, 800)
+    assert sorted(set(np.round(levels, 12))) == [pytest.approx(-2e-4), pytest.approx(4e-4)]
+    assert len(levels) == 800

@@ -130,9 +130,12 @@ xdut inp inn clk outp outn valid vdd vss comparator
 
 
 def control(table, columns):
+    """The control block of a transient. Times are written to 16 digits, since at 9 digits two
+    steps 4 fs apart after a noise breakpoint printed as the same time."""
     return f""".control
 set wr_singlescale
 set wr_vecnames
+set numdgt=15
 run
 wrdata {table} {' '.join(columns)}
 .endc

@@ -35,7 +35,7 @@ def unit(pair=None):
 def static_deck(title, setup, device, bias, source, stop):
     lines = noise.noise_deck(title, setup, [device], [bias])
     lines += [f"inoise d0 s0 {source}", f".tran {NOISE_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 1n",
-              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15", "run",
               f"wrdata record.txt {CURRENT}", ".endc", ".end", ""]
     return "\n".join(lines)
 
