@@ -130,9 +130,11 @@ xdut inp inn clk outp outn valid vdd vss comparator
 
 
 def control(table, columns):
-    """The control block of a transient. Times are written to 16 digits, since at 9 digits two
+    """The control block of a transient, on one thread, since ngspice takes every core it may
+    run on and ignores OMP_NUM_THREADS. Times are written to 16 digits, since at 9 digits two
     steps 4 fs apart after a noise breakpoint printed as the same time."""
     return f""".control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=15
