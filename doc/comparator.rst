@@ -329,17 +329,21 @@ prints the points of the plot: each level with its ones and decisions in all, af
 after a zero.
 
 Memory and the integration rule
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ngspice's default truncation control and steps of up to 1 ns through the reset, the
-extracted comparator appeared to remember its last decision. At ss_m40 it repeated the last
-decision for inputs of up to ±1.4 mV, and at ff_m40 it leaned the other way by 0.7 mV. A run
-with steps of at most 10 ps, as in the decision bench, showed no such shift (trip point
-between 50 and 100 µV at ss_m40 after either decision, in 50 µV steps), and neither did the
-same run with trtol = 1. Gear's method removed the shift too, but it held the latch at its
-balance point through a whole CLK high phase at ff_m40. The bench therefore runs with
-trtol = 1, which cost 3 % more steps. The memory figure stays in the bench as a check of
-this: memory_uv is the trip point after a zero less the trip point after a one.
+The decks of commit 7ea0451 ran with ngspice's default truncation control and steps of up to
+1 ns through the reset, and with them the extracted comparator seemed to remember its last
+decision. Without noise at ss_m40 it decided one at −1.17 mV three times after a one, and
+zero at +1.4 mV after a zero. At ff_m40 it leaned the other way, its trip point about 0.8 mV
+higher after a one. The same decisions with steps of at most 10 ps, as in the decision bench,
+showed no such shift: at ss_m40 the trip point lay between 50 and 100 µV after either decision,
+in steps of 50 µV. So did the decks with trtol = 1, whose truncation control is seven times
+tighter. Gear's method also removed the shift, but it held the latch at its balance point
+through a whole CLK high phase at ff_m40. The bench runs with trtol = 1, at about 3 % more CPU
+time on 40 decisions at tt_27.
+
+The fit keeps the memory term, and memory_uv, the trip point after a zero less the trip point
+after a one, stays in the bench as a check that the decks follow the comparator.
 
 Kickback
 ~~~~~~~~
@@ -378,3 +382,146 @@ far outside (``tests/test_noise.py``).
 
 The S-curve uses the windowed source, so window_ratio is the check that covers it.
 trnoise_ratio checks trnoise, which the bench does not use.
+
+Results
+~~~~~~~
+
+Both benches ran in ``make all`` at commit ed55533, held to three cores by ``taskset -c 3,4,5``,
+with the hand pair. The verdict was SIGNOFF OPEN, with only rows of the pending list open, and
+every new row passed at every corner.
+
+.. list-table:: Noise bench on the extracted comparator, from ``make all`` at commit ed55533
+   :header-rows: 1
+
+   * - corner
+     - comparator_noise_lsb (max 0.35, stretch 0.25)
+     - comparator_uv
+     - trip_uv
+     - memory_uv
+     - kickback_lsb (stretch max 0.1)
+     - integration_ns
+     - latest decision / window (ns)
+     - flicker corner (MHz)
+   * - tt_27
+     - 0.097 ± 0.005
+     - 228
+     - 123
+     - -8 ± 30
+     - 0.0005
+     - 0.58
+     - 4.12 / 5.75
+     - 2.3
+   * - tt_m40
+     - 0.076 ± 0.004
+     - 177
+     - 134
+     - -21 ± 24
+     - 0.0005
+     - 0.53
+     - 3.34 / 5.75
+     - 2.8
+   * - tt_85
+     - 0.115 ± 0.005
+     - 271
+     - 103
+     - -114 ± 34
+     - 0.0005
+     - 0.64
+     - 3.20 / 5.80
+     - 2.0
+   * - ss_m40
+     - 0.068 ± 0.003
+     - 158
+     - 92
+     - -36 ± 21
+     - 0.0004
+     - 0.71
+     - 5.74 / 7.75
+     - 2.2
+   * - ss_85
+     - 0.104 ± 0.005
+     - 244
+     - 104
+     - 27 ± 31
+     - 0.0004
+     - 0.79
+     - 4.81 / 7.55
+     - 1.7
+   * - ff_m40
+     - 0.078 ± 0.004
+     - 182
+     - 124
+     - -32 ± 21
+     - 0.0005
+     - 0.43
+     - 2.30 / 4.35
+     - 3.3
+   * - ff_85
+     - 0.113 ± 0.005
+     - 265
+     - 133
+     - -48 ± 35
+     - 0.0006
+     - 0.54
+     - 2.50 / 4.55
+     - 2.3
+
+The spread follows each figure after ±. The noise lies between 0.068 and 0.115 LSB, well inside
+both rows, and rises with temperature as kT does. The hand estimate above gives 240 µV at
+27 °C for the integrator alone, against 229 µV measured at tt_27. The trip point lies 90 to
+135 µV from zero, inside the ±1.17 mV that the decision bench holds. The memory stays within
+two spreads of zero except at tt_85, where it is −114 ± 34 µV. Kickback from the start of one
+decision to the next is about 1 µV. During each evaluation the differential input moves by
+up to 77 µV and the common mode by 2.2 mV, and both return in the reset (tt_27, from
+``kickback/kickback.txt``).
+
+.. list-table:: Static check and CPU time, from the same run
+   :header-rows: 1
+
+   * - corner
+     - trnoise_ratio (0.9 to 1.1)
+     - window_ratio (0.9 to 1.1)
+     - noise bench (CPU min)
+     - trnoise_static (CPU min)
+   * - tt_27
+     - 0.990 ± 0.021
+     - 0.979 ± 0.012
+     - 12.5
+     - 0.6
+   * - tt_m40
+     - 1.000 ± 0.021
+     - 0.989 ± 0.012
+     - 12.5
+     - 0.6
+   * - tt_85
+     - 0.995 ± 0.021
+     - 1.001 ± 0.012
+     - 12.7
+     - 0.6
+   * - ss_m40
+     - 0.991 ± 0.021
+     - 1.000 ± 0.011
+     - 16.3
+     - 0.9
+   * - ss_85
+     - 0.979 ± 0.021
+     - 0.989 ± 0.011
+     - 15.6
+     - 0.9
+   * - ff_m40
+     - 0.991 ± 0.021
+     - 0.975 ± 0.013
+     - 9.4
+     - 0.5
+   * - ff_85
+     - 0.976 ± 0.021
+     - 0.989 ± 0.013
+     - 9.5
+     - 0.5
+
+Three commands ran at a time on the three cores, one thread each, so the time of each in its run
+folder is its CPU time. The
+noise bench took 88 CPU minutes over the seven corners and trnoise_static 5,
+against the 10 minutes that the architecture note allows. We kept the count. Almost all of it
+is time steps inside the noise windows, four a breakpoint. A noise step of 100 ps would take
+about 40 % off, and the straight lines would then lose about 10 % of the variance at ff_m40.
