@@ -16,7 +16,7 @@ from . import (MeasurementError, crossing, extracted, main_guard, read_table, ru
 from .decision import EDGE_NS, timing
 
 # NOISE SOURCES
-NOISE_STEP = 50e-12
+NOISE_STEP = 45e-12
 WHITE_HZ = 1e9
 # The window ends at this many times the decision time at the design overdrive, past the
 # slowest decision of the S-curve, whose input lies close to the trip point.
