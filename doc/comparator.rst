@@ -183,8 +183,8 @@ Layout
 
 ``aubsize.layout.comparator`` draws the comparator with the kit's SG13_dev PCells in
 klayout.db and writes ``build/gds/comparator.gds`` (``make layout``). It draws the input pair
-that ``comparator_pair.drawn`` in ``design/sizes.json`` names, today the hand pair of 4 units a
-side, each of 2 fingers of 2.0 µm at L 0.2 µm. ``build(path, pair)`` and
+that ``comparator_pair.drawn`` in ``design/sizes.json`` names, today the offset pair of 4 units a
+side, each of 2 fingers of 1.91 µm at L 0.5 µm. ``build(path, pair)`` and
 ``aubsize layout --pair UNITS,FINGERS,FINGER_UM,L_UM`` draw any other pair, and
 ``aubsize netlist --pair`` writes its netlist.
 
@@ -259,11 +259,11 @@ by the generator of commit 4ba32ac).
      - bounding box (µm)
      - wiring_fF
    * - 4 × 2 × 1.91 µm, L 0.5 µm
-     - offset pair the sizing will most likely choose
+     - offset pair, drawn today
      - 42.19 × 30.55
      - 126.6
    * - 4 × 2 × 2.0 µm, L 0.2 µm
-     - hand pair, drawn today
+     - hand pair, drawn before
      - 38.59 × 30.73
      - 125.0
    * - 4 × 2 × 0.15 µm, L 0.13 µm
@@ -533,10 +533,50 @@ The cross-coupled pairs add 0.8 and 0.6 mV. The current factor, W and L vary as 
 an L sigma of 2 nm is 1.5 % of the 0.13 µm latch devices and 1 % of each 0.2 µm finger of
 the pair.
 
-With the larger pair of about 7.6 µm² a side, the pair's threshold term falls to about
-2.0 mV. The latch pairs keep their 1.6 mV of threshold terms at the present gain, so the
-total would stay near 2.6 mV, still above the 2 mV row. The enable and cross-coupled devices
-need a larger area too, or the integrator a larger gain.
+Drawn offset pair
+~~~~~~~~~~~~~~~~~
+
+The tables above are of the hand pair. The drawn pair is now the offset pair, 7.64 µm² a side
+at L = 0.5 µm. ``make mc`` at commit 16fd279 gave 200 samples (``doc/runs/offset_mc.rst``), and
+``python -m aubsize.sizing.offset --extracted`` on the same commit gave the hand estimate and
+the gate shifts.
+
+.. list-table:: Offset of the drawn pair at tt_27, commit 16fd279
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sigma, 200 samples
+     - 3.14 mV, 95 % interval 2.86 to 3.49 mV (row missed, at most 2)
+   * - mean, 200 samples
+     - 0.21 mV, 95 % interval −0.23 to 0.65 mV
+   * - input pair, Pelgrom
+     - 2.00 mV
+   * - gm/Id at evaluation, integrator gain
+     - 14.5 /V, 5.98 (5.94 by gate shift)
+   * - enable pair at the input
+     - 1.44 mV (1.45 by gate shift)
+   * - cross-coupled PMOS, NMOS at the input, by gate shift
+     - 1.06 mV, 0.98 mV
+   * - hand estimate, pair and enable pair
+     - 2.46 mV, 200-sample sigma 1.28 times this
+   * - pair and all latch pairs by gate shift
+     - 2.86 mV
+
+The larger pair halved the pair's term, but the longer devices have a lower gm/Id, so the
+integrator gain fell from 7.0 to 5.9 and the latch pairs now give as much as the pair. The
+2 mV row would need larger enable and cross-coupled devices, or a larger integrator gain, and
+both cost energy, of which 27 fJ are left at ff_85.
+
+.. image:: offset_histogram.png
+
+``make plots`` draws the histogram from ``doc/runs/offset_mc.csv``, with the Gaussian of the
+sample sigma and of the hand estimate, and the S-curve ``scurve.png`` from the noise bench's
+record at tt_27 (by default ``build/signoff/sar_adc/spec/noise/tt_27/scurve.txt`` of the last
+signoff run). The S-curve below is of the drawn pair's 800-decision run at tt_27, commit
+63fd85d.
+
+.. image:: scurve.png
 
 
 Noise, memory and kickback
@@ -558,13 +598,13 @@ Noise sources
   drain and source and the pair may change size. The hand pair gives 26 such devices, one for
   each finger. A single source at INP or INN would only measure itself, so there is none.
 - The density of each source follows its device through the evaluation. A noiseless decision
-  at zero input gives the terminal voltages of each device every 50 ps from the start of the
+  at zero input gives the terminal voltages of each device every 45 ps from the start of the
   rising CLK edge, and ``.noise`` at 1 GHz gives the drain-current density of a copy of the
   device held at those voltages. At tt_27 an input finger carries 1.3 pA/√Hz while it
   integrates and 3.2 pA/√Hz once it is in triode, and a reset device 4 pA/√Hz while it holds
   its latch node.
-- Each source draws independent Gaussian samples 50 ps apart, joined by straight lines. A
-  sample of one-sided density S has the rms √(S / (2 × 50 ps)), the rule of ngspice's
+- Each source draws independent Gaussian samples 45 ps apart, joined by straight lines. A
+  sample of one-sided density S has the rms √(S / (2 × 45 ps)), the rule of ngspice's
   trnoise. The seed comes from SIGNOFF_SEED and the corner name.
 - The samples fill a window from the start of each rising CLK edge to three times the
   decision time at 0.5 LSB overdrive, and the sources are zero elsewhere, since the comparator
@@ -577,9 +617,11 @@ Noise sources
   under 2 % to sigma.
 
 The straight lines between samples lose part of the noise that an integrator of time T sees.
-For a rectangular integration window the loss in variance is about 0.46 × 50 ps / T, which is
-4 % at tt_27 (T = 0.58 ns) and 5.4 % at ff_m40 (T = 0.43 ns), so sigma reads 2 to 3 % low. The
-bench fails when T holds fewer than eight noise steps.
+For a rectangular integration window the loss in variance is about 0.46 × step / T. With the
+hand pair and a step of 50 ps that was 4 % at tt_27 (T = 0.58 ns) and 5.4 % at ff_m40
+(T = 0.43 ns), so sigma read 2 to 3 % low. The bench fails when T holds fewer than eight noise
+steps. The drawn offset pair integrates in 0.382 ns at ff_m40, which failed that test at 50 ps,
+so the step is now 45 ps (a 5.4 % loss in variance there).
 
 The bench places no source on the precharge devices, whose sampled kT/C on the integrator
 nodes is divided by the integrator gain, nor on the input stage tail, whose noise is common
@@ -591,9 +633,13 @@ S-curve
 - A short search finds the trip point and a first sigma: a ladder of 24 decisions over
   ±2 LSB, a ladder of 24 across its trip point, and two short S-curves of 40 decisions. Each
   step fits all decisions before it.
-- The S-curve is 800 decisions at the clock of the design (16 MHz, 60 % high), in a random
+- The S-curve is 400 decisions at the clock of the design (16 MHz, 60 % high), in a random
   order over four levels, 1.5 sigma either side of the trip point after a one and after a
-  zero. Without memory these are the two levels of the usual S-curve, 400 decisions each.
+  zero. Without memory these are the two levels of the usual S-curve, 200 decisions each.
+  The plan asks for 2 × 400. With 800 decisions the bench took 9.4 to 16.3 CPU minutes a
+  corner, 88 minutes for seven, which leaves no room in CI's hour on two cores. We halved the
+  count, so sigma is known to about 7 % and not 5 %, and the pending list holds the shortfall
+  as aubsize:miss:scurve_count.
 - Each ngspice run makes 40 decisions after one noiseless decision at 0.5 LSB, which takes the
   comparator out of its operating point. The bench reads OUTP and OUTN 1 ns before each
   falling CLK edge and fails on a decision that VALID does not mark or that ends after its
@@ -647,7 +693,7 @@ integration of the noiseless decision, and compares two sources on it with ``.no
 same unit.
 
 - trnoise_ratio: a trnoise current source, drain to source, with the rms of its samples from
-  the 1 GHz density and a step of 50 ps, over 2.5 µs.
+  the 1 GHz density and a step of 45 ps, over 2.5 µs.
 - window_ratio: the windowed source exactly as the noise bench writes it (the same function,
   window and step), with the same density at every point, over 12 runs of 100 periods.
 
@@ -668,7 +714,11 @@ Results
 ~~~~~~~
 
 Both benches ran in ``make all`` at commit ed55533, held to three cores by ``taskset -c 3,4,5``,
-with the hand pair. The verdict was SIGNOFF OPEN, with only rows of the pending list open, and
+with the hand pair, 800 decisions and a noise step of 50 ps. The drawn pair is now the offset
+pair. For it we ran the 800-decision bench once, at tt_27 (``signoff sim`` at commit 63fd85d),
+and it gave 249 ± 12 µV, 0.106 LSB, against 229 µV for the hand pair. The tables below keep
+the hand pair's run, since no run of the drawn pair at every corner was finished when this
+note was written. The verdict was SIGNOFF OPEN, with only rows of the pending list open, and
 every new row passed at every corner.
 
 .. list-table:: Noise bench on the extracted comparator, from ``make all`` at commit ed55533
