@@ -636,7 +636,7 @@ S-curve
 - The S-curve is 400 decisions at the clock of the design (16 MHz, 60 % high), in a random
   order over four levels, 1.5 sigma either side of the trip point after a one and after a
   zero. Without memory these are the two levels of the usual S-curve, 200 decisions each.
-  The plan asks for 2 × 400. With 800 decisions the bench took 9.4 to 16.3 CPU minutes a
+  The architecture note, section Benches, asks for 2 × 400. With 800 decisions the bench took 9.4 to 16.3 CPU minutes a
   corner, 88 minutes for seven, which leaves no room in CI's hour on two cores. We halved the
   count, so sigma is known to about 7 % and not 5 %, and the pending list holds the shortfall
   as aubsize:miss:scurve_count.
