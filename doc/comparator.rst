@@ -633,13 +633,12 @@ S-curve
 - A short search finds the trip point and a first sigma: a ladder of 24 decisions over
   ±2 LSB, a ladder of 24 across its trip point, and two short S-curves of 40 decisions. Each
   step fits all decisions before it.
-- The S-curve is 400 decisions at the clock of the design (16 MHz, 60 % high), in a random
+- The S-curve is 800 decisions at the clock of the design (16 MHz, 60 % high), in a random
   order over four levels, 1.5 sigma either side of the trip point after a one and after a
-  zero. Without memory these are the two levels of the usual S-curve, 200 decisions each.
-  The architecture note, section Benches, asks for 2 × 400. With 800 decisions the bench took 9.4 to 16.3 CPU minutes a
-  corner, 88 minutes for seven, which leaves no room in CI's hour on two cores. We halved the
-  count, so sigma is known to about 7 % and not 5 %, and the pending list holds the shortfall
-  as aubsize:miss:scurve_count.
+  zero. Without memory these are the two levels of the usual S-curve, 400 decisions each.
+  With 800 decisions the bench took 9.4 to 16.3 CPU minutes a corner, 88 minutes for seven,
+  against a share of about 10 in the architecture note's CI budget. A run with 400 decisions
+  failed at two corners, where a level of 100 decisions held ones only, so we kept 800.
 - Each ngspice run makes 40 decisions after one noiseless decision at 0.5 LSB, which takes the
   comparator out of its operating point. The bench reads OUTP and OUTN 1 ns before each
   falling CLK edge and fails on a decision that VALID does not mark or that ends after its

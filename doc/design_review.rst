@@ -113,8 +113,7 @@ the architecture note. Findings 2 and 8 are covered now, and finding 7 in its no
      - The own rows trnoise_ratio and window_ratio of the trnoise_static
        bench, each held between 0.9 and 1.1, four spreads of its estimator.
        The noise bench prints comparator_uv and comparator_noise_lsb with
-       their spreads from an S-curve of 2 × 200 decisions, not 2 × 400,
-       which took too long for CI (``aubsize:miss:scurve_count``).
+       their spreads from an S-curve of 2 × 400 decisions.
        ``aubsize:bench:fft`` and ``aubsize:check:prediction`` stand for the
        rest.
    * - 8

@@ -27,9 +27,7 @@ LEAST_STEPS = 8
 FLICKER_SWEEP = (1e3, 1e10)
 
 # COUNTS
-# Two levels of 200 decisions each, not 400: at 400 the bench took 10 to 16 CPU minutes a
-# corner here, and seven corners would not end inside CI's hour on two cores.
-SCURVE_DECISIONS = 400
+SCURVE_DECISIONS = 800
 SCURVE_SIGMAS = 1.5
 SEARCH_DECISIONS = 24
 SEARCH_SPAN_LSB = 2.0
