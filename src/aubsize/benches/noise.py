@@ -112,6 +112,8 @@ def head(title, setup, netlist):
     """The start of a deck of the comparator with its supply and clock.
 
     The decks hold the truncation error seven times tighter than ngspice's default (trtol).
+    They use ngspice's own sparse solver, since with KLU the drawn pair stopped on a time step
+    too small at the first edge at ff_85.
     With the default and steps of up to 1 ns through the reset, the extracted comparator
     repeated its last decision at inputs of up to 1.4 mV at ss_m40, and the kickback deck
     stopped on a time step too small at ff_m40. Gear's method mended both, but it held the latch
@@ -125,7 +127,7 @@ vdd vdd 0 {setup.vdd}
 vss vss 0 0
 vclk clk 0 pulse(0 {setup.vdd} {{start}} {{edge}} {{edge}} {{high-edge}} {{period}})
 xdut inp inn clk outp outn valid vdd vss comparator
-.option klu trtol=1
+.option trtol=1
 """
 
 
