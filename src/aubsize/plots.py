@@ -80,11 +80,10 @@ def scurve_plot(record, out, corner):
         axes.errorbar(np.array(points) * 1e6, fraction, yerr=error, fmt=marker, color="k", markersize=4,
                       fillstyle="none" if last else "full", capsize=2, label=f"after a {'one' if last else 'zero'}")
     span = np.linspace(levels.min() - found.sigma, levels.max() + found.sigma, 200)
-    sense = 1.0 if levels[ones == 1].mean() > levels[ones == 0].mean() else -1.0
+    sense = scurve._sense(levels, ones)
     for last, style in ((1, "--"), (0, "-")):
-        history = 0.5 if last else -0.5
-        axes.plot(span * 1e6, special.ndtr(sense * (span - found.trip + found.memory * history) / found.sigma),
-                  color="k", linestyle=style, linewidth=1)
+        z = scurve._z(span, last - 0.5, sense, found.trip, found.memory, found.sigma)
+        axes.plot(span * 1e6, special.ndtr(z), color="k", linestyle=style, linewidth=1)
     axes.set_xlabel("differential input (uV)")
     axes.set_ylabel("fraction of OUTP decisions")
     axes.set_title(f"{corner}: sigma {found.sigma * 1e6:.0f} uV, {len(levels)} decisions", fontsize=9)
