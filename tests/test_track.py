@@ -1,3 +1,4 @@
+import difflib
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ GRID = 5e-9
 
 def setup(folder, **changes):
     values = dict(folder=Path(folder), header=Path(folder) / "header.spice", netlist=CASES / "extracted_bootstrap.spice",
-                  corner="tt_27", vdd=VDD, period=1e-6, track=187.5e-9, common=0.6, swing=0.566437,
+                  corner="tt_27", vdd=VDD, period=1e-6, track=150e-9, common=0.6, swing=0.566437,
                   frequency=PERIODS / SAMPLES * 1e6, samples=SAMPLES, periods=PERIODS, lsb=LSB, units=64,
                   unit_side_um=9.775)
     values.update(changes)
@@ -266,13 +267,26 @@ def test_missing_stepped_sample_fails(tmp_path):
 
 def test_stepped_inputs_move_in_hold(tmp_path):
     bench = setup(tmp_path)
-    points = track.step_levels(bench)
-    assert points[0] == (0.0, 0.0)
-    for time, _ in points[1:]:
-        phase = (time - track.START) % bench.period
-        assert bench.track < phase < bench.period
-    assert [v for _, v in points] == [0.0, 0.0, VDD, VDD, 0.0]
-    assert len(points) == 5
+    moves = track.step_moves(bench)
+    assert list(moves) == list(track.STEPPED)
+    for k, time in moves.items():
+        assert bench.ended(k - 1) < time < time + track.INPUT_RAMP < bench.rise(k)
+
+
+# The inputs move late in the hold, so that the held sample before the step is read first.
+def test_stepped_inputs_move_late_in_the_hold(tmp_path):
+    bench = setup(tmp_path)
+    hold = bench.period - bench.track
+    for k, time in track.step_moves(bench).items():
+        assert time - bench.ended(k - 1) == pytest.approx(track.INPUT_MOVE * hold, rel=1e-9)
+        assert bench.ended(k - 1) < bench.held(k - 1) < time
+
+
+def test_step_deck_follows_the_signs(tmp_path):
+    deck = track.step_deck(setup(tmp_path), track.BASE, track.TOLERANCES)
+    assert "vin_p in_p 0 pwl(0 0 {step_2} 0 {step_2+ramp} {full} {step_4} {full} {step_4+ramp} 0)" in deck
+    assert "vin_n in_n 0 pwl(0 {full} {step_2} {full} {step_2+ramp} 0 {step_4} 0 {step_4+ramp} {full})" in deck
+    assert ".param step_2=1887.5000n" in deck and ".param step_4=3887.5000n" in deck
 
 
 def test_error_count_must_match_inputs():
@@ -316,9 +330,25 @@ def test_ron_against_the_current_is_left_out(tmp_path):
     assert "does not follow" in reasons["ron_mid_ohm"]
 
 
-def test_ron_steps_fit_in_tracking(tmp_path):
-    with pytest.raises(MeasurementError, match="past the tracking"):
-        track.ron_deck(setup(tmp_path, track=100e-9), track.TOLERANCES)
+@pytest.mark.parametrize("margin, fits", [(-1e-12, False), (1e-12, True)])
+def test_ron_steps_fit_in_tracking(tmp_path, margin, fits):
+    (_, _, off), _, _ = track.ron_times()
+    bench = setup(tmp_path, track=off + track.RON_RAMP + margin)
+    if fits:
+        track.ron_deck(bench, track.TOLERANCES)
+    else:
+        with pytest.raises(MeasurementError, match="past the tracking"):
+            track.ron_deck(bench, track.TOLERANCES)
+
+
+def test_ron_deck_holds_a_cell_at_each_input(tmp_path):
+    bench = setup(tmp_path)
+    deck, columns = track.ron_deck(bench, track.TOLERANCES)
+    assert columns == ["v(top_r0)", "v(in_r0)", "v(top_r1)", "v(in_r1)", "v(top_r2)", "v(in_r2)"]
+    for k, level in enumerate((0, 0.6, 1.2)):
+        assert f".param input_{k}={level:g} " in deck and f"xr{k} in_r{k} top_r{k} track vdd vss bootstrap" in deck
+    assert deck.index("iron_r2 ") < deck.index(".control") and deck.endswith(".endc\n.end\n")
+    assert f"wrdata ron.txt {' '.join(columns)}" in deck
 
 
 # NETLIST
@@ -350,6 +380,17 @@ def test_decks_hold_both_cells_and_their_capacitors(tmp_path):
     assert stop == pytest.approx(bench.rise(track.WARM_UP_SAMPLES + SAMPLES))
 
 
+# ngspice takes no step longer than the print step, which sets the accuracy of the hold.
+@pytest.mark.parametrize("deck", ["record", "step", "ron"])
+def test_print_step_of_each_transient(tmp_path, deck):
+    bench = setup(tmp_path)
+    text = {"record": lambda: track.record_deck(bench, track.BASE, track.TOLERANCES),
+            "step": lambda: track.step_deck(bench, track.BASE, track.TOLERANCES),
+            "ron": lambda: track.ron_deck(bench, track.TOLERANCES)[0]}[deck]()
+    step = text.split("\ntran ")[1].split()[0]
+    assert step.endswith("n") and float(step[:-1]) * 1e-9 == pytest.approx(track.PRINT_STEP)
+
+
 def test_sine_of_the_test_signal(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_27")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
@@ -359,8 +400,72 @@ def test_sine_of_the_test_signal(tmp_path, monkeypatch):
     bench = track.setup_from()
     assert bench.frequency == pytest.approx(476562.5)
     assert 2 * bench.swing == pytest.approx(2.4 / 2 * 10 ** (-0.5 / 20), rel=1e-9)
-    assert bench.period == pytest.approx(1e-6) and bench.track == pytest.approx(187.5e-9)
+    assert bench.period == pytest.approx(1e-6) and bench.track == pytest.approx(150e-9)
     assert bench.units * 144.89 == pytest.approx(9272.96, rel=1e-3)
+
+
+# TRACKING TIME
+CLOCK = {"frequency_mhz": 16, "tracking_cycles": 3, "shortest_high": 0.4}
+
+
+def test_tracking_ends_at_the_shortest_high_phase_of_the_last_cycle():
+    assert track.tracking(CLOCK) == pytest.approx(150e-9, rel=1e-12)
+    assert track.tracking(dict(CLOCK, tracking_cycles=4, shortest_high=0.5, frequency_mhz=20)) == \
+        pytest.approx(175e-9, rel=1e-12)
+
+
+def test_tracking_of_the_design():
+    from aubsize import design
+    assert track.tracking(design.choices()["clock"]) == pytest.approx(150e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"tracking_cycles": 0}, "tracking_cycles"), ({"tracking_cycles": 2.5}, "tracking_cycles"),
+    ({"shortest_high": 1.0}, "shortest_high"), ({"shortest_high": 0.0}, "shortest_high"),
+    ({"shortest_high": "0.4"}, "shortest_high"), ({"frequency_mhz": 0}, "frequency_mhz")])
+def test_garbled_clock_fails(change, message):
+    with pytest.raises(MeasurementError, match=message):
+        track.tracking(dict(CLOCK, **change))
+
+
+@pytest.mark.parametrize("key", sorted(CLOCK))
+def test_clock_without_a_setting_fails(key):
+    with pytest.raises(MeasurementError, match=f"no {key}"):
+        track.tracking({k: v for k, v in CLOCK.items() if k != key})
+
+
+# DECKS AGAINST THEIR CASES
+@pytest.fixture(scope="module")
+def cases():
+    return track.cases()
+
+
+@pytest.mark.parametrize("name", ["track_record.sp", "track_step.sp", "track_ron.sp"])
+def test_deck_equals_its_case(cases, name):
+    committed = (CASES / name).read_text()
+    changes = [line for line in difflib.unified_diff(committed.splitlines(), cases[name].splitlines(),
+                                                       "committed", "written", lineterm="", n=0)]
+    assert not changes, f"{name} changed; rerun python -m aubsize.benches.track --cases after a deliberate " \
+                        "change:\n" + "\n".join(changes[:40])
+
+
+def test_cases_name_their_generator(cases):
+    assert sorted(cases) == ["track_record.sp", "track_ron.sp", "track_step.sp"]
+    for text in cases.values():
+        first, title = text.splitlines()[:2]
+        assert first.startswith("* generated by python -m aubsize.benches.track --cases")
+        assert title.endswith("written by aubsize.benches.track")
+
+
+def test_cases_are_written_where_asked(tmp_path, capsys):
+    track.main(["--cases", str(tmp_path)])
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["track_record.sp", "track_ron.sp", "track_step.sp"]
+    assert (tmp_path / "track_ron.sp").read_text() == track.cases()["track_ron.sp"]
+
+
+def test_cases_of_a_missing_netlist_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        track.cases(tmp_path / "none.spice")
 
 
 # COMMAND
@@ -406,6 +511,48 @@ def test_command_fails_on_a_missing_column(monkeypatch, tmp_path, capsys):
         track.main([])
     assert stop.value.code == 1
     assert "no column v(top_n)" in capsys.readouterr().err
+
+
+def fake_ngspice(spoil=None):
+    """A stand-in for ngspice that writes each table of the bench from the waveforms above."""
+    def run(deck, folder):
+        folder = Path(folder)
+        bench = track.setup_from()
+        if folder.name == "ron":
+            data = ron_data(bench, [900.0, 1100.0, 1300.0])
+        else:
+            data = sine_run(bench, tone([(3, -78.0)])) if folder.name == "record" else step_run(bench, (0.1, -0.2))
+            for vector in track.probes(extracted.read(CASES / "extracted_bootstrap.spice"), CELLS):
+                data.setdefault(vector, np.full_like(data["time"], 0.6))
+        if spoil:
+            spoil(folder.name, data)
+        write_table(folder / f"{folder.name}.txt", data)
+        return ""
+    return run
+
+
+def test_command_keeps_only_what_is_read_later(monkeypatch, tmp_path, capsys):
+    command_environment(monkeypatch, tmp_path)
+    monkeypatch.setattr(spice, "run", fake_ngspice())
+    track.main([])
+    printed = capsys.readouterr().out
+    assert "switch_sfdr_db = 78" in printed and "track_error_lsb = 0.2" in printed and "ron_mid_ohm = 1100" in printed
+    assert not [path for path in tmp_path.rglob("*.txt") if path.name != track.HELD_FILE]
+    assert track.read_held(tmp_path / track.HELD_FILE, SAMPLES).shape == (SAMPLES,)
+
+
+def test_table_whose_reading_fails_stays(monkeypatch, tmp_path, capsys):
+    command_environment(monkeypatch, tmp_path)
+
+    def spoil(name, data):
+        if name == "step":
+            data["v(track)"] = np.zeros_like(data["time"])
+    monkeypatch.setattr(spice, "run", fake_ngspice(spoil))
+    with pytest.raises(SystemExit) as stop:
+        track.main([])
+    assert stop.value.code == 1
+    assert "TRACK is not high" in capsys.readouterr().err
+    assert (tmp_path / "step" / "step.txt").is_file() and not (tmp_path / "record" / "record.txt").exists()
 
 
 # HELD RECORD FOR THE SPECTRUM PLOT

@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -41,7 +42,7 @@ INPUT_RAMP = 1e-9
 # RESISTANCE
 RON_CURRENT = 10e-6
 RON_SETTLE = 30e-9
-RON_PLATEAU = 60e-9
+RON_PLATEAU = 50e-9
 RON_RAMP = 2e-9
 # The drop read twice on each plateau, the second RON_CHECK later, must agree this well.
 RON_AGREEMENT = 0.01
@@ -91,10 +92,31 @@ class Stress:
     nets: str = ""
 
 
+def tracking(clock):
+    """TRACK high in s, from the first rising edge of CLK to the falling edge of the last
+    tracking cycle at the shortest high phase, the shortest tracking that the sequence allows."""
+    try:
+        cycles, high, megahertz = clock["tracking_cycles"], clock["shortest_high"], clock["frequency_mhz"]
+    except KeyError as error:
+        raise MeasurementError(f"the clock has no {error.args[0]}") from None
+    if not (isinstance(cycles, int) and not isinstance(cycles, bool) and cycles >= 1):
+        raise MeasurementError(f"tracking_cycles must be a whole number of at least 1, not {cycles!r}")
+    if not (isinstance(high, (int, float)) and 0 < high < 1):
+        raise MeasurementError(f"shortest_high must lie between 0 and 1, not {high!r}")
+    if not (isinstance(megahertz, (int, float)) and megahertz > 0):
+        raise MeasurementError(f"frequency_mhz must be positive, not {megahertz!r}")
+    return (cycles - 1 + high) / (megahertz * 1e6)
+
+
 def setup_from():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise MeasurementError("SIGNOFF_CORNER is not set")
+    return bench_setup(run_folder().resolve(), signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST"),
+                       corner, supply())
+
+
+def bench_setup(folder, header, netlist, corner, vdd):
     choices = design.choices()
     clock = choices["clock"]
     signal = choices["test_signal"]
@@ -102,8 +124,7 @@ def setup_from():
     full_scale = lsb * 2 ** choices["converter"]["bits"]
     rate = clock["frequency_mhz"] * 1e6 / clock["cycles_per_conversion"]
     units, side = sampled_units()
-    return Setup(run_folder().resolve(), signoff_file("SIGNOFF_HEADER"), signoff_file("SIGNOFF_NETLIST"), corner,
-                 supply(), 1 / rate, clock["tracking_cycles"] / (clock["frequency_mhz"] * 1e6),
+    return Setup(Path(folder), Path(header), Path(netlist), corner, vdd, 1 / rate, tracking(clock),
                  choices["converter"]["common_mode_v"], full_scale / 4 * 10 ** (signal["amplitude_dbfs"] / 20),
                  rate * signal["periods"] / signal["samples"], signal["samples"], signal["periods"], lsb, units, side)
 
@@ -256,24 +277,32 @@ vin_n in_n 0 sin({{common}} {{-swing}} {{frequency}})
 """ + switches(setup) + control(stop, tolerances, "record.txt", columns))
 
 
-def step_levels(setup):
-    """Times and VIP of the stepped inputs; VIN is the reverse."""
-    points = [(0.0, setup.vdd * (STEP_SIGNS[0] > 0))]
+def step_moves(setup):
+    """Each stepped sample with the time at which the inputs step before it."""
+    moves = {}
     for k, (before, after) in enumerate(zip(STEP_SIGNS, STEP_SIGNS[1:]), start=1):
-        if after == before:
-            continue
-        move = setup.rise(k) - (1 - INPUT_MOVE) * (setup.period - setup.track)
-        points += [(move, setup.vdd * (before > 0)), (move + INPUT_RAMP, setup.vdd * (after > 0))]
-    return points
+        if after != before:
+            moves[k] = setup.rise(k) - (1 - INPUT_MOVE) * (setup.period - setup.track)
+    return moves
 
 
 def step_deck(setup, columns, tolerances):
-    points = step_levels(setup)
-    vip = " ".join(f"{t * 1e9:.4f}n {v:g}" for t, v in points)
-    vin = " ".join(f"{t * 1e9:.4f}n {setup.vdd - v:g}" for t, v in points)
+    moves = step_moves(setup)
+    levels = {1: "{full}", -1: "0"}
+    sides = {}
+    for side, sense in (("p", 1), ("n", -1)):
+        points = ["0", levels[sense * STEP_SIGNS[0]]]
+        for k in moves:
+            points += [f"{{step_{k}}}", levels[sense * STEP_SIGNS[k - 1]],
+                       f"{{step_{k}+ramp}}", levels[sense * STEP_SIGNS[k]]]
+        sides[side] = " ".join(points)
     stop = setup.held(len(STEP_SIGNS) - 1) + 10e-9
     return (head("full-scale steps through two bootstrapped switches", setup)
-            + f"vin_p in_p 0 pwl({vip})\nvin_n in_n 0 pwl({vin})\n"
+            + f".param full={setup.vdd:g}    $ V, each input at full scale\n"
+            + f".param ramp={INPUT_RAMP * 1e9:g}n    $ s, each step of the inputs\n"
+            + "".join(f".param step_{k}={time * 1e9:.4f}n    $ s, the inputs step before sample {k}\n"
+                      for k, time in moves.items())
+            + f"vin_p in_p 0 pwl({sides['p']})\nvin_n in_n 0 pwl({sides['n']})\n"
             + switches(setup) + control(stop, tolerances, "step.txt", columns))
 
 
@@ -294,17 +323,21 @@ def ron_deck(setup, tolerances):
     if off + RON_RAMP > setup.track:
         raise MeasurementError(f"the resistance steps end {(off + RON_RAMP) * 1e9:.1f} ns after TRACK rises, "
                                f"past the tracking of {setup.track * 1e9:.1f} ns")
-    current = RON_CURRENT
-    wave = " ".join(f"{(START + t) * 1e9:.4f}n {i:g}" for t, i in
-                    ((0, 0), (up, 0), (up + RON_RAMP, current), (down, current), (down + RON_RAMP, -current),
-                     (off, -current), (off + RON_RAMP, 0)))
-    lines = []
-    for k, (name, level) in enumerate(ron_levels(setup).items()):
-        lines += [f"* {name}", f"vin_r{k} in_r{k} 0 {level:g}", f"xr{k} in_r{k} top_r{k} track vdd vss {CELL}",
+    levels = ron_levels(setup)
+    lines = [f".param current={RON_CURRENT * 1e6:g}u    $ A, into TOP each way",
+             f".param up={up * 1e9:g}n    $ s from the rise of TRACK, the current starts",
+             f".param down={down * 1e9:g}n    $ s from the rise of TRACK, the current reverses",
+             f".param off={off * 1e9:g}n    $ s from the rise of TRACK, the current stops",
+             f".param ramp={RON_RAMP * 1e9:g}n    $ s, each step of the current"]
+    wave = ("0 0 {start+up} 0 {start+up+ramp} {current} {start+down} {current} "
+            "{start+down+ramp} {-current} {start+off} {-current} {start+off+ramp} 0")
+    for k, (name, level) in enumerate(levels.items()):
+        lines += [f"* {name}", f".param input_{k}={level:g}    $ V, IN of this cell",
+                  f"vin_r{k} in_r{k} 0 {{input_{k}}}", f"xr{k} in_r{k} top_r{k} track vdd vss {CELL}",
                   f"iron_r{k} 0 top_r{k} pwl({wave})"]
-    columns = [f"v({net}_r{k})" for k in range(len(lines) // 4) for net in ("top", "in")]
+    columns = [f"v({net}_r{k})" for k in range(len(levels)) for net in ("top", "in")]
     stop = START + off + RON_RAMP + 10e-9
-    return (head(f"on-resistance at {len(columns) // 2} inputs, {current * 1e6:g} uA each way into TOP", setup)
+    return (head(f"on-resistance at {len(levels)} inputs, {RON_CURRENT * 1e6:g} uA each way into TOP", setup)
             + "\n".join(lines) + "\n" + control(stop, tolerances, "ron.txt", columns)), columns
 
 
@@ -377,12 +410,19 @@ def step_errors(setup, data):
             track_errors(stepped, settled, setup.lsb))
 
 
+def bench_columns(devices):
+    return BASE + [v for v in probes(devices, instances(SIDES)) if v not in BASE]
+
+
 def measure(tolerances=TOLERANCES):
     setup = setup_from()
     ports(setup.netlist)
     devices = extracted.read(setup.netlist)
     cells = instances(SIDES)
-    columns = BASE + [v for v in probes(devices, cells) if v not in BASE]
+    columns = bench_columns(devices)
+
+    # Each table is removed once its figures are out, since the record's alone takes some 120 MB
+    # a corner. A table whose reading fails stays for inspection, and run.sp writes it again.
 
     # SINE RECORD
     folder = setup.folder / "record"
@@ -390,6 +430,7 @@ def measure(tolerances=TOLERANCES):
     data = read_table(folder / "record.txt", ["time"] + columns)
     sfdr, current, twin = sine_figures(setup, data)
     worst = stress(devices, cells, data)
+    (folder / "record.txt").unlink()
 
     # STEPS
     folder = setup.folder / "step"
@@ -397,12 +438,14 @@ def measure(tolerances=TOLERANCES):
     data = read_table(folder / "step.txt", ["time"] + columns)
     errors, held, settling = step_errors(setup, data)
     worst = larger(worst, stress(devices, cells, data))
+    (folder / "step.txt").unlink()
 
     # RESISTANCE
     folder = setup.folder / "ron"
     deck, ron_columns = ron_deck(setup, tolerances)
     simulate(deck, folder)
     ohms, reasons = resistances(read_table(folder / "ron.txt", ["time"] + ron_columns), ron_levels(setup))
+    (folder / "ron.txt").unlink()
     for name, reason in reasons.items():
         print(f"{name} at {setup.corner} not measured: {reason}")
 
@@ -422,13 +465,54 @@ def measure(tolerances=TOLERANCES):
     }
 
 
+# TEST CASES
+CASE_NETLIST = Path("tests") / "cases" / "extracted_bootstrap.spice"
+GENERATED_BY = ("* generated by python -m aubsize.benches.track --cases, from design/sar_adc.toml, design/sizes.json, "
+                "the first corner of the specification and {netlist}; rerun it after a deliberate change of a deck, "
+                "never edit by hand\n")
+
+
+def case_decks(netlist=CASE_NETLIST):
+    """Each deck of the bench at the first corner of the specification, with the columns of the
+    devices of netlist and the header and cells in the folder of the deck."""
+    corner = design.limits()["corner"][0]
+    setup = bench_setup(Path("."), Path("header.spice"), Path("cells.spice"), corner["name"], corner["vdd"])
+    columns = bench_columns(extracted.read(design.ROOT / netlist))
+    ron, _ = ron_deck(setup, TOLERANCES)
+    return {"record": record_deck(setup, columns, TOLERANCES), "step": step_deck(setup, columns, TOLERANCES),
+            "ron": ron}
+
+
+def cases(netlist=CASE_NETLIST):
+    """The text of the test case of each deck, by its file name."""
+    generated = GENERATED_BY.format(netlist=Path(netlist).as_posix())
+    return {f"track_{name}.sp": generated + deck for name, deck in case_decks(netlist).items()}
+
+
+def write_cases(folder, netlist=CASE_NETLIST):
+    for name, text in cases(netlist).items():
+        path = Path(folder) / name
+        path.write_text(text)
+        print(f"wrote {path}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.benches.track")
     parser.add_argument("--tolerances", default=TOLERANCES,
                         help=f"ngspice options of the transients, to check the bench's own (default {TOLERANCES!r}) "
                              f"against tighter ones such as {TIGHT_TOLERANCES!r}")
+    parser.add_argument("--cases", metavar="FOLDER", nargs="?", const=str(design.ROOT / CASE_NETLIST.parent),
+                        help="write the decks of the test cases into FOLDER (by default tests/cases) and simulate "
+                             "nothing")
     chosen = parser.parse_args(arguments)
-    main_guard(lambda: measure(chosen.tolerances))
+    if chosen.cases is None:
+        main_guard(lambda: measure(chosen.tolerances))
+        return
+    try:
+        write_cases(chosen.cases)
+    except (MeasurementError, design.DesignError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":
