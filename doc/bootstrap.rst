@@ -24,7 +24,7 @@ Ports
      - the top plate of the sampled capacitance of this side
    * - TRACK
      - input
-     - high while tracking, 187.5 ns of each 1 µs at 1 MS/s
+     - high while tracking, at least 150 ns of each 1 µs at 1 MS/s
    * - VDD, VSS
      - supply
      - 1.2 V and ground
@@ -159,8 +159,12 @@ Track bench
 
 The ``track`` bench (``aubsize.benches.track``) runs ngspice on two extracted cells, one a
 side, each TOP loaded with the sampled capacitance of ``design/sizes.json`` as 64 cap_cmim
-units, 9.27 pF, whose top plates float in hold. TRACK is high for 187.5 ns of each 1 µs with
-100 ps edges. Each corner runs three transients.
+units, 9.27 pF, whose top plates float in hold. Each corner runs three transients.
+
+TRACK is high for 150 ns of each 1 µs with 100 ps edges, the shortest tracking that the clock
+allows. The converter samples at the falling edge of the third CLK cycle, so tracking spans
+two whole cycles of 62.5 ns and the high phase of the third, which may be as short as 40 % of
+the cycle. The bench takes these from the clock of ``design/sar_adc.toml``.
 
 - Sine record. A differential sine at −0.5 dBFS, 476.5625 kHz, 128 coherent samples over 61
   periods after four warm-up samples. The differential top plates read in the middle of each
@@ -176,14 +180,26 @@ sine record and the steps, from the terminal voltages of the extracted netlist. 
 prints the device, its terminal pair and the time. bootstrap_ua is the average VDD current of
 both cells over the record.
 
+Each transient writes a table of every node of both cells, and the bench removes the table
+once its figures are out, since the record's table alone takes 123 MB a corner. The run
+folder keeps each deck as ``run.sp``, the printed figures and ``held.txt``, the 128 held
+differential samples that ``make plots`` reads. A table whose reading fails stays, and
+``ngspice -b run.sp`` in its folder writes it again.
+
+``tests/cases/track_record.sp``, ``track_step.sp`` and ``track_ron.sp`` hold the three decks
+at tt_27 on a small test netlist, and ``python -m aubsize.benches.track --cases`` rewrites
+them after a deliberate change. The decks give their stimulus as ``.param`` lines.
+
 The record has no noise source, so it is deterministic. Against tighter tolerances
-(reltol 1e-6, vntol 1e-8, abstol 1e-14, trtol 1) the held samples moved by at most 7 µV and
-SFDR by 0.04 dB at tt_27 (at 9713b71, on the cell as it then was).
+(reltol 1e-6, vntol 1e-8, abstol 1e-14, trtol 1) the held samples moved by at most 3.4 µV at
+tt_27, no bin of their difference but the fundamental rose above −130 dBc, and SFDR moved by
+0.09 dB, for 2.4 times the CPU time. This ran as ``python -m aubsize.benches.track
+--tolerances`` at af7fd1c on the header and cells of the tt_27 run below.
 
 Results
 ~~~~~~~
 
-.. list-table:: Extracted cells, ``signoff sim signoff/sar_adc.toml track`` at d8b0b93
+.. list-table:: Extracted cells, ``signoff sim signoff/sar_adc.toml track --corner CORNER`` at af7fd1c
    :header-rows: 1
 
    * - corner
@@ -194,43 +210,43 @@ Results
      - bootstrap_ua (µA)
      - Ron at 0, 0.6, 1.2 V (Ω)
    * - tt_27
-     - 90.2
-     - 5.1e-8
+     - 90.1
+     - 2.4e-7
      - 0.039
      - 1.408
      - 0.35
      - 507, 621, 759
    * - tt_m40
-     - 89.7
-     - 1.7e-6
+     - 89.6
+     - 1.4e-6
      - 0.038
      - 1.408
      - 0.34
      - 475, 602, 759
    * - tt_85
      - 88.1
-     - 1.2e-5
+     - 1.4e-5
      - 0.039
      - 1.410
      - 0.39
      - 555, 667, 799
    * - ss_m40
-     - 85.1
-     - 1.2e-6
+     - 85.0
+     - 6.6e-6
      - 0.034
      - 1.413
      - 0.35
      - 497, 635, 808
    * - ss_85
-     - 88.8
-     - 5.8e-7
+     - 88.7
+     - 5.6e-5
      - 0.035
      - 1.412
      - 0.35
      - 583, 707, 856
    * - ff_m40
-     - 89.5
-     - 2.3e-7
+     - 89.4
+     - 9.7e-8
      - 0.043
      - 1.406
      - 0.37
@@ -241,25 +257,32 @@ Results
      - 0.044
      - 1.410
      - 0.47
-     - 540, 642, 753
+     - 540, 641, 753
 
-- The clean-clone ``.ci/run`` of e661df5 gave the same figures, and caught the fault
-  bootstrap_cap_removed, which leaves the boost capacitor out of netlist and layout: its
-  switch_sfdr_db fell to 9.2 to 30.0 dB. The bench takes about 1 CPU minute a corner.
-- Every row is met at every corner: switch_sfdr_db at least 70 dB, with the 75 dB aim met
-  too, track_error_lsb at most 0.25 LSB, switch_stress_v at most 1.5 V, and bootstrap_ua
-  under the 3 µA budget.
-- ff_85 is the lowest in SFDR. There the held samples lag the samples read just before the
-  switch opens by a fixed 0.75 ns, and the third harmonic of that difference is the largest.
+- Every row is met at every corner. switch_sfdr_db is at least 70 dB and meets the 75 dB aim
+  too, track_error_lsb is at most 0.25 LSB, switch_stress_v at most 1.5 V, and bootstrap_ua
+  is under the 3 µA budget.
+- Each corner took 0.79 to 0.87 CPU minutes, two corners at a time on two cores. The bench's
+  folder of each corner held 104 kB, and the whole run folder 404 kB with signoff's extraction
+  of the cell.
+- Against the table at d8b0b93, with 187.5 ns of tracking, SFDR and Ron moved by at most one
+  in their last digit. The error at the end of tracking grew at four corners, most at ss_85
+  from 5.8 × 10\ :sup:`−7` to 5.6 × 10\ :sup:`−5` LSB, and stays far under the row.
+- ff_85 is the lowest in SFDR. In the run at d8b0b93 the held samples there lagged the samples
+  read just before the switch opens by a fixed 0.75 ns, and the third harmonic of that
+  difference was the largest.
 - The highest device voltage comes from late_n, gate to source, when track_delayed
-  overshoots as hold rises. The switch itself reaches 1.26 V to 1.33 V from gate to TOP after
-  the step up.
+  overshoots as hold rises at the end of tracking. In the run at d8b0b93 the switch itself
+  reached 1.26 V to 1.33 V from gate to TOP after the step up.
 - The held error, 0.034 to 0.044 LSB after a step of 1024 LSB, is the charge that the switch
   leaves on TOP as it opens. It follows the input like a gain error of about 4 × 10\ :sup:`−5`.
+- The fault bootstrap_cap_removed, which leaves the boost capacitor out of netlist and layout,
+  last ran in the clean-clone ``.ci/run`` of e661df5 at 187.5 ns of tracking. Its
+  switch_sfdr_db fell to 9.2 to 30.0 dB. It has not been run at 150 ns.
 
 ``make plots`` draws the spectrum of the held record at ff_85 as ``doc/held_spectrum.png``
 (``python -m aubsize.plots spectrum`` reads the record that the track bench writes in its run
-folder).
+folder). The figure below is of the ff_85 run above.
 
 .. image:: held_spectrum.png
 
@@ -268,7 +291,7 @@ Predictions against ngspice
 
 ``aubsize compare`` prints the switch sizing's figures of ``design/sizes.json`` beside those of
 the track bench at every corner, and fails for a miss beyond 1.5 dB or 20 % that has no row in
-``signoff/pending``. On the run above:
+``signoff/pending``. On the seven corners above it passed, with the misses below listed.
 
 - The tool's Ron lies 9 % to 17 % under the extracted cell's at every corner and every input,
   inside the 20 % band.
@@ -276,12 +299,13 @@ the track bench at every corner, and fails for a miss beyond 1.5 dB or 20 % that
   end would leave the band. The cell's gate stands about 66 mV under the tool's s (vin + VDD)
   at tt_27, since the long input device's gate takes boost charge.
 - SFDR misses. The tool gives 77.0 to 85.0 dB from its tracking model, the held samples 80.4
-  to 90.2 dB. The model leaves out the sampling edge, which sets the figure at ff_85, and takes
+  to 90.1 dB. The model leaves out the sampling edge, which sets the figure at ff_85, and takes
   the design's boost share of 0.95 where the extracted cell gives 0.962 at tt_27 and 0.949 at
   ff_85. The pending list holds aubsize:miss:prediction_switch_sfdr_db.
-- The tracking error after a step misses as well. Both figures lie between 10\ :sup:`−8` and
-  10\ :sup:`−4` LSB, near the tolerance of their transients, so they agree only in being far
-  under the row. The pending list holds aubsize:miss:prediction_track_error_lsb.
+- The tracking error after a step misses as well. Both figures lie between
+  2 × 10\ :sup:`−8` and 1.1 × 10\ :sup:`−4` LSB, near the tolerance of their transients, so
+  they agree only in being far under the row. The tool still tracks for three whole CLK
+  cycles, 187.5 ns. The pending list holds aubsize:miss:prediction_track_error_lsb.
 
 The share of the extracted cell comes from the gate less IN while it tracks 0, 0.6 and 1.2 V
 (1.0891, 1.0654 and 1.0435 V at tt_27, 1.0849, 1.0445 and 1.0202 V at ff_85), read in a

@@ -20,9 +20,9 @@ WARM_UP_SAMPLES = 4
 HELD_FILE = "held.txt"
 
 # Numerical error of the held samples must stay far below the -75 dBc aim of the switch. On the
-# extracted cell at tt_27, at 9713b71, the held samples moved by at most 7 uV against
-# TIGHT_TOLERANCES, at most -116 dBc in any bin but the fundamental, and SFDR by 0.04 dB, for
-# half the CPU time.
+# extracted cell at tt_27, at af7fd1c, the held samples moved by at most 3.4 uV against
+# TIGHT_TOLERANCES, at most -130 dBc in any bin but the fundamental, and SFDR by 0.09 dB, for
+# 42 % of the CPU time.
 TOLERANCES = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
 TIGHT_TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14 trtol=1"
 # The largest time step in hold; ngspice takes at most the print step.
