@@ -60,7 +60,7 @@ test-model: $(VENV)/installed
 
 # The Pelgrom hand estimate against the 40-sample offset sigma of the run above.
 check-offset:
-	PYTHONPATH=src $(PYTHON) -m aubsize.sizing.offset --values build/signoff/sar_adc/spec/values.csv
+	PYTHONPATH=src $(PYTHON) -m aubsize.compare.offset --values build/signoff/sar_adc/spec/values.csv
 
 # The switch sizing's predictions against the track bench of the run above. A miss beyond
 # 1.5 dB or 20 % fails unless signoff/pending lists it.

@@ -462,14 +462,16 @@ Hand calculation
   The latch takes over once the enable PMOS conduct, one PMOS threshold below VDD, read from
   the device table at L = 0.13 µm.
 
-With ``--extracted`` the command also checks the gain by simulation. It raises the gates of
-the INP-side device of each latch pair by 20 mV through a source in the extracted netlist,
-and the offset bench finds how far the trip point moves at tt_27 without mismatch. Each
-pair's share at the input is its Pelgrom sigma times that shift over 20 mV. With ``--values``
-it holds the estimate against the 40-sample sigma of a signoff run, and fails outside 0.7 to
-1.4.
+``python -m aubsize.compare.offset`` prints the same estimate and holds it against ngspice.
+With ``--extracted`` it checks the gain by simulation. It raises the gates of the INP-side
+device of each latch pair by 20 mV through a source in the extracted netlist, and the offset
+bench finds how far the trip point moves at tt_27 without mismatch. Each pair's share at the
+input is its Pelgrom sigma times that shift over 20 mV. With ``--values`` it holds the
+estimate against the 40-sample sigma of a signoff run, and fails outside 0.7 to 1.4
+(``make check-offset``).
 
 The figures below come from this command at commit 4fa152d, on the signoff run of ffd7092.
+At that commit the comparison was part of ``aubsize.sizing.offset``, with the same options.
 
 ::
 

@@ -8,7 +8,7 @@ import pytest
 from aubsize import design, kit
 from aubsize.sizing import capacitor
 from aubsize.sizing.capacitor import CapacitorError
-from aubsize.sizing.spice import header
+from aubsize.spice import header
 
 MODEL_FILES = ["cornerCAP.lib", "capacitors_mod.lib", "capacitors_mod_mismatch.lib"]
 

@@ -5,11 +5,12 @@ from pathlib import Path
 import pytest
 
 from aubsize import design
-from aubsize.benches import decision, read_table
 from aubsize.circuits import comparator as circuit
 from aubsize.layout import comparator as layout
 from aubsize.sizing import comparator as sizing
-from aubsize.sizing.spice import SpiceError, bench
+from aubsize.sizing import decision
+from aubsize.spice import SpiceError, bench
+from aubsize.tables import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = decision.timing()[0] * 1e-9

@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from aubsize.benches import MeasurementError, decision, read_table
+from aubsize.benches import decision as post
+from aubsize.sizing import decision
+from aubsize.tables import MeasurementError
 
 VDD = 1.2
 PERIOD = 62.5e-9
@@ -105,51 +107,11 @@ def test_clock_input_energy_counts():
     assert 0 < energy < 1.2 * 1e-6 * PERIOD * 1e15
 
 
-# INPUT FILES
-def write(path, lines):
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_table_reads_named_columns(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a) v(b)", "0 1 2", "1e-9 3 4"])
-    data = read_table(table, ["time", "v(b)"])
-    assert list(data["v(b)"]) == [2.0, 4.0]
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="missing"):
-        read_table(tmp_path / "none.txt", ["time"])
-
-
-def test_text_in_a_number_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "1e-9 one"])
-    with pytest.raises(MeasurementError, match="not a number"):
-        read_table(table, ["time", "v(a)"])
-
-
-def test_short_row_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "1e-9"])
-    with pytest.raises(MeasurementError, match="fields"):
-        read_table(table, ["time", "v(a)"])
-
-
-def test_missing_column_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "1e-9 2"])
-    with pytest.raises(MeasurementError, match="no column"):
-        read_table(table, ["time", "v(valid)"])
-
-
-def test_time_going_back_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "0 2"])
-    with pytest.raises(MeasurementError, match="increase"):
-        read_table(table, ["time", "v(a)"])
-
-
+# POST SCRIPT
 def test_post_script_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit) as stop:
-        decision.main()
+        post.main()
     assert stop.value.code == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
@@ -157,7 +119,8 @@ def test_post_script_without_run_folder_fails(monkeypatch, capsys):
 def test_post_script_with_garbled_supply_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "one volt")
-    write(tmp_path / decision.TABLE, [" ".join(decision.COLUMNS)])
+    (tmp_path / decision.TABLE).write_text(" ".join(decision.COLUMNS) + "\n")
     with pytest.raises(SystemExit):
-        decision.main()
+        post.main()
     assert "error" in capsys.readouterr().err
+

@@ -5,7 +5,7 @@ import pytest
 
 from aubsize.sizing import devices
 from aubsize.sizing.devices import DeviceTableError
-from aubsize.sizing.spice import header, operating_point, run
+from aubsize.spice import header, operating_point, run
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"

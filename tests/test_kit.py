@@ -38,3 +38,9 @@ def test_garbled_rule_value_fails(monkeypatch):
     monkeypatch.setattr(kit, "rules", lambda kit=kit.KIT: {"cmim_minLW": "1.14 um"})
     with pytest.raises(kit.KitError, match="not a number"):
         kit.value("cmim_minLW")
+
+
+# A length past a multiple of the grid by less than a millionth of a step is that multiple.
+@pytest.mark.parametrize("length, snapped", [(0.15, 0.15), (0.149, 0.15), (0.15001, 0.155), (0.15 + 1e-10, 0.15)])
+def test_snap_up_to_the_grid(length, snapped):
+    assert kit.snap_up(length, 0.005) == snapped

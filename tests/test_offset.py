@@ -8,7 +8,7 @@ from aubsize.benches import MeasurementError, offset, offset_mc
 from aubsize.circuits import comparator as circuit
 from aubsize.sizing import mismatch
 from aubsize.sizing import offset as hand
-from aubsize.sizing.spice import bench
+from aubsize.spice import bench
 
 VDD = 1.2
 SPAN = offset.span()
@@ -285,87 +285,9 @@ def test_estimate_adds_the_enable_pair_through_the_integrator_gain():
 def test_pair_of_two_models_fails():
     parts = {m.name: m for m in circuit.devices()}
     with pytest.raises(design.DesignError, match="mixes"):
-        hand._pelgrom_mv([parts["enable_p"], parts["reset_p"]])
-
-
-# GATE SHIFTS
-EXTRACTED = """.subckt comparator INP INN CLK OUTP OUTN VALID VDD VSS
-X1 stack_p stage1_p__a_1t2 tail2__a_3t1 VDD__label1xt2 sg13_lv_pmos ad=0.1p w=0.6u l=0.13u pre_layout=0
-X2 tail2 stage1_p stack_p__b VDD sg13_lv_pmos w=0.4u l=0.13u
-X3 stack_n stage1_n tail2 VDD sg13_lv_pmos w=1u l=0.13u
-X4 latch_p stage1_p VSS VSS sg13_lv_nmos w=1u l=0.13u
-C1 stage1_p__a_1t2 VSS 1f
-.ends comparator
-"""
-
-
-def enable():
-    return [m for m in circuit.devices() if m.name == "enable_p"]
-
-
-def test_fingers_of_a_device_are_found_by_their_nets():
-    assert hand.matching(EXTRACTED.splitlines(), enable()) == [1, 2]
-
-
-def test_missing_finger_fails():
-    lines = [line for line in EXTRACTED.splitlines() if not line.startswith("X2 ")]
-    with pytest.raises(design.DesignError, match="um2 of gate"):
-        hand.matching(lines, enable())
-
-
-def test_device_without_sizes_fails():
-    lines = EXTRACTED.replace("w=0.4u l=0.13u", "w=0.4u").splitlines()
-    with pytest.raises(design.DesignError, match="no w and l"):
-        hand.matching(lines, enable())
-
-
-def test_shifted_netlist_moves_only_the_chosen_gates():
-    text = hand.shifted(EXTRACTED, enable(), 0.02)
-    assert "X1 stack_p stage1_p__a_1t2_shifted_X1 tail2__a_3t1" in text
-    assert "Vshift_X1 stage1_p__a_1t2_shifted_X1 stage1_p__a_1t2 0.02" in text
-    assert "Vshift_X2 stage1_p_shifted_X2 stage1_p 0.02" in text
-    assert "X3 stack_n stage1_n tail2 VDD" in text and "X4 latch_p stage1_p VSS" in text
+        hand.pelgrom_mv([parts["enable_p"], parts["reset_p"]])
 
 
 def test_unknown_corner_fails():
     with pytest.raises(design.DesignError, match="no corner"):
         hand.estimate("tt_99")
-
-
-@pytest.mark.parametrize("simulated", [0.701, 1.399])
-def test_ratio_just_inside_band(simulated):
-    assert hand.ratio(simulated, 1.0) == pytest.approx(simulated)
-
-
-@pytest.mark.parametrize("simulated", [0.699, 1.401])
-def test_ratio_just_outside_band_fails(simulated):
-    with pytest.raises(design.DesignError, match="outside"):
-        hand.ratio(simulated, 1.0)
-
-
-def values_csv(path, rows):
-    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
-    return path
-
-
-def test_simulated_sigma_is_read(tmp_path):
-    path = values_csv(tmp_path / "values.csv", ['offset_nominal_mv,tt_27,-0.16,mV,layout',
-                                                 'offset_sigma_mv,"tt_27, sigma of 40 samples",3.25,mV,layout'])
-    assert hand.simulated_sigma_mv(path) == 3.25
-
-
-@pytest.mark.parametrize("rows, message", [
-    ([], "0 rows"),
-    (['offset_sigma_mv,tt_27,3.2,mV,layout'], "not as a sigma"),
-    (['offset_sigma_mv,"tt_27, sigma of 40 samples",three,mV,layout'], "not a number"),
-    (['offset_sigma_mv,"tt_27, sigma of 40 samples",-1,mV,layout'], "not a positive"),
-    (['offset_sigma_mv,"tt_27, sigma of 40 samples",3,mV,layout'] * 2, "2 rows"),
-])
-def test_garbled_values_fail(tmp_path, rows, message):
-    with pytest.raises(design.DesignError, match=message):
-        hand.simulated_sigma_mv(values_csv(tmp_path / "values.csv", rows))
-
-
-def test_missing_values_fail(tmp_path):
-    with pytest.raises(design.DesignError, match="missing"):
-        hand.simulated_sigma_mv(tmp_path / "values.csv")

@@ -4,9 +4,8 @@ from pathlib import Path
 import pytest
 
 from aubsize import design
-from aubsize.benches import decision
 from aubsize.circuits import comparator as circuit
-from aubsize.sizing import devices, mismatch, pair
+from aubsize.sizing import decision, devices, mismatch, pair
 from aubsize.sizing.pair import PairError
 
 ROWS = {"decision_ns": 20.0, "energy_fj": 436.0}

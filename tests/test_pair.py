@@ -8,7 +8,7 @@ from aubsize.circuits import comparator as circuit
 from aubsize.sizing import devices, pair
 from aubsize.sizing.devices import DeviceTableError, Table
 from aubsize.sizing.pair import PairError
-from aubsize.sizing.spice import header, run
+from aubsize.spice import header, run
 
 BOLTZMANN = 1.380649e-23
 

@@ -7,9 +7,9 @@ import pytest
 
 from aubsize import design, kit
 from aubsize.sizing import switch
-from aubsize.sizing.spice import header, operating_point, run
 from aubsize.model import ModelError
 from aubsize.sizing.switch import SwitchError
+from aubsize.spice import header, operating_point, run
 
 SAMPLED_F = 9.3e-12
 N, M = 128, 61

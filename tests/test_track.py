@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from aubsize.benches import MeasurementError, extracted, read_table, track
-from aubsize.sizing import spice
+from aubsize import spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2

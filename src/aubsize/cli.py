@@ -10,7 +10,7 @@ from .model import ModelError
 from .sizing.capacitor import CapacitorError
 from .sizing.devices import DeviceTableError
 from .sizing.pair import PairError
-from .sizing.spice import SpiceError
+from .spice import SpiceError
 from .sizing.switch import SwitchError
 
 CELLS = ["comparator", "bootstrap"]

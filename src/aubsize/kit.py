@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import os
 from pathlib import Path
@@ -55,3 +56,8 @@ def microns(name, kit=KIT):
 
 def grid_um(kit=KIT):
     return value("grid", kit)
+
+
+def snap_up(length_um, grid_um):
+    """Least multiple of the grid at or above a length, both in um."""
+    return round(math.ceil(round(length_um / grid_um, 6)) * grid_um, 6)

@@ -9,7 +9,7 @@ import numpy as np
 
 from .. import design
 from ..circuits import comparator as circuit
-from ..sizing import spice
+from .. import spice
 from . import (MeasurementError, crossing, extracted, main_guard, read_table, run_folder, sampled_units, scurve, sources,
                supply, value_at)
 from .decision import EDGE_NS, timing

@@ -1,6 +1,6 @@
 from .. import design
+from ..sizing.decision import EDGE_NS, timing
 from . import MeasurementError, main_guard, run_folder, supply
-from .decision import EDGE_NS, timing
 
 LOG = "run.log"
 MARK = "offset_step"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design, kit
-from ..sizing import snap_up
+from ..kit import snap_up
 from . import Mos, inverter, subcircuit
 
 PORTS = ["IN", "TOP", "TRACK", "VDD", "VSS"]

@@ -5,8 +5,9 @@ import tempfile
 from pathlib import Path
 
 from .. import design, kit
-from . import BOLTZMANN, ZERO_CELSIUS, snap_up
-from .spice import SpiceError, header, run
+from ..kit import snap_up
+from ..spice import SpiceError, header, run
+from . import BOLTZMANN, ZERO_CELSIUS
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

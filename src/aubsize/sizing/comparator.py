@@ -6,7 +6,7 @@ from functools import lru_cache
 
 from .. import design
 from ..circuits import comparator as circuit
-from .spice import SpiceError, operating_point
+from ..spice import SpiceError, operating_point
 
 # NETS THAT SWING ONCE A DECISION
 # The decision bench reverses the input every cycle, so one latch node, one inverted latch

@@ -3,7 +3,7 @@ import tempfile
 from pathlib import Path
 
 from .. import design
-from .spice import SpiceError, header, run
+from ..spice import SpiceError, header, run
 
 KINDS = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 LENGTHS_UM = (0.13, 0.2, 0.3, 0.5, 1.0)

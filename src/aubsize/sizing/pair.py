@@ -4,11 +4,12 @@ import tempfile
 from pathlib import Path
 
 from .. import design, kit
-from ..benches import MeasurementError, decision, read_table
 from ..circuits import MODELS
 from ..circuits import comparator as circuit
-from . import BOLTZMANN, ZERO_CELSIUS, devices, mismatch, snap_up
-from .spice import SpiceError, bench, header, run
+from ..kit import snap_up
+from ..spice import SpiceError, bench, header, run
+from ..tables import MeasurementError, read_table
+from . import BOLTZMANN, ZERO_CELSIUS, decision, devices, mismatch
 
 KIND = MODELS["n"]
 RESET_LENGTH_UM = 0.13

@@ -11,8 +11,9 @@ from .. import design, kit
 from ..model import coherent
 from ..model.spectrum import measure
 from ..circuits import MODELS
-from . import capacitor, snap_up
-from .spice import header, operating_point, run
+from ..kit import snap_up
+from ..spice import header, operating_point, run
+from . import capacitor
 
 MODEL = MODELS["n"]
 SUPPLY_V = 1.2

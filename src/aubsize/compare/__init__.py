@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import design
+from .. import design
 
 DB_BAND = 1.5
 RELATIVE_BAND = 0.2

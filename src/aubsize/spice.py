@@ -5,7 +5,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from .. import kit
+from . import kit
 
 CORNER_LIBRARY = "cornerMOSlv.lib"
 CAPACITOR_LIBRARY = "cornerCAP.lib"

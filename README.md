@@ -27,7 +27,10 @@ check. `make test-model` runs the proof of the converter model alone. `make mc`,
 does not run, simulates the comparator offset on 200 mismatch samples and writes
 `doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`. `make plots`, which installs
 matplotlib and is not run by CI either, draws the PNG figures of the notes from those runs.
-`make compare` prints the tool's predictions beside the figures of the last signoff run.
+`make compare` prints the tool's predictions beside the figures of the last signoff run, and
+`make check-offset` holds the hand estimate of the comparator offset against the sigma of that
+run (`python -m aubsize.compare.offset`, which with `--extracted` also shifts the gates of the
+latch pairs in an extracted netlist).
 
     aubsize predict INL_FILE --samples 4096 --periods 1001 --jitter-s 1e-12 --noise-lsb 0.2
 
@@ -62,6 +65,19 @@ signed off. The specification is the locked `signoff/sar_adc.limits.toml`.
 | `doc` | engineering notes |
 | `tests` | the test suite, and planted faults under `tests/faults` |
 | `.ci/run` | the CI script |
+
+The package is built in floors. A module imports from its own floor and those below, so that
+the sizing's estimates never lean on the benches that check them.
+
+| floor | modules |
+|---|---|
+| 4 | `compare`, `plots`, `cli` |
+| 3 | `layout`, `benches` |
+| 2 | `sizing` |
+| 1 | `circuits`, the netlist writers |
+| 0 | `design`, `kit`, `spice` (the ngspice runner), `tables` (ngspice tables and their crossings), and `model`, which imports nothing of the package |
+
+`tests/test_layers.py` reads the imports of every module and fails on one that runs upward.
 
 ## CI
 
