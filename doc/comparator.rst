@@ -278,7 +278,9 @@ by the generator of commit 4ba32ac).
 ``tests/test_layout_record.py`` builds the drawn comparator and compares its bounding box and
 every label with ``tests/cases/comparator_layout.json``, to the nanometre, so that any change
 of the drawing shows in review. ``python -m aubsize.layout.record`` rewrites the record after
-a deliberate change.
+a deliberate change. The decks of the decision and offset benches are held the same way.
+``tests/test_decks.py`` compares the text of each with ``tests/cases/decision_deck.sp`` and
+``tests/cases/offset_deck.sp``, and ``python -m aubsize.benches.record`` rewrites them.
 
 The layout check ``python -m aubsize.layout.check build/gds/comparator.gds``
 (``make check-layout``) fails unless every gate of the input quad lies inside one closed p+

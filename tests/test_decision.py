@@ -1,3 +1,7 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -9,6 +13,7 @@ VDD = 1.2
 PERIOD = 62.5e-9
 HIGH = 37.5e-9
 STEP = 10e-12
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def edge(time, at, low, high, width=0.1e-9):
@@ -124,3 +129,27 @@ def test_post_script_with_garbled_supply_fails(monkeypatch, tmp_path, capsys):
         post.main()
     assert "error" in capsys.readouterr().err
 
+
+# POST SCRIPT ON A COMMITTED TABLE
+# decision_table.py in tests/cases writes the table: two periods with straight edges,
+# decisions 2 and 3 ns after the rising edges, VALID back at a tenth of the supply 0.54 and
+# 0.74 ns after the falling ones, 10 uA from VDD and 1 uA into CLK throughout. A decision
+# takes 1.2 V x 10 uA over the 62.5 ns period and 1.2 V x 1 uA over the 37.5 ns that CLK is
+# high, 750 + 45 fJ.
+def test_post_script_figures_of_a_committed_table(monkeypatch, tmp_path, capsys):
+    assert decision.timing() == (62.5, 37.5)
+    shutil.copy(CASES / "decision_table.txt", tmp_path / decision.TABLE)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.main()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures == pytest.approx({"decision_ns": 3.0, "reset_ns": 0.74, "sense_ok": 1.0, "energy_fj": 795.0},
+                                    rel=1e-5)
+
+
+def test_committed_table_is_what_its_generator_writes():
+    spec = importlib.util.spec_from_file_location("decision_table", CASES / "decision_table.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert generator.text() == (CASES / "decision_table.txt").read_text()

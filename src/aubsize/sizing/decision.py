@@ -9,6 +9,7 @@ COLUMNS = ["time", "v(clk)", "v(valid)", "v(outp)", "v(outn)",
            "i(vdd)", "i(vclk)"]
 START_NS = 10.0
 EDGE_NS = 0.1
+RAMP_NS = 1.0
 
 
 def timing():
@@ -26,11 +27,19 @@ def deck():
     swap = START_NS + high + 5.0
     stop = START_NS + 2 * period
     return f"""* decision bench of the comparator, written by aubsize bench decision
+.param above = {common + overdrive / 2:.7f}    $ V, common mode plus half the overdrive
+.param below = {common - overdrive / 2:.7f}    $ V, common mode less half the overdrive
+.param start = {START_NS:g}n    $ s, CLK low before its first rising edge
+.param edge = {EDGE_NS:g}n    $ s
+.param width = {high - EDGE_NS:.4f}n    $ s, CLK high
+.param period = {period:.4f}n    $ s
+.param swap = {swap:.4f}n    $ s, the inputs reverse in the first low phase
+.param ramp = {RAMP_NS:g}n    $ s
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vclk clk 0 pulse(0 {{vdd}} {START_NS}n {EDGE_NS}n {EDGE_NS}n {high - EDGE_NS:.4f}n {period:.4f}n)
-vinp inp 0 pwl(0 {common + overdrive / 2:.7f} {swap}n {common + overdrive / 2:.7f} {swap + 1}n {common - overdrive / 2:.7f})
-vinn inn 0 pwl(0 {common - overdrive / 2:.7f} {swap}n {common - overdrive / 2:.7f} {swap + 1}n {common + overdrive / 2:.7f})
+vclk clk 0 pulse(0 {{vdd}} {{start}} {{edge}} {{edge}} {{width}} {{period}})
+vinp inp 0 pwl(0 {{above}} {{swap}} {{above}} {{swap + ramp}} {{below}})
+vinn inn 0 pwl(0 {{below}} {{swap}} {{below}} {{swap + ramp}} {{above}})
 xdut inp inn clk outp outn valid vdd vss comparator
 .tran 10p {stop:.4f}n
 .control
