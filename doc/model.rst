@@ -177,6 +177,22 @@ together.
 - The planted fault model_sign_swapped flips the sign of the sine terms in the model code, and
   ``make test-model`` must then fail.
 
+A split CDAC leaves an INL that repeats every 16 codes, order 64 of the series. There a model
+that centred each term a quarter code off would turn its weights by 0.1 rad, and one record
+can't show that, since the quantiser's steps and the second-order term of the INL leave as
+much on each harmonic. A second proof therefore runs a term of order 64 at −20 dBFS through the
+quantiser with +INL and with −INL and takes half the difference, in which the steps and the
+even-order terms cancel. It averages 16 such records at offsets a sixteenth of a code apart,
+against the mean of the model's predictions at the same offsets.
+
+- Every harmonic that the record or the model puts at 0.02 LSB or more must lie within 10 % of
+  the prediction plus 0.005 LSB in magnitude, and within 0.1 rad in phase.
+- With each term centred a quarter code in place of half a code, all four cases (cosine and
+  sine, input phase 0 and 0.7 rad) fail, in ``make test-model`` at commit 2c87315 with that one
+  change to the model code.
+- A prediction with the sign of its order-64 coefficient flipped must miss in phase at every
+  harmonic judged.
+
 Second calculations
 -------------------
 

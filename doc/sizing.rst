@@ -304,7 +304,7 @@ they don't. The offset pair holds both and is drawn.
      - 0.24
      - 0.230
      - 11.26
-     - 2.67
+     - 2.65
      - 314.1
    * - **offset, drawn**
      - **15.28, 8 × 1.91**
@@ -326,6 +326,13 @@ they don't. The offset pair holds both and is drawn.
 The hand pair's time and energy are the extracted figures that set the wiring inputs. The offset
 pair's noise estimate lies below the noise pair's, because at the same node current it runs in
 weak inversion at a higher g\ :sub:`m`/I\ :sub:`D`.
+
+The output latch of the schematic comparator starts balanced at the operating point and falls
+to one side in the first nanoseconds, and numerical noise picks the side. Whether the first
+decision flips it, and with that a little of the time and energy, can therefore change with the
+text of the deck alone. Writing the deck's input levels as ``.param`` lines moved the noise
+pair's time at ss_m40 from 2.67 to 2.65 ns and left the other figures of the table as they were
+(``make update`` at commit 2c87315 against its parent).
 
 The offset pair's estimate leaves 12.4 fJ of the energy row. signoff's decision bench on the
 drawn comparator, laid out by the layout generator at b861d42 and extracted, gave 431.8 fJ at
