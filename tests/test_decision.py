@@ -1,12 +1,19 @@
+import importlib.util
+import shutil
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from aubsize.benches import MeasurementError, decision, read_table
+from aubsize.benches import decision as post
+from aubsize.sizing import decision
+from aubsize.tables import MeasurementError
 
 VDD = 1.2
 PERIOD = 62.5e-9
 HIGH = 37.5e-9
 STEP = 10e-12
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 def edge(time, at, low, high, width=0.1e-9):
@@ -105,51 +112,11 @@ def test_clock_input_energy_counts():
     assert 0 < energy < 1.2 * 1e-6 * PERIOD * 1e15
 
 
-# INPUT FILES
-def write(path, lines):
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def test_table_reads_named_columns(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a) v(b)", "0 1 2", "1e-9 3 4"])
-    data = read_table(table, ["time", "v(b)"])
-    assert list(data["v(b)"]) == [2.0, 4.0]
-
-
-def test_missing_table_fails(tmp_path):
-    with pytest.raises(MeasurementError, match="missing"):
-        read_table(tmp_path / "none.txt", ["time"])
-
-
-def test_text_in_a_number_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "1e-9 one"])
-    with pytest.raises(MeasurementError, match="not a number"):
-        read_table(table, ["time", "v(a)"])
-
-
-def test_short_row_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "1e-9"])
-    with pytest.raises(MeasurementError, match="fields"):
-        read_table(table, ["time", "v(a)"])
-
-
-def test_missing_column_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "1e-9 2"])
-    with pytest.raises(MeasurementError, match="no column"):
-        read_table(table, ["time", "v(valid)"])
-
-
-def test_time_going_back_fails(tmp_path):
-    table = write(tmp_path / "t.txt", ["time v(a)", "0 1", "0 2"])
-    with pytest.raises(MeasurementError, match="increase"):
-        read_table(table, ["time", "v(a)"])
-
-
+# POST SCRIPT
 def test_post_script_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit) as stop:
-        decision.main()
+        post.main()
     assert stop.value.code == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
@@ -157,7 +124,32 @@ def test_post_script_without_run_folder_fails(monkeypatch, capsys):
 def test_post_script_with_garbled_supply_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "one volt")
-    write(tmp_path / decision.TABLE, [" ".join(decision.COLUMNS)])
+    (tmp_path / decision.TABLE).write_text(" ".join(decision.COLUMNS) + "\n")
     with pytest.raises(SystemExit):
-        decision.main()
+        post.main()
     assert "error" in capsys.readouterr().err
+
+
+# POST SCRIPT ON A COMMITTED TABLE
+# decision_table.py in tests/cases writes the table: two periods with straight edges,
+# decisions 2 and 3 ns after the rising edges, VALID back at a tenth of the supply 0.54 and
+# 0.74 ns after the falling ones, 10 uA from VDD and 1 uA into CLK throughout. A decision
+# takes 1.2 V x 10 uA over the 62.5 ns period and 1.2 V x 1 uA over the 37.5 ns that CLK is
+# high, 750 + 45 fJ.
+def test_post_script_figures_of_a_committed_table(monkeypatch, tmp_path, capsys):
+    assert decision.timing() == (62.5, 37.5)
+    shutil.copy(CASES / "decision_table.txt", tmp_path / decision.TABLE)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    post.main()
+    figures = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures == pytest.approx({"decision_ns": 3.0, "reset_ns": 0.74, "sense_ok": 1.0, "energy_fj": 795.0},
+                                    rel=1e-5)
+
+
+def test_committed_table_is_what_its_generator_writes():
+    spec = importlib.util.spec_from_file_location("decision_table", CASES / "decision_table.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert generator.text() == (CASES / "decision_table.txt").read_text()
