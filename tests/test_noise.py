@@ -20,7 +20,8 @@ def record(sigma, memory, sense, seed, trip=120e-6, count=800):
     point moves half the memory towards the last decision. The levels lie 1.5 sigma either side
     of the trip point after a one and after a zero, two levels without memory."""
     rng = np.random.default_rng(seed)
-    levels = rng.permutation(noise.levels_about(trip, memory, sigma, count))
+    centres = [trip - memory / 2, trip + memory / 2]
+    levels = rng.permutation(np.repeat([c + sign * 1.5 * sigma for c in centres for sign in (-1, 1)], count // 4))
     ones, previous, last = [], [], 0
     for level in levels:
         previous.append(last)
@@ -69,20 +70,38 @@ def test_memory_spread_matches_scatter():
 def test_all_ones_at_a_level_fails():
     levels, ones, previous = record(500e-6, 0.0, 1, seed=1)
     with pytest.raises(MeasurementError, match="all 400 decisions .* are ones"):
-        scurve.estimate(levels, np.where(levels > 0, 1, ones), previous)
+        scurve.bracket(levels, np.where(levels > 0, 1, ones))
 
 
 def test_all_zeros_at_a_level_fails():
     levels, ones, previous = record(500e-6, 0.0, 1, seed=1)
     with pytest.raises(MeasurementError, match="are zeros"):
-        scurve.estimate(levels, np.where(levels < 0, 0, ones), previous)
+        scurve.bracket(levels, np.where(levels < 0, 0, ones))
+
+
+@pytest.mark.parametrize("sense", [1, -1])
+def test_record_about_its_trip_point_brackets(sense):
+    levels, ones, _ = record(500e-6, 0.0, sense, seed=1)
+    scurve.bracket(levels, ones)
+
+
+def test_pooled_search_lowers_the_spread_and_keeps_sigma():
+    levels, ones, previous = record(300e-6, 0.0, 1, seed=6, count=288)
+    rng = np.random.default_rng(7)
+    ladder = rng.permutation(noise.levels_about(120e-6, 300e-6, (0.5, 1, 2, 4), 96))
+    hits = (rng.random(len(ladder)) < special.ndtr((ladder - 120e-6) / 300e-6)).astype(int)
+    alone = scurve.estimate(levels, ones, previous)
+    pooled = scurve.estimate(np.concatenate([ladder, levels]), np.concatenate([hits, ones]),
+                             np.concatenate([np.roll(hits, 1), previous]))
+    assert pooled.sigma_spread < alone.sigma_spread
+    assert abs(pooled.sigma - 300e-6) < 3 * pooled.sigma_spread
 
 
 def test_fractions_on_one_side_of_one_half_fail():
     levels = np.repeat([-1e-3, 0.0, 1e-3], 400)
     ones = np.concatenate([np.arange(400) < 40, np.arange(400) < 300, np.arange(400) < 120]).astype(int)
     with pytest.raises(MeasurementError, match="one side"):
-        scurve.estimate(levels, ones, np.roll(ones, 1))
+        scurve.bracket(levels, ones)
 
 
 def test_decisions_without_scatter_fail():
@@ -455,10 +474,21 @@ def test_inputs_move_during_the_reset_before_each_edge():
     assert inn == "vinn inn 0 pwl(0 0.6000000 57.5000n 0.6000000 58.5000n 0.5990000)"
 
 
-def test_levels_of_an_s_curve_without_memory_are_two():
-    levels = noise.levels_about(1e-4, 0.0, 2e-4, 800)
+def test_levels_of_the_s_curve_are_two():
+    levels = noise.levels_about(1e-4, 2e-4, (1.5,), 800)
     assert sorted(set(np.round(levels, 12))) == [pytest.approx(-2e-4), pytest.approx(4e-4)]
-    assert len(levels) == 800
+    assert np.count_nonzero(levels > 1e-4) == 400 and len(levels) == 800
+
+
+def test_ladder_levels_lie_both_sides_of_the_trip_point():
+    levels = noise.levels_about(0.0, 1e-4, (0.5, 1, 2, 4), 32)
+    assert sorted(set(np.round(levels * 1e6, 6))) == [-400, -200, -100, -50, 50, 100, 200, 400]
+    assert all(np.count_nonzero(levels == level) == 4 for level in set(levels))
+
+
+def test_decisions_that_do_not_share_among_the_levels_fail():
+    with pytest.raises(MeasurementError, match="do not share evenly"):
+        noise.levels_about(0.0, 1e-4, (1, 2), 30)
 
 
 # NOISE STEP
@@ -483,3 +513,44 @@ def test_an_integration_too_short_for_eight_steps_fails(integration):
     with pytest.raises(MeasurementError, match="fewer than 8 noise steps"):
         noise.check_step(shape(integration))
     noise.check_step(shape(8e-12))
+
+
+# SEARCH ON SIMULATED COMPARATORS
+LSB = 2.34375e-3
+
+
+def simulated(folder, seed, monkeypatch):
+    """The search and S-curve of the bench on a Gaussian comparator with a trip point, memory and
+    sigma drawn at random, and the noiseless trip point off by half the memory and 20 uV."""
+    rng = np.random.default_rng(seed)
+    sigma = rng.uniform(0.05, 0.2) * LSB
+    trip = rng.uniform(-0.1, 0.1) * LSB
+    memory = rng.normal(0, 0.2) * sigma
+    last = [1]
+
+    def decide(setup, devices, table, shape, levels, name):
+        ones, previous = [], []
+        for level in levels:
+            previous.append(last[0])
+            last[0] = int(level + sigma * rng.standard_normal() > trip - memory * (last[0] - 0.5))
+            ones.append(last[0])
+        return np.array(ones), np.array(previous), np.full(len(levels), 2e-9)
+
+    monkeypatch.setattr(noise, "decide", decide)
+    monkeypatch.setattr(noise, "noiseless_trip", lambda setup: trip + memory / 2 + 20e-6 * rng.standard_normal())
+    setup = noise.Context(folder, folder / "header.spice", folder / "comparator.spice", "tt_27", VDD, 62.5e-9, 37.5e-9,
+                          np.random.default_rng(seed + 1))
+    try:
+        _, found, searched, record = noise.sigma_of(setup, [], None, None, LSB)
+    except MeasurementError:
+        return sigma, None, 0
+    return sigma, found, len(searched[0]) + len(record[0])
+
+
+def test_search_brackets_and_holds_the_spread_on_simulated_comparators(tmp_path, monkeypatch):
+    cases = [simulated(tmp_path, seed, monkeypatch) for seed in range(40)]
+    found = [(sigma, estimate) for sigma, estimate, _ in cases if estimate is not None]
+    assert len(found) >= 39
+    assert all(count == 320 for _, estimate, count in cases if estimate is not None)
+    assert sum(estimate.sigma_spread <= 0.1 * estimate.sigma for _, estimate in found) >= 36
+    assert sum(abs(estimate.sigma - sigma) < 3 * estimate.sigma_spread for sigma, estimate in found) >= 36

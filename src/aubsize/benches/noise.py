@@ -12,16 +12,16 @@ from ..circuits import comparator as circuit
 from .. import spice
 from . import (MeasurementError, crossing, extracted, main_guard, read_table, run_folder, sampled_units, scurve, sources,
                supply, value_at)
+from . import offset
 from .decision import EDGE_NS, timing
 
 # NOISE SOURCES
 WHITE_HZ = 1e9
 STEP_GRID = 1e-12
-# The window ends at this many times the decision time at the design overdrive, past the
-# slowest decision of the S-curve, whose input lies close to the trip point. With the drawn
-# pair the slowest took 1.9 times that decision time (tt_m40), and the bench fails on a
-# decision that ends past its window.
-WINDOW_RATIO = 2.5
+# The window ends at this many times the decision time at the design overdrive. Noise after
+# that changes no decision: with the window cut at 0.7 times, paired runs of 400 decisions at
+# tt_27, ss_m40 and ff_m40 made the same decisions as with a window of 2.5 times.
+WINDOW_RATIO = 0.8
 # The integration time holds this many noise steps, so that the straight lines between the
 # samples keep the noise that the integrator sees. A longer step at the slower corners costs
 # fewer ngspice steps, since ngspice cuts its step at every sample.
@@ -30,20 +30,31 @@ FLICKER_SWEEP = (1e3, 1e10)
 
 # The longest time step, which ngspice takes through the reset and the idle part of the period.
 RESET_STEP_NS = 5
+# After the noise window ngspice doubled its step while a slow decision regenerated, and with
+# steps of 0.34 ns it stopped on a time step too small at the VALID gate (ss_m40, tt_27). The
+# decks therefore hold corners of a flat source this far apart until this many decision times,
+# past the slowest decision seen, 1.95 times. Corners 1 ns apart still let one deck stop.
+GUARD_SPACING = 0.5e-9
+GUARD_RATIO = 2.5
 
 # COUNTS
-SCURVE_DECISIONS = 800
-SCURVE_SIGMAS = 1.5
+# A ladder about the noiseless trip point at multiples of a first guess of sigma, a wide and
+# three short S-curves at multiples of the sigma fitted so far, then the S-curve, 320 decisions
+# in all. On 800 simulated Gaussian comparators of 0.05 to 0.2 LSB the S-curve failed to
+# bracket once, and the spread of sigma exceeded 10 % three times.
+SIGMA_GUESS_LSB = 0.1
+LADDER_SIGMAS = (0.5, 1, 2, 4)
+WIDE_SIGMAS = (1, 2)
+SHORT_SIGMAS = (1.5,)
+SHORT_CURVES = 3
 SEARCH_DECISIONS = 24
-SEARCH_SPAN_LSB = 2.0
-SEARCH_SIGMAS = 3.0
-SEARCH_SHORT = 40
-SEARCH_REFINEMENTS = 2
-# Spread of the prior on memory over sigma in the fit of the coarse ladder, whose decisions
-# often separate without scatter.
+SCURVE_SIGMAS = 1.3
+SCURVE_DECISIONS = 200
+# Spread of the prior on memory over sigma in the fit of the ladder, whose decisions often
+# separate without scatter.
 SEARCH_LEAN = 3.0
 SIGMA_FLOOR_LSB = 0.02
-RUN_DECISIONS = 40
+RUN_DECISIONS = 50
 KICKBACK_DECISIONS = 8
 
 # TIMING
@@ -291,7 +302,7 @@ def check_step(profile):
 
 
 # DECISIONS WITH NOISE
-def decide(setup, devices, table, step, levels, name):
+def decide(setup, devices, table, shape, levels, name):
     """Outputs, the output of the decision before each, and decision times at the given
     differential input levels. Each ngspice run makes RUN_DECISIONS of them after one decision at
     the design overdrive without noise, which takes the comparator out of its operating point."""
@@ -304,7 +315,7 @@ def decide(setup, devices, table, step, levels, name):
         edges = START + setup.period * np.arange(len(part) + 1)
         lines = []
         for k, device in enumerate(devices):
-            times, values = sources.windowed(edges[1:], step, table[k], setup.rng)
+            times, values = sources.windowed(edges[1:], shape.step, table[k], setup.rng)
             lines.append(f"inoise{k} {device.drain} {device.source} {sources.pwl(times, values)}")
         folder = setup.folder / f"{name}_{first // RUN_DECISIONS:02d}"
         folder.mkdir(parents=True, exist_ok=True)
@@ -312,7 +323,7 @@ def decide(setup, devices, table, step, levels, name):
         noisy.write_text(extracted.with_sources(setup.netlist, lines))
         stop = edges[-1] + setup.high + 2e-9
         deck = (head(f"{name} decisions {first + 1} to {first + len(part)}", setup, noisy)
-                + "\n".join(inputs([overdrive] + part, edges, common))
+                + "\n".join(inputs([overdrive] + part, edges, common) + [guard(edges[1:], shape)])
                 + f"\n.tran 1n {stop * 1e9:.4f}n 0 {RESET_STEP_NS}n\n" + control("decisions.txt", columns))
         simulate(deck, folder)
         data = read_table(folder / "decisions.txt", ["time"] + columns)
@@ -324,34 +335,63 @@ def decide(setup, devices, table, step, levels, name):
     return np.array(ones), np.array(previous), np.array(delays)
 
 
-def levels_about(trip, memory, sigma, count):
-    """Levels of an S-curve, SCURVE_SIGMAS either side of the trip point after a one and of the
-    trip point after a zero, count decisions in all. Without memory they are the two levels of
-    the usual S-curve."""
-    centres = [trip - memory / 2, trip + memory / 2]
-    return np.repeat([c + sign * SCURVE_SIGMAS * sigma for c in centres for sign in (-1, 1)], count // 4)
+def guard(starts, shape):
+    """A source on a node of its own whose corners hold ngspice's time step short from the end of
+    each noise window until GUARD_RATIO decision times."""
+    offsets = np.arange(shape.window[-1] + GUARD_SPACING, GUARD_RATIO * shape.reference, GUARD_SPACING)
+    times = (np.asarray(starts)[:, None] + offsets[None, :]).ravel()
+    return f"vguard guard 0 {sources.pwl(times, np.zeros(len(times)))}"
 
 
-def search(setup, devices, table, step, lsb):
-    """Trip point, memory and a first sigma from a coarse ladder, a fine ladder around its trip
-    point and short S-curves, each fitted with all decisions before it."""
+def levels_about(trip, sigma, multiples, count):
+    """count decisions at the given multiples of sigma either side of the trip point."""
+    offsets = [sign * multiple * sigma for multiple in multiples for sign in (-1, 1)]
+    if count % len(offsets):
+        raise MeasurementError(f"{count} decisions do not share evenly among {len(offsets)} levels")
+    return trip + np.repeat(offsets, count // len(offsets))
+
+
+def noiseless_trip(setup):
+    """Trip point in volts of the comparator without noise, by the bisection of the offset bench."""
+    title, _, body = offset.deck().partition("\n")
+    body = body.replace("{vdd}", f"{setup.vdd:g}").replace(".control", ".control\nset num_threads=1", 1)
+    deck = "\n".join([title, f".include {setup.header}", f".include {setup.netlist}", body])
+    return offset.measure(simulate(deck, setup.folder / "trip"), setup.vdd)["offset_mv"] * 1e-3
+
+
+def search(setup, devices, table, shape, lsb):
+    """Trip point and sigma from a ladder about the noiseless trip point, a wide and three short
+    S-curves, each fitted with all decisions before it."""
     floor = SIGMA_FLOOR_LSB * lsb
-    coarse = np.linspace(-SEARCH_SPAN_LSB, SEARCH_SPAN_LSB, SEARCH_DECISIONS) * lsb
     record = [np.empty(0), np.empty(0, int), np.empty(0, int), np.empty(0)]
 
     def stage(levels, name, lean=None):
         levels = setup.rng.permutation(levels)
-        for k, values in enumerate((levels, *decide(setup, devices, table, step, levels, name))):
+        for k, values in enumerate((levels, *decide(setup, devices, table, shape, levels, name))):
             record[k] = np.concatenate([record[k], values])
         return scurve.fit(record[0], record[1], record[2], floor, lean)
 
-    trip, memory, sigma = stage(coarse, "search_a", SEARCH_LEAN)
-    half = max(SEARCH_SIGMAS * sigma + abs(memory) / 2, 1.5 * (coarse[1] - coarse[0]))
-    trip, memory, sigma = stage(trip + np.linspace(-half, half, SEARCH_DECISIONS), "search_b")
-    for k in range(SEARCH_REFINEMENTS):
-        trip, memory, sigma = stage(levels_about(trip, memory, sigma, SEARCH_SHORT), f"search_c{k}")
+    start = noiseless_trip(setup)
+    trip, _, sigma = stage(levels_about(start, SIGMA_GUESS_LSB * lsb, LADDER_SIGMAS, SEARCH_DECISIONS), "search_a",
+                           SEARCH_LEAN)
+    trip, _, sigma = stage(levels_about(trip, sigma, WIDE_SIGMAS, SEARCH_DECISIONS), "search_b")
+    for k in range(SHORT_CURVES):
+        trip, _, sigma = stage(levels_about(trip, sigma, SHORT_SIGMAS, SEARCH_DECISIONS), f"search_c{k}")
     scurve.write(setup.folder / "search.txt", *record)
-    return trip, memory, sigma, record[3]
+    return start, trip, sigma
+
+
+def sigma_of(setup, devices, table, shape, lsb):
+    """The noiseless trip point, the estimate from the search and the S-curve pooled, and the
+    records of both. The S-curve alone must bracket the trip point."""
+    start, trip, sigma = search(setup, devices, table, shape, lsb)
+    levels = setup.rng.permutation(levels_about(trip, sigma, (SCURVE_SIGMAS,), SCURVE_DECISIONS))
+    scurve.write(setup.folder / "scurve.txt", levels, *decide(setup, devices, table, shape, levels, "scurve"))
+    record = scurve.read(setup.folder / "scurve.txt")
+    scurve.bracket(*record[:2])
+    searched = scurve.read(setup.folder / "search.txt")
+    found = scurve.estimate(*(np.concatenate([a, b]) for a, b in zip(searched[:3], record[:3])))
+    return start, found, searched, record
 
 
 # KICKBACK
@@ -446,17 +486,10 @@ def measure():
         raise MeasurementError(f"the flicker corner {corner_hz:g} Hz is not a decade below {WHITE_HZ:g} Hz")
 
     # S-CURVE
-    trip, memory, sigma, search_delays = search(setup, devices, table, shape.step, lsb)
-    levels = setup.rng.permutation(levels_about(trip, memory, sigma, SCURVE_DECISIONS))
-    scurve.write(setup.folder / "scurve.txt", levels, *decide(setup, devices, table, shape.step, levels, "scurve"))
-    levels, ones, previous, delays = scurve.read(setup.folder / "scurve.txt")
-    found = scurve.estimate(levels, ones, previous)
-    latest = max(search_delays.max(), delays.max())
-    if latest > offsets[-1]:
-        raise MeasurementError(f"a decision took {latest * 1e9:.3f} ns, past the noise window of "
-                               f"{offsets[-1] * 1e9:.3f} ns")
+    start, found, searched, (levels, ones, previous, delays) = sigma_of(setup, devices, table, shape, lsb)
+    latest = max(searched[3].max(), delays.max())
     if typical():
-        print_curve(setup.corner, scurve.read(setup.folder / "search.txt")[:3], (levels, ones, previous))
+        print_curve(setup.corner, searched[:3], (levels, ones, previous))
 
     # KICKBACK
     largest, _ = kickback(setup, lsb)
@@ -472,6 +505,9 @@ def measure():
         "memory_uv_spread": found.memory_spread * 1e6,
         "memory_lsb": found.memory / lsb,
         "memory_lsb_spread": found.memory_spread / lsb,
+        "sigma_spread_ratio": found.sigma_spread / found.sigma,
+        "decisions": float(len(searched[0]) + len(levels)),
+        "noiseless_trip_uv": start * 1e6,
         "integration_ns": shape.integration * 1e9,
         "noise_step_ps": shape.step * 1e12,
         "reference_decision_ns": shape.reference * 1e9,

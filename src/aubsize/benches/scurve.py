@@ -140,13 +140,10 @@ def fit(levels, ones, previous, floor, lean=None):
     return levels.min() + offset * sigma, lean_found * sigma, sigma
 
 
-def estimate(levels, ones, previous):
-    """Sigma, trip point and memory of an S-curve, each with the spread of its estimator from the
-    Fisher information.
-
-    Either sense of the input is allowed. Every level must hold ones and zeros, and the fractions
-    of ones at the lowest and the highest level must lie on either side of one half.
-    """
+def bracket(levels, ones):
+    """Fail unless every level of an S-curve holds ones and zeros, and the fractions of ones at
+    the lowest and the highest level lie on either side of one half. Either sense of the input
+    is allowed."""
     levels, ones = np.asarray(levels, float), np.asarray(ones, int)
     points = np.unique(levels)
     if len(points) < 2:
@@ -161,6 +158,21 @@ def estimate(levels, ones, previous):
     if (fractions[0] - 0.5) * (fractions[-1] - 0.5) > 0:
         raise MeasurementError(f"the fractions of ones {fractions[0]:.3f} and {fractions[-1]:.3f} at the lowest and "
                                "highest level lie on one side of one half, so the record does not bracket the trip point")
+
+
+def estimate(levels, ones, previous):
+    """Sigma, trip point and memory of the decisions, each with the spread of its estimator from
+    the Fisher information. The record may pool decisions at any levels, a search with its
+    S-curve, as long as it holds ones and zeros at two levels or more."""
+    levels, ones = np.asarray(levels, float), np.asarray(ones, int)
+    points = np.unique(levels)
+    if len(points) < 2:
+        raise MeasurementError("an S-curve needs decisions at two levels or more")
+    if ones.min() == ones.max():
+        raise MeasurementError(f"all {len(ones)} decisions are {'ones' if ones[0] else 'zeros'}")
+    high, low = (1, 0) if _sense(levels, ones) > 0 else (0, 1)
+    if levels[ones == low].max() < levels[ones == high].min():
+        raise MeasurementError("the decisions follow the level without scatter, so sigma is not resolved")
     floor = 1e-3 * (points[-1] - points[0])
     trip, memory, sigma = fit(levels, ones, previous, floor)
     if sigma < 1.01 * floor:

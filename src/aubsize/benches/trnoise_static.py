@@ -21,8 +21,9 @@ SPREAD = 0.025
 SETTLE = 10e-9
 TRNOISE_RECORD = 2.5e-6
 # ngspice looks a pwl() up from its start at every time step, so the windowed record is cut
-# into runs with short sources.
-WINDOW_RUNS = 12
+# into runs with short sources. The runs hold about as many drawn points as the 12 runs of the
+# window of 2.5 decision times did, so the spread of window_ratio stays near 0.015.
+WINDOW_RUNS = 36
 WINDOW_PERIODS = 100
 CURRENT = "i(vd0)"
 
