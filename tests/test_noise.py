@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -554,3 +555,20 @@ def test_search_brackets_and_holds_the_spread_on_simulated_comparators(tmp_path,
     assert all(count == 320 for _, estimate, count in cases if estimate is not None)
     assert sum(estimate.sigma_spread <= 0.1 * estimate.sigma for _, estimate in found) >= 36
     assert sum(abs(estimate.sigma - sigma) < 3 * estimate.sigma_spread for sigma, estimate in found) >= 36
+
+
+# GUARD CORNERS
+def test_guard_corners_run_from_the_window_to_the_guard_ratio():
+    profile = shape(0.4e-9, reference=2e-9)
+    line, = noise.guard([10e-9, 72.5e-9], profile)
+    times = [float(t) for t in re.findall(r"([\d.]+)n 0\.00000e\+00", line)]
+    first = profile.window[-1] + noise.GUARD_SPACING
+    count = len(np.arange(first, noise.GUARD_RATIO * 2e-9, noise.GUARD_SPACING))
+    assert len(times) == 2 * count
+    assert times[0] == pytest.approx((10e-9 + first) * 1e9, abs=1e-4)
+    assert times[count - 1] < 10 + noise.GUARD_RATIO * 2 < times[count]
+
+
+def test_no_guard_where_the_window_reaches_the_guard_ratio(monkeypatch):
+    monkeypatch.setattr(noise, "WINDOW_RATIO", noise.GUARD_RATIO)
+    assert noise.guard([10e-9], shape(0.4e-9, reference=2e-9)) == []

@@ -323,7 +323,7 @@ def decide(setup, devices, table, shape, levels, name):
         noisy.write_text(extracted.with_sources(setup.netlist, lines))
         stop = edges[-1] + setup.high + 2e-9
         deck = (head(f"{name} decisions {first + 1} to {first + len(part)}", setup, noisy)
-                + "\n".join(inputs([overdrive] + part, edges, common) + [guard(edges[1:], shape)])
+                + "\n".join(inputs([overdrive] + part, edges, common) + guard(edges[1:], shape))
                 + f"\n.tran 1n {stop * 1e9:.4f}n 0 {RESET_STEP_NS}n\n" + control("decisions.txt", columns))
         simulate(deck, folder)
         data = read_table(folder / "decisions.txt", ["time"] + columns)
@@ -337,10 +337,12 @@ def decide(setup, devices, table, shape, levels, name):
 
 def guard(starts, shape):
     """A source on a node of its own whose corners hold ngspice's time step short from the end of
-    each noise window until GUARD_RATIO decision times."""
+    each noise window until GUARD_RATIO decision times, none when the window reaches that far."""
     offsets = np.arange(shape.window[-1] + GUARD_SPACING, GUARD_RATIO * shape.reference, GUARD_SPACING)
+    if not len(offsets):
+        return []
     times = (np.asarray(starts)[:, None] + offsets[None, :]).ravel()
-    return f"vguard guard 0 {sources.pwl(times, np.zeros(len(times)))}"
+    return [f"vguard guard 0 {sources.pwl(times, np.zeros(len(times)))}"]
 
 
 def levels_about(trip, sigma, multiples, count):
