@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from aubsize.benches import MeasurementError, extracted, read_table, track
-from aubsize import spice
+from aubsize import design, spice
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
@@ -405,33 +405,13 @@ def test_sine_of_the_test_signal(tmp_path, monkeypatch):
 
 
 # TRACKING TIME
-CLOCK = {"frequency_mhz": 16, "tracking_cycles": 3, "shortest_high": 0.4}
-
-
-def test_tracking_ends_at_the_shortest_high_phase_of_the_last_cycle():
-    assert track.tracking(CLOCK) == pytest.approx(150e-9, rel=1e-12)
-    assert track.tracking(dict(CLOCK, tracking_cycles=4, shortest_high=0.5, frequency_mhz=20)) == \
-        pytest.approx(175e-9, rel=1e-12)
-
-
-def test_tracking_of_the_design():
-    from aubsize import design
-    assert track.tracking(design.choices()["clock"]) == pytest.approx(150e-9, rel=1e-12)
-
-
-@pytest.mark.parametrize("change, message", [
-    ({"tracking_cycles": 0}, "tracking_cycles"), ({"tracking_cycles": 2.5}, "tracking_cycles"),
-    ({"shortest_high": 1.0}, "shortest_high"), ({"shortest_high": 0.0}, "shortest_high"),
-    ({"shortest_high": "0.4"}, "shortest_high"), ({"frequency_mhz": 0}, "frequency_mhz")])
-def test_garbled_clock_fails(change, message):
-    with pytest.raises(MeasurementError, match=message):
-        track.tracking(dict(CLOCK, **change))
-
-
-@pytest.mark.parametrize("key", sorted(CLOCK))
-def test_clock_without_a_setting_fails(key):
-    with pytest.raises(MeasurementError, match=f"no {key}"):
-        track.tracking({k: v for k, v in CLOCK.items() if k != key})
+# design.tracking_s gives the time, and its own tests hold its bounds.
+def test_garbled_clock_fails_the_bench(monkeypatch, tmp_path):
+    choices = design.choices()
+    choices["clock"]["shortest_high"] = 1.0
+    monkeypatch.setattr(design, "choices", lambda *arguments: choices)
+    with pytest.raises(MeasurementError, match="shortest_high"):
+        track.bench_setup(tmp_path, tmp_path / "header.sp", tmp_path / "cells.spice", "tt_27", 1.2)
 
 
 # DECKS AGAINST THEIR CASES

@@ -47,3 +47,21 @@ def spec_max(table, name):
 def lsb(root=ROOT):
     """One LSB of the differential input, from the full scale of the specification."""
     return spec_row("full_scale_vpp", root)["min"] / 2 ** choices(root)["converter"]["bits"]
+
+
+def tracking_s(clock):
+    """TRACK high in s, from the first rising edge of CLK to the falling edge of the last
+    tracking cycle at the shortest high phase, the shortest tracking that the sequence allows."""
+    if not isinstance(clock, dict):
+        raise DesignError(f"the clock is {clock!r}, not a table of settings")
+    try:
+        cycles, high, megahertz = clock["tracking_cycles"], clock["shortest_high"], clock["frequency_mhz"]
+    except KeyError as error:
+        raise DesignError(f"the clock has no {error.args[0]}") from None
+    if not (isinstance(cycles, int) and not isinstance(cycles, bool) and cycles >= 1):
+        raise DesignError(f"tracking_cycles must be a whole number of at least 1, not {cycles!r}")
+    if not (isinstance(high, (int, float)) and not isinstance(high, bool) and 0 < high < 1):
+        raise DesignError(f"shortest_high must lie between 0 and 1, not {high!r}")
+    if not (isinstance(megahertz, (int, float)) and not isinstance(megahertz, bool) and megahertz > 0):
+        raise DesignError(f"frequency_mhz must be positive, not {megahertz!r}")
+    return (cycles - 1 + high) / (megahertz * 1e6)

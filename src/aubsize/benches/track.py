@@ -92,22 +92,6 @@ class Stress:
     nets: str = ""
 
 
-def tracking(clock):
-    """TRACK high in s, from the first rising edge of CLK to the falling edge of the last
-    tracking cycle at the shortest high phase, the shortest tracking that the sequence allows."""
-    try:
-        cycles, high, megahertz = clock["tracking_cycles"], clock["shortest_high"], clock["frequency_mhz"]
-    except KeyError as error:
-        raise MeasurementError(f"the clock has no {error.args[0]}") from None
-    if not (isinstance(cycles, int) and not isinstance(cycles, bool) and cycles >= 1):
-        raise MeasurementError(f"tracking_cycles must be a whole number of at least 1, not {cycles!r}")
-    if not (isinstance(high, (int, float)) and 0 < high < 1):
-        raise MeasurementError(f"shortest_high must lie between 0 and 1, not {high!r}")
-    if not (isinstance(megahertz, (int, float)) and megahertz > 0):
-        raise MeasurementError(f"frequency_mhz must be positive, not {megahertz!r}")
-    return (cycles - 1 + high) / (megahertz * 1e6)
-
-
 def setup_from():
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -124,7 +108,11 @@ def bench_setup(folder, header, netlist, corner, vdd):
     full_scale = lsb * 2 ** choices["converter"]["bits"]
     rate = clock["frequency_mhz"] * 1e6 / clock["cycles_per_conversion"]
     units, side = sampled_units()
-    return Setup(Path(folder), Path(header), Path(netlist), corner, vdd, 1 / rate, tracking(clock),
+    try:
+        track = design.tracking_s(clock)
+    except design.DesignError as error:
+        raise MeasurementError(str(error)) from None
+    return Setup(Path(folder), Path(header), Path(netlist), corner, vdd, 1 / rate, track,
                  choices["converter"]["common_mode_v"], full_scale / 4 * 10 ** (signal["amplitude_dbfs"] / 20),
                  rate * signal["periods"] / signal["samples"], signal["samples"], signal["periods"], lsb, units, side)
 

@@ -56,7 +56,7 @@ def sizes(choices=None, limits=None, configuration=None):
 
     converter = {"bits": choices["converter"]["bits"], "msb_bits": choices["converter"]["msb_bits"],
                  "lsb_uv": lsb * 1e6, "sample_rate_mhz": rate_mhz,
-                 "tracking_ns": clock["tracking_cycles"] * 1e3 / clock["frequency_mhz"],
+                 "tracking_ns": design.tracking_s(clock) * 1e9,
                  "test_tone_khz": rate_mhz * 1e3 * signal["periods"] / signal["samples"],
                  "test_amplitude_dbfs": signal["amplitude_dbfs"]}
     return _rounded({"generated_by": GENERATOR, "converter": converter, "capacitor": capacitors,

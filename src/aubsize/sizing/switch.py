@@ -402,10 +402,14 @@ def target(choices=None, limits=None, *, sampled_capacitance_f):
     full_scale_v = lsb_v * 2 ** _setting(choices, "converter", "bits")
     amplitude_v = full_scale_v / 2 * 10 ** (_setting(choices, "test_signal", "amplitude_dbfs") / 20)
     _check_capacitance(sampled_capacitance_f, rate_hz)
+    try:
+        tracking_s = design.tracking_s(choices.get("clock"))
+    except design.DesignError as error:
+        raise SwitchError(str(error)) from None
     return Target(capacitance_f=sampled_capacitance_f, f_in_hz=rate_hz * periods / samples,
                   amplitude_v=amplitude_v, common_mode_v=_setting(choices, "converter", "common_mode_v"),
                   samples=samples, periods=periods,
-                  tracking_s=_setting(choices, "clock", "tracking_cycles") / clock_hz,
+                  tracking_s=tracking_s,
                   step_v=full_scale_v, lsb_v=lsb_v, sfdr_db=_setting(choices, "switch", "sfdr_db"),
                   settle_lsb=_setting(choices, "switch", "settle_lsb"),
                   length_um=_length(_setting(choices, "switch", "length_um")), corners=corners,
