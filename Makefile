@@ -58,19 +58,21 @@ test: $(VENV)/installed
 test-model: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests/test_model_proof.py
 
-# The Pelgrom hand estimate against the 40-sample offset sigma of the run above.
+# The Pelgrom hand estimate against the 40-sample offset sigma of the run above, within 0.7 to
+# 1.4. make compare judges the estimate, so make signoff leaves this out.
 check-offset:
 	PYTHONPATH=src $(PYTHON) -m aubsize.compare.offset --values build/signoff/sar_adc/spec/values.csv
 
-# The switch sizing's predictions against the track bench of the run above. A miss beyond
-# 1.5 dB or 20 % fails unless signoff/pending lists it.
+# The sizing's predictions against the track, decision and noise benches of the run above, the
+# offset estimate against the 200 samples of make mc, and the run's offset sigma against the band
+# of a sigma of the first of those samples. A miss beyond 1.5 dB or 20 %, or outside that band,
+# fails unless signoff/pending lists it.
 compare:
 	$(AUBSIZE) compare --run build/signoff/sar_adc
 
 signoff: devices size netlist layout benches check-layout
 	signoff run signoff/sar_adc.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
-	$(MAKE) check-offset
 	$(MAKE) compare
 
 # MONTE CARLO

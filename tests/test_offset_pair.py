@@ -211,7 +211,10 @@ def test_wiring_of_the_design():
 @pytest.mark.parametrize("changes, message", [
     ({"wiring_energy_fj": None}, "not a number"),
     ({"wiring_time_ratio": "2.48"}, "not a number"),
+    ({"integrator_wiring_ff": None}, "integrator_wiring_ff as None"),
+    ({"integrator_wiring_ff": float("nan")}, "not a number"),
     ({"wiring_energy_fj": -1.0}, "must not be negative"),
+    ({"integrator_wiring_ff": -0.01}, "must not be negative"),
     ({"wiring_time_ratio": 0.99}, "not below 1"),
 ])
 def test_garbled_wiring_fails(changes, message):
@@ -219,3 +222,72 @@ def test_garbled_wiring_fails(changes, message):
     settings = {key: value for key, value in settings.items() if value is not None}
     with pytest.raises(PairError, match=message):
         pair.wiring(settings)
+
+
+# DRAWN COMPARATOR AT EVERY CORNER
+def spec_corner(name):
+    return next(corner for corner in design.limits()["corner"] if corner["name"] == name)
+
+
+def test_devices_on_the_integrator_node():
+    found = {(mos.name, terminal, share) for mos, terminal, share in pair.node_devices(circuit.drawn_pair())}
+    assert found == {("precharge_p", "drain", 0.0), ("enable_p", "gate", 0.0), ("reset_p", "gate", 1.0)}
+
+
+# tt_27 by hand from the rows of design/device_table.csv. The reset NMOS at L = 0.13 um has
+# vth = 0.4176 V, so the node falls by 0.7824 V. The precharge drain (0.728 fF), the enable gate
+# (1.037 fF), the reset gate at 1.2 V (1.883 fF), the pair's drains (15.28 um of 0.911 fF/um
+# between vgs 0.25 and 0.3 V at L = 0.5 um) and 14.2 fF of wiring make 31.77 fF. In 1 ns that
+# takes 24.86 uA, 1.627 uA/um, 0.624 of the way from the row at vgs 0.25 V to the one at 0.3 V,
+# where gm = 29.89 uS/um and sid = 3.717e-25 A2/Hz/um, so gm/Id = 18.37 /V and gamma = 0.750.
+def test_drawn_noise_at_tt_27_by_hand():
+    boltzmann_kelvin = 1.380649e-23 * 300.15
+    hand_v = (4 * boltzmann_kelvin * 0.750 / (31.77e-15 * 0.7824 * 18.37)) ** 0.5
+    found = pair.drawn_noise(devices.load(), spec_corner("tt_27"), circuit.drawn_pair(), 1.0, 14.2e-15, design.lsb())
+    assert found["node_ff"] == pytest.approx(31.77, rel=0.01)
+    assert found["current_ua"] == pytest.approx(24.86, rel=0.01)
+    assert found["noise_uv"] == pytest.approx(hand_v * 1e6, rel=0.02)
+    assert found["noise_lsb"] == pytest.approx(hand_v / design.lsb(), rel=0.02)
+
+
+def test_drawn_noise_falls_with_the_wiring():
+    table, corner, drawn = devices.load(), spec_corner("tt_85"), circuit.drawn_pair()
+    less, more = (pair.drawn_noise(table, corner, drawn, 1.0, wiring * 1e-15, design.lsb())["noise_uv"]
+                  for wiring in (10.0, 20.0))
+    assert more < less
+
+
+def test_drawn_node_that_does_not_settle_fails(monkeypatch):
+    monkeypatch.setattr(pair, "NODE_STEPS", 1)
+    with pytest.raises(PairError, match="did not settle in 1 steps"):
+        pair.drawn_noise(devices.load(), spec_corner("tt_27"), circuit.drawn_pair(), 1.0, 14.2e-15, design.lsb())
+
+
+def every_corner(decision_ns=1.0, energy_fj=200.0, sense_ok=1.0):
+    return {corner["name"]: {"decision_ns": decision_ns, "energy_fj": energy_fj, "sense_ok": sense_ok}
+            for corner in design.limits()["corner"]}
+
+
+ADDED = {"energy_fj": 196, "time_ratio": 2.48, "integrator_ff": 14.2}
+
+
+def test_drawn_corners_add_the_wiring_at_every_corner():
+    rows = pair.drawn_corners(circuit.drawn_pair(), design.choices(), design.limits(), ADDED,
+                              run=schematic(every_corner()))
+    assert [row["name"] for row in rows] == [corner["name"] for corner in design.limits()["corner"]]
+    for row in rows:
+        assert row["decision_ns"] == pytest.approx(2.48) and row["energy_fj"] == pytest.approx(396.0)
+        assert row["wiring_ff"] == pytest.approx(14.2)
+
+
+@pytest.mark.parametrize("name", ["tt_m40", "ff_m40"])
+def test_drawn_corner_that_decides_the_wrong_way_fails(name):
+    figures = every_corner()
+    figures[name]["sense_ok"] = 0.0
+    with pytest.raises(PairError, match=f"wrong way at {name}"):
+        pair.drawn_corners(circuit.drawn_pair(), design.choices(), design.limits(), ADDED, run=schematic(figures))
+
+
+def test_drawn_corners_without_corners_fail():
+    with pytest.raises(PairError, match="no corner"):
+        pair.drawn_corners(circuit.drawn_pair(), design.choices(), {}, ADDED, run=schematic({}))

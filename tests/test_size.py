@@ -74,6 +74,16 @@ def test_drawn_pair_estimates_hold_the_own_rows(rebuilt):
     assert drawn["energy_fj"] <= design.spec_max(configuration, "energy_fj")
 
 
+def test_drawn_corners_keep_the_estimates_that_chose_the_pair(rebuilt):
+    pairs = rebuilt["comparator_pair"]
+    drawn = pairs["drawn"]
+    corners = {row["name"]: row for row in drawn["corners"]}
+    schematic = pairs[drawn["pair"]]["schematic"]
+    assert corners[schematic["time_corner"]]["decision_ns"] == drawn["decision_ns"]
+    assert corners[schematic["energy_corner"]]["energy_fj"] == drawn["energy_fj"]
+    assert sorted(corners) == sorted(corner["name"] for corner in design.limits()["corner"])
+
+
 def test_both_pairs_carry_their_costs(rebuilt):
     pairs = rebuilt["comparator_pair"]
     for name in ("noise", "offset"):

@@ -6,7 +6,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import design
+from .. import design, kit
+from ..sizing import devices
+from ..sizing import offset as hand
+from ..spice import SpiceError
+from . import offset
 
 DB_BAND = 1.5
 RELATIVE_BAND = 0.2
@@ -44,7 +48,30 @@ SWITCH = [
     Prediction("switch_sfdr_db", "sfdr_db", "dB"),
     Prediction("track_error_lsb", "step_error_lsb", "LSB"),
 ]
-BLOCKS = {"track": ("switch", SWITCH)}
+DECISION = [Prediction("decision_ns", "decision_ns", "ns"), Prediction("energy_fj", "energy_fj", "fJ")]
+NOISE = [Prediction("comparator_uv", "noise_uv", "uV")]
+
+# The hand estimate against the long run of make mc, and the run's short sigma against the
+# band in which a sigma of its first samples lies.
+OFFSET = Prediction("offset_sigma_mv", None, "mV")
+OFFSET_RUN = Prediction("offset_sigma_run_mv", None, "mV")
+
+
+@dataclass(frozen=True)
+class Block:
+    bench: str
+    log: str
+    section: tuple
+    wanted: list
+
+
+DRAWN = ("comparator_pair", "drawn")
+BLOCKS = {
+    "track": Block("track", "command.log", ("switch",), SWITCH),
+    "decision": Block("decision", "post.log", DRAWN, DECISION),
+    "noise": Block("noise", "command.log", DRAWN, NOISE),
+}
+NAMES = [*BLOCKS, "offset"]
 
 
 @dataclass(frozen=True)
@@ -53,6 +80,7 @@ class Row:
     corner: str
     predicted: float
     measured: float
+    band: tuple = None
 
     @property
     def deviation(self):
@@ -60,6 +88,8 @@ class Row:
 
     @property
     def missed(self):
+        if self.band is not None:
+            return not self.band[0] <= self.measured / self.predicted <= self.band[1]
         return self.prediction.misses(self.deviation)
 
 
@@ -72,23 +102,40 @@ def _number(value, where):
 def predictions(sizes_path, section, wanted):
     """Figures of each corner of a section of the sizes file, by corner name."""
     path = Path(sizes_path)
+    section = (section,) if isinstance(section, str) else tuple(section)
+    name = ".".join(section)
     try:
-        corners = json.loads(path.read_text())[section]["corners"]
+        found = json.loads(path.read_text())
+        for key in section:
+            found = found[key]
+        corners = found["corners"]
     except FileNotFoundError:
         raise ComparisonError(f"{path} is missing") from None
     except (KeyError, TypeError, json.JSONDecodeError) as error:
-        raise ComparisonError(f"{path} has no corners of [{section}]: {error}") from None
+        raise ComparisonError(f"{path} has no corners of [{name}]: {error}") from None
+    if not isinstance(corners, list):
+        raise ComparisonError(f"{path} gives the corners of [{name}] as {type(corners).__name__}, not a list")
     found = {}
     for row in corners:
         if not isinstance(row, dict) or "name" not in row:
-            raise ComparisonError(f"{path}: a corner of [{section}] has no name")
+            raise ComparisonError(f"{path}: a corner of [{name}] has no name")
         missing = [p.sized for p in wanted if p.sized not in row]
         if missing:
-            raise ComparisonError(f"{path}: corner {row['name']} of [{section}] has no {', '.join(missing)}")
+            raise ComparisonError(f"{path}: corner {row['name']} of [{name}] has no {', '.join(missing)}")
         found[row["name"]] = {p.figure: _number(row[p.sized], f"{path}: {row['name']} {p.sized}") for p in wanted}
     if not found:
-        raise ComparisonError(f"{path} lists no corner of [{section}]")
+        raise ComparisonError(f"{path} lists no corner of [{name}]")
     return found
+
+
+def chosen(predicted, corners, what):
+    """The predictions of the named corners, all of them if none is named."""
+    if not corners:
+        return predicted
+    unknown = [corner for corner in corners if corner not in predicted]
+    if unknown:
+        raise ComparisonError(f"{what} has no prediction at {', '.join(unknown)}")
+    return {corner: predicted[corner] for corner in corners}
 
 
 LINE = re.compile(r"^(\w+) = (\S+)$")
@@ -112,15 +159,15 @@ def printed(path):
     return figures
 
 
-def measured(run_folder, bench, corners, wanted):
+def measured(run_folder, bench, corners, wanted, log="command.log"):
     """Figures of the bench at every corner, from the logs of a signoff run."""
     found = {}
     for corner in corners:
-        log = Path(run_folder) / "spec" / bench / corner / "command.log"
-        figures = printed(log)
+        path = Path(run_folder) / "spec" / bench / corner / log
+        figures = printed(path)
         missing = [p.figure for p in wanted if p.figure not in figures]
         if missing:
-            raise ComparisonError(f"{log} printed no {', '.join(missing)}")
+            raise ComparisonError(f"{path} printed no {', '.join(missing)}")
         found[corner] = {p.figure: figures[p.figure] for p in wanted}
     return found
 
@@ -128,6 +175,28 @@ def measured(run_folder, bench, corners, wanted):
 def rows(predicted, simulated, wanted):
     return [Row(p, corner, predicted[corner][p.figure], simulated[corner][p.figure])
             for p in wanted for corner in predicted]
+
+
+def offset_rows(run_folder, long_path, corners):
+    """The hand estimate against the sigma of make mc, and the run's sigma against the band of
+    a sigma of the first of those samples, with a line naming where each figure came from."""
+    if corners and hand.CORNER not in corners:
+        raise ComparisonError(f"the offset is compared at {hand.CORNER} only, which the named corners leave out")
+    try:
+        long = offset.long_run(long_path)
+        corner, count, short = offset.run_sigma(Path(run_folder) / "spec" / "values.csv")
+        if corner != hand.CORNER:
+            raise ComparisonError(f"the run gives {offset.ROW} at {corner}, not at {hand.CORNER}")
+        band = offset.subset_band(count, long["count"])
+        estimate = hand.estimate().total_mv
+    except (OSError, SpiceError, kit.KitError, devices.DeviceTableError, design.DesignError) as error:
+        raise ComparisonError(f"the offset can't be compared: {error}") from None
+    sources = [f"{OFFSET.figure}: tool python -m aubsize.sizing.offset, ngspice the sigma of {long['count']} "
+               f"samples from {long['command']} at commit {long['commit']}",
+               f"{OFFSET_RUN.figure}: tool that sigma of {long['count']}, ngspice the run's sigma of its first "
+               f"{count}, {100 * offset.CONFIDENCE:g} % band {band[0]:.3f} to {band[1]:.3f} times the tool"]
+    return [Row(OFFSET, corner, estimate, long["sigma_mv"]),
+            Row(OFFSET_RUN, corner, long["sigma_mv"], short, band)], sources
 
 
 def _distance(row):
@@ -166,16 +235,23 @@ def _format(value):
     return f"{value:.4g}"
 
 
+def _deviation(row):
+    if row.band is not None:
+        return f"{row.measured / row.predicted:.3f} times, band {row.band[0]:.3f} to {row.band[1]:.3f}"
+    if row.prediction.unit == "dB":
+        return f"{row.deviation:+.2f} dB"
+    return f"{100 * row.deviation:+.1f} %"
+
+
 def lines(table):
     out = ["| figure | corner | tool | ngspice | deviation | |", "|---|---|---|---|---|---|"]
     for row in table:
-        unit = row.prediction.unit
-        deviation = f"{row.deviation:+.2f} dB" if unit == "dB" else f"{100 * row.deviation:+.1f} %"
         out.append(f"| {row.prediction.figure} | {row.corner} | {_format(row.predicted)} | "
-                   f"{_format(row.measured)} | {deviation} | {'miss' if row.missed else ''} |")
+                   f"{_format(row.measured)} | {_deviation(row)} | {'miss' if row.missed else ''} |")
     for prediction in dict.fromkeys(row.prediction for row in table):
-        far = worst([row for row in table if row.prediction == prediction])
-        if far.missed:
+        missed = [row for row in table if row.prediction == prediction and row.missed]
+        if missed:
+            far = worst(missed)
             out.append(f"miss: {prediction.figure}, worst at {far.corner}, tool {_format(far.predicted)} "
                        f"against ngspice {_format(far.measured)} {prediction.unit}")
     return out
@@ -186,26 +262,36 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/sar_adc", help="the folder of a signoff run")
     parser.add_argument("--sizes", default=str(design.ROOT / "design" / "sizes.json"))
     parser.add_argument("--pending", default=str(design.ROOT / "signoff" / "pending"))
-    parser.add_argument("benches", nargs="*", default=list(BLOCKS))
+    parser.add_argument("--long-run", default=str(offset.LONG_RUN), help="the offsets that make mc wrote")
+    parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
+                        help="a corner to compare, once for each; every corner of the predictions if none")
+    parser.add_argument("benches", nargs="*", default=NAMES)
     arguments = parser.parse_args(argv)
     try:
-        unknown = [name for name in arguments.benches if name not in BLOCKS]
+        unknown = [name for name in arguments.benches if name not in NAMES]
         if unknown:
             raise ComparisonError(f"no predictions for bench {', '.join(unknown)}")
-        table = []
-        for bench in arguments.benches:
-            section, wanted = BLOCKS[bench]
-            predicted = predictions(arguments.sizes, section, wanted)
-            table += rows(predicted, measured(arguments.run, bench, predicted, wanted), wanted)
+        table, sources = [], []
+        for name in arguments.benches:
+            if name == "offset":
+                found, named = offset_rows(arguments.run, arguments.long_run, arguments.corners)
+                table += found
+                sources += named
+                continue
+            block = BLOCKS[name]
+            predicted = chosen(predictions(arguments.sizes, block.section, block.wanted), arguments.corners,
+                               f"bench {name}")
+            table += rows(predicted, measured(arguments.run, block.bench, predicted, block.wanted, block.log),
+                          block.wanted)
         listed = pending_keys(arguments.pending)
     except ComparisonError as error:
         print(f"aubsize compare: {error}", file=sys.stderr)
         return 2
-    print("\n".join(lines(table)))
+    print("\n".join(lines(table) + sources))
     unlisted = unlisted_misses(table, listed)
     for figure in unlisted:
-        print(f"aubsize compare: {figure} misses by more than {DB_BAND} dB or {100 * RELATIVE_BAND:g} % "
-              f"and has no row {MISS_PREFIX}{figure} in the pending list", file=sys.stderr)
+        print(f"aubsize compare: {figure} misses by more than {DB_BAND} dB or {100 * RELATIVE_BAND:g} %, or "
+              f"outside its band, and has no row {MISS_PREFIX}{figure} in the pending list", file=sys.stderr)
     return 1 if unlisted else 0
 
 

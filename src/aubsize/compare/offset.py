@@ -2,9 +2,12 @@ import argparse
 import csv
 import math
 import re
+import statistics
 import sys
 import tempfile
 from pathlib import Path
+
+from scipy import stats
 
 from .. import design, kit
 from ..benches import MeasurementError, offset
@@ -15,6 +18,8 @@ from ..spice import SpiceError, bench
 
 ROW = "offset_sigma_mv"
 BAND = (0.7, 1.4)
+CONFIDENCE = 0.95
+LONG_RUN = design.ROOT / "doc" / "runs" / "offset_mc.csv"
 
 
 # GATE SHIFTS IN THE EXTRACTED COMPARATOR
@@ -95,8 +100,11 @@ def shifts(path):
 
 
 # AGAINST THE SIMULATED SIGMA
-def simulated_sigma_mv(path):
-    """The row offset_sigma_mv of a values.csv that signoff wrote."""
+WHERE = re.compile(r"^(\w+), sigma of (\d+) samples$")
+
+
+def run_sigma(path):
+    """Corner, sample count and value in mV of the row offset_sigma_mv of a values.csv that signoff wrote."""
     path = Path(path)
     if not path.is_file():
         raise design.DesignError(f"{path} is missing")
@@ -104,7 +112,8 @@ def simulated_sigma_mv(path):
         rows = [row for row in csv.DictReader(stream) if row.get("row") == ROW]
     if len(rows) != 1:
         raise design.DesignError(f"{path} holds {len(rows)} rows {ROW}, not one")
-    if not re.search(r"sigma of \d+ samples", rows[0].get("where") or ""):
+    where = WHERE.match((rows[0].get("where") or "").strip())
+    if not where:
         raise design.DesignError(f"{path} gives {ROW} at {rows[0].get('where')!r}, not as a sigma of samples")
     try:
         value = float(rows[0]["value"])
@@ -112,7 +121,68 @@ def simulated_sigma_mv(path):
         raise design.DesignError(f"{path} gives {ROW} as {rows[0]['value']!r}, which is not a number") from None
     if not value > 0 or not math.isfinite(value):
         raise design.DesignError(f"{path} gives {ROW} as {value:g}, which is not a positive sigma")
-    return value
+    return where.group(1), int(where.group(2)), value
+
+
+def simulated_sigma_mv(path):
+    """The row offset_sigma_mv of a values.csv that signoff wrote."""
+    return run_sigma(path)[2]
+
+
+# THE LONG RUN OF MAKE MC
+MADE_AT = re.compile(r"^#.* from (.+) at commit (\w+);")
+
+
+def long_run(path):
+    """Sigma, sample count, command and commit of the offsets that make mc wrote, seeds 1 to N."""
+    path = Path(path)
+    if not path.is_file():
+        raise design.DesignError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    made = MADE_AT.match(lines[0]) if lines else None
+    if not made:
+        raise design.DesignError(f"{path} does not begin with the line that names its command and commit")
+    if len(lines) < 2 or lines[1].strip() != "seed,offset_mv":
+        raise design.DesignError(f"{path}:2 is not the header seed,offset_mv")
+    offsets = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = line.split(",")
+        try:
+            seed, value = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise design.DesignError(f"{path}:{number}: {line!r} is not a seed and an offset") from None
+        if len(fields) != 2 or seed != len(offsets) + 1 or not math.isfinite(value):
+            raise design.DesignError(f"{path}:{number}: {line!r} is not seed {len(offsets) + 1} and a finite offset")
+        offsets.append(value)
+    if len(offsets) < 3:
+        raise design.DesignError(f"{path} holds {len(offsets)} samples, too few for a sigma")
+    if not statistics.stdev(offsets) > 0:
+        raise design.DesignError(f"{path} holds {len(offsets)} equal offsets, no sigma")
+    return {"sigma_mv": statistics.stdev(offsets), "count": len(offsets), "command": made.group(1),
+            "commit": made.group(2)}
+
+
+def subset_band(count, total, confidence=CONFIDENCE):
+    """Bounds, as factors of the sigma of total Gaussian samples, within which the sigma of the
+    first count of them lies with the given confidence.
+
+    About their own means, the squares of the first count samples, of the other total - count
+    and the one term between the two means add up to the squares of all total samples. The
+    three are independent chi-square parts of count - 1, total - count - 1 and 1 degrees, so the
+    first part's share of the whole is Beta((count - 1) / 2, (total - count) / 2) whatever the
+    sigma, and the ratio of the two sample variances is that share times (total - 1) / (count - 1).
+    """
+    for name, value in (("count", count), ("total", total)):
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise design.DesignError(f"the sample {name} {value!r} is not a whole number")
+    if not 2 <= count < total:
+        raise design.DesignError(f"a sigma of {count} samples can't be held against one of {total} that holds them")
+    if not 0 < confidence < 1:
+        raise design.DesignError(f"confidence {confidence!r} must lie between 0 and 1")
+    tail = (1 - confidence) / 2
+    shape = ((count - 1) / 2, (total - count) / 2)
+    scale = (total - 1) / (count - 1)
+    return tuple(math.sqrt(scale * stats.beta.ppf(quantile, *shape)) for quantile in (tail, 1 - tail))
 
 
 def ratio(simulated_mv, estimate_mv):

@@ -14,6 +14,7 @@ from ..spice import SpiceError, operating_point
 SWINGING = ["stage1_p", "stage1_n", "clk_bar", "latch_p", "latch_p_bar", "OUTP", "set_p_stack",
             "differ", "valid_bar", "VALID", "stack_p"]
 CLOCKED = ["CLK"]
+INTEGRATOR_NODES = ["stage1_p", "stage1_n"]
 VALID_PATH = ["latch_p_bar", "differ", "valid_bar", "VALID"]
 
 
@@ -189,6 +190,9 @@ def main():
         decision = decision_estimate(wires)
         energy, switched = energy_estimate(wires)
         noise = noise_estimate(wires)
+        missing = [net for net in INTEGRATOR_NODES if net not in wires]
+        if missing:
+            raise SpiceError(f"{sys.argv[1]} holds no wiring on {', '.join(missing)}")
     except (OSError, SpiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -201,6 +205,8 @@ def main():
     print(f"energy_fj = {energy:.1f}")
     print(f"integrator_noise_uv = {noise * 1e6:.0f}")
     print(f"integrator_noise_lsb = {noise / lsb:.3f}")
+    for net in INTEGRATOR_NODES:
+        print(f"{net}_wiring_ff = {wires[net]:.2f}")
 
 
 if __name__ == "__main__":

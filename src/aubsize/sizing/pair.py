@@ -17,6 +17,9 @@ TAIL_FLOOR_V = 0.1
 COST_ROWS = ("decision_ns", "energy_fj")
 SPEED = {"ss": 0, "tt": 1, "ff": 2}
 
+NODE_STEPS = 20
+NODE_TOLERANCE = 1e-6
+
 # The kit's PCell draws no contacts on a finger under 0.3 um that is not a multiple of
 # 0.01 um, so the offset pair's fingers are drawn on that step rather than the 5 nm grid.
 FINGER_STEP_UM = 0.01
@@ -44,6 +47,16 @@ def _hottest(limits):
     return temp, hottest
 
 
+def _reset_threshold(table, process, temp):
+    """The reset device lets go with its gate at about one threshold, so vth is read there."""
+    reset = table.point(KIND, process, temp, RESET_LENGTH_UM, 0.0)
+    return table.point(KIND, process, temp, RESET_LENGTH_UM, reset["vth_v"])["vth_v"]
+
+
+def _gamma(point, temp):
+    return point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + ZERO_CELSIUS) * point["gm_s_um"])
+
+
 def _corner(table, process, temp, vdd, target_v, common_mode_v, settings):
     point = table.at_gm_over_id(KIND, process, temp, settings["pair_length_um"], settings["pair_gm_over_id"])
     tail_v = common_mode_v - point["vgs_v"]
@@ -52,16 +65,14 @@ def _corner(table, process, temp, vdd, target_v, common_mode_v, settings):
                         f"{settings['pair_gm_over_id']:g} /V, which leaves the tail node at {tail_v:.3f} V, "
                         f"below {TAIL_FLOOR_V:g} V")
 
-    # The reset device lets go with its gate at about one threshold, so read vth there.
-    reset = table.point(KIND, process, temp, RESET_LENGTH_UM, 0.0)
-    reset = table.point(KIND, process, temp, RESET_LENGTH_UM, reset["vth_v"])
-    swing_v = vdd - reset["vth_v"]
+    reset_vth = _reset_threshold(table, process, temp)
+    swing_v = vdd - reset_vth
 
-    gamma = point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + ZERO_CELSIUS) * point["gm_s_um"])
+    gamma = _gamma(point, temp)
     c_min = least_capacitance(target_v, swing_v, gamma, point["gm_over_id_per_v"], temp)
     current = c_min * swing_v / (settings["integration_ns"] * 1e-9)
     return {"vgs_v": point["vgs_v"], "tail_v": tail_v, "gamma": gamma,
-            "gm_over_id_per_v": point["gm_over_id_per_v"], "reset_vth_v": reset["vth_v"],
+            "gm_over_id_per_v": point["gm_over_id_per_v"], "reset_vth_v": reset_vth,
             "swing_v": swing_v, "c_min_ff": c_min * 1e15, "current_ua": current * 1e6,
             "w_needed_um": current / point["id_a_um"], "point": point}
 
@@ -69,7 +80,7 @@ def _corner(table, process, temp, vdd, target_v, common_mode_v, settings):
 def _noise_at(table, process, temp, width, length, figures, lsb_v):
     """Noise of a pair of another width on the same node, carrying the same current."""
     point = table.at_id(KIND, process, temp, length, figures["current_ua"] * 1e-6 / width)
-    gamma = point["sid_a2_hz_um"] / (4 * BOLTZMANN * (temp + ZERO_CELSIUS) * point["gm_s_um"])
+    gamma = _gamma(point, temp)
     value = noise(figures["c_min_ff"] * 1e-15, figures["swing_v"], gamma, point["gm_over_id_per_v"], temp)
     return {"vgs_v": point["vgs_v"], "gm_over_id_per_v": point["gm_over_id_per_v"], "gamma": gamma,
             "gm_s_um": point["gm_s_um"], "sid_a2_hz_um": point["sid_a2_hz_um"],
@@ -163,15 +174,19 @@ def cost_corners(limits):
 
 
 def wiring(settings):
-    """Energy and time that extraction adds to a schematic decision, from the design file."""
-    energy, ratio = settings.get("wiring_energy_fj"), settings.get("wiring_time_ratio")
-    for name, value in (("wiring_energy_fj", energy), ("wiring_time_ratio", ratio)):
+    """Energy and time that extraction adds to a schematic decision, and the wiring of each
+    integrator node, from the design file."""
+    names = {"energy_fj": "wiring_energy_fj", "time_ratio": "wiring_time_ratio",
+             "integrator_ff": "integrator_wiring_ff"}
+    added = {key: settings.get(name) for key, name in names.items()}
+    for key, value in added.items():
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise PairError(f"design/sar_adc.toml gives [comparator] {name} as {value!r}, which is not a number")
-    if energy < 0 or ratio < 1:
-        raise PairError(f"extraction adds wiring, so wiring_energy_fj = {energy:g} must not be negative and "
-                        f"wiring_time_ratio = {ratio:g} not below 1")
-    return {"energy_fj": energy, "time_ratio": ratio}
+            raise PairError(f"design/sar_adc.toml gives [comparator] {names[key]} as {value!r}, which is not a number")
+    if added["energy_fj"] < 0 or added["time_ratio"] < 1 or added["integrator_ff"] < 0:
+        raise PairError(f"extraction adds wiring, so wiring_energy_fj = {added['energy_fj']:g} and "
+                        f"integrator_wiring_ff = {added['integrator_ff']:g} must not be negative and "
+                        f"wiring_time_ratio = {added['time_ratio']:g} not below 1")
+    return added
 
 
 def schematic_run(pair, corner):
@@ -199,6 +214,78 @@ def estimate(pair, limits, added, run=schematic_run):
                           "energy_corner": fast["name"], "energy_fj": spent["energy_fj"]},
             "decision_ns": timed["decision_ns"] * added["time_ratio"],
             "energy_fj": spent["energy_fj"] + added["energy_fj"]}
+
+
+# DRAWN COMPARATOR AT EVERY CORNER
+def node_devices(pair):
+    """(device, terminal, vgs) of each device on the integrator node stage1_p apart from the
+    input pair, in the state it holds while the node integrates down from VDD: CLK high turns
+    the precharge PMOS off, and the node on a gate keeps an NMOS on and a PMOS off. vgs is a
+    fraction of VDD."""
+    found = []
+    for mos in circuit.devices(pair):
+        if mos.gate in ("INP", "INN"):
+            continue
+        if mos.gate == "stage1_p":
+            found.append((mos, "gate", 1.0 if mos.kind == "n" else 0.0))
+        elif "stage1_p" in (mos.drain, mos.source):
+            found.append((mos, "drain", 0.0))
+    return found
+
+
+def drawn_noise(table, corner, pair, integration_ns, wiring_f, lsb_v):
+    """Noise of the input pair alone on the drawn comparator's integrator node at one corner.
+
+    The node holds its wiring and the device capacitances of the table. The pair carries the
+    current that takes that node down by VDD less the reset threshold in integration_ns, as the
+    sizing gives the noise pair. The pair's drain capacitance moves with its bias, so the node
+    and the current are solved together."""
+    process, temp, vdd = corner["process"], corner["temp"], corner["vdd"]
+    swing_v = vdd - _reset_threshold(table, process, temp)
+    devices_f = 0.0
+    for mos, terminal, share in node_devices(pair):
+        point = table.point(mos.model, process, temp, mos.l, share * vdd)
+        devices_f += point["cgg_f_um" if terminal == "gate" else "cdd_f_um"] * mos.w
+
+    node_f = wiring_f + devices_f
+    for _ in range(NODE_STEPS):
+        current = node_f * swing_v / (integration_ns * 1e-9)
+        point = table.at_id(KIND, process, temp, pair.l_um, current / pair.w_um)
+        drain_f = point["cdd_f_um"] * pair.w_um
+        settled = abs(wiring_f + devices_f + drain_f - node_f) <= NODE_TOLERANCE * node_f
+        node_f = wiring_f + devices_f + drain_f
+        if settled:
+            break
+    else:
+        raise PairError(f"the integrator node of the drawn pair at {corner['name']} did not settle in {NODE_STEPS} steps")
+
+    gamma = _gamma(point, temp)
+    value = noise(node_f, swing_v, gamma, point["gm_over_id_per_v"], temp)
+    return {"wiring_ff": wiring_f * 1e15, "devices_ff": (devices_f + drain_f) * 1e15, "node_ff": node_f * 1e15,
+            "swing_v": swing_v, "current_ua": current * 1e6, "vgs_v": point["vgs_v"],
+            "gm_over_id_per_v": point["gm_over_id_per_v"], "gamma": gamma,
+            "noise_uv": value * 1e6, "noise_lsb": value / lsb_v}
+
+
+def drawn_corners(pair, choices, limits, added, table=None, run=schematic_run):
+    """Noise, decision time and energy of the drawn comparator at every corner of the specification."""
+    table = devices.load() if table is None else table
+    corners = limits.get("corner", [])
+    if not corners:
+        raise PairError("the specification lists no corner")
+    integration_ns = choices["comparator"]["integration_ns"]
+    lsb_v = design.lsb()
+    rows = []
+    for corner in corners:
+        figures = run(pair, corner)
+        if figures["sense_ok"] != 1:
+            raise PairError(f"the schematic comparator with the pair {pair} decides the wrong way at {corner['name']}")
+        rows.append({"name": corner["name"], "process": corner["process"], "temp_c": corner["temp"],
+                     **drawn_noise(table, corner, pair, integration_ns, added["integrator_ff"] * 1e-15, lsb_v),
+                     "schematic_decision_ns": figures["decision_ns"], "schematic_energy_fj": figures["energy_fj"],
+                     "decision_ns": figures["decision_ns"] * added["time_ratio"],
+                     "energy_fj": figures["energy_fj"] + added["energy_fj"]})
+    return rows
 
 
 # CHOICE OF THE DRAWN PAIR

@@ -43,10 +43,21 @@ def sizes(choices=None, limits=None, configuration=None):
     # COMPARATOR INPUT PAIR
     pairs = pair.size(choices, limits)
     added = pair.wiring(choices["comparator"])
+    runs = {}
+
+    def run(input_pair, corner):
+        key = (input_pair, corner["name"])
+        if key not in runs:
+            runs[key] = pair.schematic_run(input_pair, corner)
+        return runs[key]
+
     for name in ("noise", "offset"):
-        pairs[name].update(pair.estimate(pair.input_pair(pairs[name]), limits, added))
+        pairs[name].update(pair.estimate(pair.input_pair(pairs[name]), limits, added, run=run))
     pairs["wiring"] = added
     pairs["drawn"] = pair.choose({name: pairs[name] for name in ("noise", "offset")}, pair.own_rows(configuration))
+
+    # DRAWN COMPARATOR AT EVERY CORNER
+    pairs["drawn"]["corners"] = pair.drawn_corners(pair.input_pair(pairs["drawn"]), choices, limits, added, run=run)
 
     # NOISE BUDGET
     comparator_lsb = pairs["drawn"]["noise_lsb"]
