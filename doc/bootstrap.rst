@@ -302,10 +302,14 @@ the track bench at every corner, and fails for a miss beyond 1.5 dB or 20 % that
   to 90.1 dB. The model leaves out the sampling edge, which sets the figure at ff_85, and takes
   the design's boost share of 0.95 where the extracted cell gives 0.962 at tt_27 and 0.949 at
   ff_85. The pending list holds aubsize:miss:prediction_switch_sfdr_db.
-- The tracking error after a step misses as well. Both figures lie between
-  2 × 10\ :sup:`−8` and 1.1 × 10\ :sup:`−4` LSB, near the tolerance of their transients, so
-  they agree only in being far under the row. The tool still tracks for three whole CLK
-  cycles, 187.5 ns. The pending list holds aubsize:miss:prediction_track_error_lsb.
+- The tracking error after a step misses as well. The tool tracks for the bench's 150 ns since
+  0eb1977, and its step model leaves 4.3 × 10\ :sup:`−8` to 5.8 × 10\ :sup:`−6` LSB, against
+  2.2 × 10\ :sup:`−8` to 1.1 × 10\ :sup:`−6` LSB in 187.5 ns before. The extracted cell leaves
+  9.7 × 10\ :sup:`−8` to 1.1 × 10\ :sup:`−4` LSB (``signoff sim signoff/sar_adc.toml track`` at
+  0eb1977, the figures of the table above). Both lie near the tolerance of their transients, so
+  they agree only in being far under the row. The worst corner moved from ss_85 to ff_85, with
+  1.2 × 10\ :sup:`−6` against 1.1 × 10\ :sup:`−4` LSB. The pending list holds
+  aubsize:miss:prediction_track_error_lsb.
 
 The share of the extracted cell comes from the gate less IN while it tracks 0, 0.6 and 1.2 V
 (1.0891, 1.0654 and 1.0435 V at tt_27, 1.0849, 1.0445 and 1.0202 V at ff_85), read in a

@@ -470,7 +470,8 @@ device of each latch pair by 20 mV through a source in the extracted netlist, an
 bench finds how far the trip point moves at tt_27 without mismatch. Each pair's share at the
 input is its Pelgrom sigma times that shift over 20 mV. With ``--values`` it holds the
 estimate against the 40-sample sigma of a signoff run, and fails outside 0.7 to 1.4
-(``make check-offset``).
+(``make check-offset``). ``make signoff`` no longer runs it, and ``aubsize compare`` holds the
+estimate against the 200 samples of ``make mc`` instead (section Predictions against ngspice).
 
 The figures below come from this command at commit 4fa152d, on the signoff run of ffd7092.
 At that commit the comparison was part of ``aubsize.sizing.offset``, with the same options.
@@ -933,3 +934,198 @@ the seven corners and trnoise_static 4, against the 10 minutes that the architec
 allows the noise bench. Almost all of it is time steps inside the noise windows, about four a
 breakpoint. Before the step of each corner, KLU and the shorter window, the same bench took 9.4
 to 16.3 CPU minutes a corner with the hand pair (ed55533).
+
+Predictions against ngspice
+---------------------------
+
+``aubsize compare`` (``make compare``, the last step of ``make signoff``) holds the sizing's
+figures of the drawn comparator against a signoff run at every corner of the specification.
+
+- comparator_uv of the noise bench against the noise of the input pair alone on the drawn
+  integrator node, from the device table (below).
+- decision_ns and energy_fj of the decision bench against the decision deck run on the
+  schematic comparator with the drawn pair at the same corner, the time multiplied by
+  wiring_time_ratio and the energy raised by wiring_energy_fj of ``design/sar_adc.toml``. The
+  runs at ss_m40 and ff_85 are the two that chose the pair (the sizing note, section Offset
+  pair and the drawn pair).
+- offset_sigma_mv at tt_27, the estimate of ``python -m aubsize.sizing.offset`` against the
+  sigma of the 200 samples of ``make mc`` (``doc/runs/offset_mc.csv``).
+- offset_sigma_run_mv at tt_27, the run's 40-sample sigma, signoff's row offset_sigma_mv,
+  against the band in which a sigma of 40 of those 200 samples lies (below).
+
+A figure misses when it lies more than 20 % from ngspice, or outside its band. ``aubsize
+compare`` then prints the worst corner with both figures, and fails unless ``signoff/pending``
+holds a row aubsize:miss:prediction_FIGURE. ``aubsize compare --corner NAME BENCH`` compares
+the named corners only, for a run that holds some corners, and fails on a named corner whose
+figure is missing. This comparison replaced the band of 0.7 to 1.4 of ``make check-offset``,
+which ``make signoff`` no longer runs.
+
+.. list-table:: The drawn comparator, tool against ngspice. Tool figures of ``design/sizes.json`` at 22e4e1b. comparator_uv of the noise bench from the clean-clone .ci/run at e661df5 (section Noise, memory and kickback, Results), not run again. decision_ns and energy_fj from ``signoff sim signoff/sar_adc.toml decision`` at 22e4e1b
+   :header-rows: 1
+
+   * - corner
+     - comparator_uv, tool
+     - ngspice
+     - deviation
+     - decision_ns, tool
+     - ngspice
+     - deviation
+     - energy_fj, tool
+     - ngspice
+     - deviation
+   * - tt_27
+     - 165
+     - 299
+     - −45 %
+     - 1.97
+     - 1.89
+     - +4.4 %
+     - 391
+     - 368
+     - +6.1 %
+   * - tt_m40
+     - 134
+     - 211
+     - −37 %
+     - 1.90
+     - 1.86
+     - +2.1 %
+     - 381
+     - 364
+     - +4.5 %
+   * - tt_85
+     - 193
+     - 311
+     - −38 %
+     - 2.05
+     - 1.92
+     - +6.7 %
+     - 402
+     - 397
+     - +1.3 %
+   * - ss_m40
+     - 136
+     - 187
+     - −27 %
+     - 2.47
+     - 2.53
+     - −2.2 %
+     - 366
+     - 337
+     - +8.6 %
+   * - ss_85
+     - 198
+     - 309
+     - −36 %
+     - 2.61
+     - 2.51
+     - +4.2 %
+     - 392
+     - 377
+     - +4.0 %
+   * - ff_m40
+     - 130
+     - 231
+     - −44 %
+     - 1.49
+     - 1.40
+     - +6.5 %
+     - 397
+     - 382
+     - +3.9 %
+   * - ff_85
+     - 188
+     - 331
+     - −43 %
+     - 1.69
+     - 1.50
+     - +12.1 %
+     - 424
+     - 421
+     - +0.5 %
+
+The decision time and the energy hold within 13 % at every corner. The noise misses at every
+corner, worst at tt_27 with 165 against 299 µV, and stands in the pending list as
+aubsize:miss:prediction_comparator_uv.
+
+.. list-table:: Offset sigma at tt_27
+   :header-rows: 1
+
+   * - figure
+     - tool
+     - ngspice
+     - deviation
+   * - offset_sigma_mv
+     - 2.46 mV, ``python -m aubsize.sizing.offset`` at 22e4e1b
+     - 3.14 mV, 200 samples of ``make mc`` at 16fd279
+     - −21.7 %, a miss
+   * - offset_sigma_run_mv
+     - 3.14 mV, the same 200 samples
+     - 3.01 mV, 40 samples of ``signoff sim signoff/sar_adc.toml offset --corner tt_27 --samples 40`` at 22e4e1b
+     - 0.958 times, inside 0.797 to 1.193
+
+The drawn comparator has not changed since 16fd279. ``git diff 16fd279`` shows no change of
+``netlist/comparator.spice``, ``aubsize.circuits.comparator`` or the drawn pair, and the layout
+generator moved its size checks into ``aubsize.layout.tiles`` while the layout record of the
+comparator stayed as it was. So we did not run ``make mc`` again. The 40 samples at 22e4e1b
+gave 3.0108 mV, the sigma of the first 40 of the 200 to five digits.
+
+The estimate lies 21.7 % under the 200-sample sigma, just past the 20 %, and stands in the
+pending list as aubsize:miss:prediction_offset_sigma_mv. It counts the threshold mismatch of the
+input and enable pairs only. The cross-coupled pairs add 1.06 and 0.98 mV at the input by gate
+shift (section Drawn offset pair), which bring it to 2.86 mV, 9 % under.
+
+Noise of the pair on the drawn node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``aubsize size`` estimates the noise of the drawn pair at each corner's process and temperature
+with the formula of section Hand calculation, v\ :sub:`n`\ :sup:`2` = 4 k T γ / (C (VDD −
+V\ :sub:`th`) gm/I), from the device table alone.
+
+- C is the drawn integrator node, 31.6 to 32.0 fF. It holds 14.2 fF of wiring, the design input
+  integrator_wiring_ff, which ``python -m aubsize.sizing.comparator`` read from the comparator
+  extracted by ``signoff extract signoff/sar_adc.toml comparator`` at 22e4e1b (14.20 fF on
+  stage1_p, 14.25 fF on stage1_n). The table adds the pair's drains, the precharge drain with
+  the PMOS off, the enable gate with the PMOS off and the reset gate with the NMOS on, the
+  states that these devices hold while the node falls.
+- VDD − V\ :sub:`th` is the fall until the reset NMOS lets go, as in the sizing of the pair.
+- The pair carries the current that takes this node through that fall in the design's
+  integration_ns of 1 ns, 23 to 27 µA a side, as the sizing gives the noise pair its current.
+  The table gives gm/I and γ at that current density, 15.6 to 22.6 /V and 0.74 to 0.77.
+
+The estimate lies 27 to 45 % under the noise bench. Two things that it leaves out account for
+this.
+
+- The current. The drawn input stage carries 52 µA a side at tt_27 in the ngspice operating
+  point that the offset estimate uses, twice the estimate's, and the bench's integration takes
+  0.52 ns, not 1 ns. At that current density the table gives gm/I = 14.6 /V and γ = 0.78, and
+  the same formula 189 µV instead of 165 µV.
+- The latch. The bench places noise sources on the enable, latch, reset and latch tail devices
+  as well as on the pair. With the pair at 189 µV, the rest of the 299 µV at tt_27, 232 µV in
+  quadrature, comes from the latch stage. The architecture note (section Sign-off
+  configuration) found the same from the planted fault comparator_min_size, whose pair at the
+  kit's minimum size left the noise at 0.15 LSB.
+
+We kept the formula and the design's integration time, and the miss stays listed.
+
+Band of the 40-sample sigma
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff runs the 40 samples of the row offset_sigma_mv with seeds 1 to 40, and ``make mc`` runs
+seeds 1 to 200 on the same comparator, so the 40 are the first of the 200. We hold the 40-sample
+sigma s\ :sub:`40` against the 200-sample sigma s\ :sub:`200` by its distribution given
+s\ :sub:`200`.
+
+- About their own means, the squares of the 40 offsets, of the other 160 and the one term
+  between the two means add up to the squares of all 200. For Gaussian offsets the three are
+  independent, σ\ :sup:`2` times chi-square of 39, 159 and 1 degrees of freedom.
+- The share of the 40 in the whole is then Beta(19.5, 80) whatever σ, and
+  s\ :sub:`40`\ :sup:`2` / s\ :sub:`200`\ :sup:`2` is that share times 199/39.
+- Its 95 % band puts s\ :sub:`40` between 0.797 and 1.193 times s\ :sub:`200`, 2.51 to 3.75 mV
+  about the 3.144 mV of ``make mc`` at 16fd279.
+
+The chi-square band of a 40-sample sigma about a known σ, 0.779 to 1.221, and the F(39, 199)
+band of 40 samples drawn apart from the 200, 0.767 to 1.253, are both wider, since the 40 share
+their scatter with the 200. ``aubsize.compare.offset.subset_band`` computes the band from the
+counts, and a second simulation in ``tests/test_compare.py``, 20 000 sets of 200 Gaussian
+samples, puts 94.7 % of the ratios inside it, where it allows 95 ± 0.5 %.

@@ -137,6 +137,12 @@ share's drop of drive bends R enough to give it one.
 The least width that meets 77 dB at every corner is 1.67 µm at L = 0.13 µm. The switch is
 sized against the wcs capacitors, 10.19 pF a side, at every corner.
 
+Tracking lasts from the first rising CLK edge to the falling edge of the last tracking cycle at
+the shortest high phase, (3 − 1 + 0.4) / 16 MHz = 150 ns. ``design.tracking_s`` gives it from
+the clock of ``design/sar_adc.toml`` to the sizing and to the track bench alike. Before 0eb1977
+the sizing took three whole cycles, 187.5 ns. The shorter tracking left the width, Ron and SFDR
+as they were and moved the settling and step figures below.
+
 .. list-table:: Sized switch, W = 1.67 µm, L = 0.13 µm, s = 0.950, 10.19 pF, 476.6 kHz at −0.5 dBFS, at 6179d00
    :header-rows: 1
 
@@ -173,8 +179,8 @@ sized against the wcs capacitors, 10.19 pF a side, at every corner.
      - 85.0
      - 85.2
 
-- The SFDR binds at ss_m40. Settling has 9.1 dB of resistance to spare (7.9 ns worst time
-  constant against the 187.5 ns of tracking).
+- The SFDR binds at ss_m40. Settling has 7.1 dB of resistance to spare (7.9 ns worst time
+  constant against the 150 ns of tracking, ``design/sizes.json`` at 0eb1977).
 - The gate capacitance with overlaps is 3.34 fF. The share sets the boost capacitor at
   287 fF, a cap_cmim of 13.785 µm side, 86 times the gate.
 
@@ -185,9 +191,10 @@ After a full-scale step the top plate starts at the other rail. A gate that rose
 s (vin + VDD) would stand up to 2.3 V over the top plate, so the cell holds its gate at most
 gate_lead_v = 1.3 V above the top plate while the plate follows, under the 1.5 V device
 limit. ``switch.step_error`` runs two switches with behavioural gates
-min(s (vin + VDD), v\ :sub:`top` + 1.3 V) through the 187.5 ns of tracking. At 1.67 µm the
-error left is below 10\ :sup:`−6` LSB at every corner, at the floor of the transient's
-tolerance. At 0.66 µm it would be 0.29 LSB at ss_85, past the 0.25 LSB target.
+min(s (vin + VDD), v\ :sub:`top` + 1.3 V) through the 150 ns of tracking. At 1.67 µm the
+error left is at most 5.8 × 10\ :sup:`−6` LSB (ss_85), near the floor of the transient's
+tolerance (``design/sizes.json`` at 0eb1977). At 0.66 µm it would be 1.7 LSB at ss_85, far past
+the 0.25 LSB target, and 0.28 LSB in 187.5 ns (``switch.step_error`` at 22e4e1b).
 
 A transient of two sg13_lv_nmos switches with behavioural gate sources, tracking a plain
 capacitor, agrees with the tracking model with the full VDD on the gate at the width of
@@ -377,6 +384,94 @@ also the worst corners of that run.
 
 At L = 0.2 µm the pair is 2.5 times as wide and misses the energy row. L = 0.8 µm saves another
 10 fJ at the same time.
+
+Drawn comparator at every corner
+--------------------------------
+
+``aubsize size`` also gives the drawn comparator's noise, decision time and energy at each of
+the seven corners of the specification, in ``comparator_pair.drawn.corners`` of
+``design/sizes.json``. ``aubsize compare`` holds them against the benches (the comparator note,
+section Predictions against ngspice).
+
+- Time and energy come from the decision deck on the schematic comparator with the drawn pair
+  at each corner, the time multiplied by wiring_time_ratio and the energy raised by
+  wiring_energy_fj. The runs at ss_m40 and ff_85 that chose the pair serve again, so five more
+  runs of about 5 s each join ``aubsize size``.
+- The noise is that of the drawn pair alone on the drawn integrator node, by the formula of the
+  section above. The node holds its wiring, the design input integrator_wiring_ff of 14.2 fF
+  from the comparator extracted at 22e4e1b, and the device capacitances of the table. The pair
+  carries the current that takes the node through VDD − V\ :sub:`th` in integration_ns, 1 ns.
+
+.. list-table:: Drawn comparator of ``design/sizes.json`` at 22e4e1b
+   :header-rows: 1
+
+   * - corner
+     - node (fF)
+     - I a side (µA)
+     - g\ :sub:`m`/I\ :sub:`D` (/V)
+     - γ
+     - noise (µV)
+     - time (ns)
+     - energy (fJ)
+   * - tt_27
+     - 31.8
+     - 24.9
+     - 18.4
+     - 0.75
+     - 165
+     - 1.97
+     - 391
+   * - tt_m40
+     - 31.8
+     - 24.1
+     - 22.2
+     - 0.74
+     - 134
+     - 1.90
+     - 381
+   * - tt_85
+     - 31.8
+     - 25.7
+     - 15.8
+     - 0.76
+     - 193
+     - 2.05
+     - 402
+   * - ss_m40
+     - 32.0
+     - 22.8
+     - 22.6
+     - 0.74
+     - 136
+     - 2.47
+     - 366
+   * - ss_85
+     - 32.0
+     - 24.3
+     - 15.9
+     - 0.76
+     - 198
+     - 2.61
+     - 392
+   * - ff_m40
+     - 31.6
+     - 25.6
+     - 22.1
+     - 0.74
+     - 130
+     - 1.49
+     - 397
+   * - ff_85
+     - 31.6
+     - 27.2
+     - 15.6
+     - 0.76
+     - 188
+     - 1.69
+     - 424
+
+The noise leaves the latch out, and the drawn tail passes about twice the current taken here.
+It lies 27 to 45 % under the noise bench, which the comparator note explains.
 
 Noise budget
 ------------

@@ -227,14 +227,14 @@ def test_band_of_forty_in_two_hundred():
 
 # 20000 sets of 200 Gaussian samples: the sigma of the first 40 over that of all 200 falls in
 # the band 95 % of the time, within 0.5 %, three spreads of the count. The chi-square band of
-# a sigma of 40 about a known sigma, 0.779 to 1.221, would hold 96.6 % here.
+# a sigma of 40 about a known sigma, 0.779 to 1.221, holds 97 % of them.
 def test_band_holds_its_confidence_in_a_second_simulation():
     samples = np.random.default_rng(1).normal(size=(20000, 200))
     ratio = samples[:, :40].std(axis=1, ddof=1) / samples.std(axis=1, ddof=1)
     low, high = compared.subset_band(40, 200)
-    inside = np.mean((ratio >= low) & (ratio <= high))
-    assert inside == pytest.approx(0.95, abs=0.005)
+    assert np.mean((ratio >= low) & (ratio <= high)) == pytest.approx(0.95, abs=0.005)
     assert np.mean(ratio < low) == pytest.approx(0.025, abs=0.004)
+    assert np.mean((ratio >= 0.779) & (ratio <= 1.221)) > 0.965
 
 
 @pytest.mark.parametrize("count, total", [(1, 200), (200, 200), (201, 200), (40.0, 200), (True, 200)])

@@ -27,10 +27,16 @@ check. `make test-model` runs the proof of the converter model alone. `make mc`,
 does not run, simulates the comparator offset on 200 mismatch samples and writes
 `doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`. `make plots`, which installs
 matplotlib and is not run by CI either, draws the PNG figures of the notes from those runs.
-`make compare` prints the tool's predictions beside the figures of the last signoff run, and
-`make check-offset` holds the hand estimate of the comparator offset against the sigma of that
-run (`python -m aubsize.compare.offset`, which with `--extracted` also shifts the gates of the
-latch pairs in an extracted netlist).
+`make compare`, the last step of `make`, prints the tool's predictions beside the figures of
+the last signoff run at every corner: the switch's Ron, SFDR and step error against the track
+bench, the drawn comparator's noise, decision time and energy against the noise and decision
+benches, and the hand estimate of the comparator offset against the 200 samples of `make mc`.
+It also holds the run's 40-sample offset sigma against the band in which a sigma of the first
+40 of those 200 lies. A miss prints its worst corner with both figures and fails unless
+`signoff/pending` lists it. `aubsize compare --run FOLDER --corner NAME BENCH` compares a run
+that holds some corners only. `make check-offset`, which `make` no longer runs, holds the hand
+estimate against the 40-sample sigma within 0.7 to 1.4 (`python -m aubsize.compare.offset`,
+which with `--extracted` also shifts the gates of the latch pairs in an extracted netlist).
 
     aubsize predict INL_FILE --samples 4096 --periods 1001 --jitter-s 1e-12 --noise-lsb 0.2
 
