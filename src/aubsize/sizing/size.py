@@ -43,10 +43,21 @@ def sizes(choices=None, limits=None, configuration=None):
     # COMPARATOR INPUT PAIR
     pairs = pair.size(choices, limits)
     added = pair.wiring(choices["comparator"])
+    runs = {}
+
+    def run(input_pair, corner):
+        key = (input_pair, corner["name"])
+        if key not in runs:
+            runs[key] = pair.schematic_run(input_pair, corner)
+        return runs[key]
+
     for name in ("noise", "offset"):
-        pairs[name].update(pair.estimate(pair.input_pair(pairs[name]), limits, added))
+        pairs[name].update(pair.estimate(pair.input_pair(pairs[name]), limits, added, run=run))
     pairs["wiring"] = added
     pairs["drawn"] = pair.choose({name: pairs[name] for name in ("noise", "offset")}, pair.own_rows(configuration))
+
+    # DRAWN COMPARATOR AT EVERY CORNER
+    pairs["drawn"]["corners"] = pair.drawn_corners(pair.input_pair(pairs["drawn"]), choices, limits, added, run=run)
 
     # NOISE BUDGET
     comparator_lsb = pairs["drawn"]["noise_lsb"]
@@ -56,7 +67,7 @@ def sizes(choices=None, limits=None, configuration=None):
 
     converter = {"bits": choices["converter"]["bits"], "msb_bits": choices["converter"]["msb_bits"],
                  "lsb_uv": lsb * 1e6, "sample_rate_mhz": rate_mhz,
-                 "tracking_ns": clock["tracking_cycles"] * 1e3 / clock["frequency_mhz"],
+                 "tracking_ns": design.tracking_s(clock) * 1e9,
                  "test_tone_khz": rate_mhz * 1e3 * signal["periods"] / signal["samples"],
                  "test_amplitude_dbfs": signal["amplitude_dbfs"]}
     return _rounded({"generated_by": GENERATOR, "converter": converter, "capacitor": capacitors,
