@@ -627,13 +627,11 @@ Noise sources
 - Each source draws independent Gaussian samples one noise step apart, joined by straight
   lines. A sample of one-sided density S has the rms √(S / (2 step)), the rule of ngspice's
   trnoise. The seed comes from SIGNOFF_SEED and the corner name.
-- The samples fill a window from the start of each rising CLK edge to 2.5 times the
-  decision time at 0.5 LSB overdrive, and the sources are zero elsewhere, since the comparator
-  holds its nodes through the reset. Each sample is a breakpoint that costs ngspice about four
-  time steps, so a window of 4.8 ns at tt_27 holds 76 breakpoints a decision where a source
-  through the whole period would hold nearly 1000. The slowest decision of the drawn pair took
-  1.9 times the decision time at 0.5 LSB (tt_m40, clean-clone .ci/run at e684384, with a
-  window of three times), and the bench fails on a decision that ends past its window.
+- The samples fill a window from the start of each rising CLK edge to 0.8 times the decision
+  time at 0.5 LSB overdrive, and the sources are zero elsewhere (section Noise window and
+  guard corners). Each sample is a breakpoint that costs ngspice about four time steps, so a
+  window of 1.6 ns at tt_27 holds 26 breakpoints a decision where a source through the whole
+  period would hold nearly 1000.
 - We include the white density only, and the bench prints the flicker corner of an input
   finger at its integration point. By hand, the flicker density from 20 kHz, about the span of
   one S-curve, up to 1 GHz would add about 3 % to the variance of the decisions at tt_27, or
@@ -667,32 +665,85 @@ The bench places no source on the precharge devices, whose sampled kT/C on the i
 nodes is divided by the integrator gain, nor on the input stage tail, whose noise is common
 to both sides. The wiring resistors of the extracted netlist carry no noise in a transient.
 
+Noise window and guard corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Noise reaches a decision while the integrator nodes fall and while the latch starts to
+regenerate. Once the latch nodes have parted by much more than the noise, later noise changes
+nothing, although a decision near the trip point takes up to twice the decision time at
+0.5 LSB before VALID rises. We ended the window at 0.8 times that decision time, in place of
+2.5 times, after paired runs. Each pair made the same 400 decisions, 1.5 sigma either side of
+the trip point, with the same samples in both, once with the window of 2.5 times and once cut
+short.
+
+.. list-table:: Decisions that changed when the window was cut, 400 a corner (``signoff sim`` headers and netlists of commit 74ffd01, decks of commit 6aebfe8)
+   :header-rows: 1
+
+   * - corner
+     - window 0.8 times
+     - window 0.6 times
+     - CPU seconds a decision, 2.5 against 0.8 times
+   * - tt_27
+     - 0
+     - 3
+     - 0.53 against 0.29
+   * - ss_m40
+     - 0
+     - 0
+     - 0.64 against 0.32
+   * - ff_m40
+     - 1
+     - 2
+     - 0.54 against 0.28
+
+A late noise source of rms ε sigma changes a decision 1.5 sigma from the trip point with odds
+of about 0.10 ε. One change in 400 puts the noise after 0.8 times under about 1.3 % of the
+variance with 95 % confidence, and under 0.7 % of sigma. The CPU seconds come from runs with
+other work on the machine's other cores, so they are rough.
+
+With the window cut, ngspice doubled its step after the last sample while a slow decision
+still regenerated, and at steps of 0.34 ns it stopped on a time step too small at the stack
+node of the VALID gate. Three decks stopped so, at tt_27 and ss_m40, in about 5000 decisions
+with windows cut to between 0.55 and 1.25 times. A looser truncation control (trtol = 2) did
+not prevent it, since a whole bench at ss_m40 stopped the same way. A flat source on a node
+of its own now holds corners every 0.5 ns from the end of the window to 2.5 decision times,
+which keeps the step near 0.2 ns. The three decks that had stopped ran through with corners
+0.5 ns apart, and one of them stopped again with corners 1 ns apart.
+
 S-curve
 ~~~~~~~
 
-- A short search finds the trip point and a first sigma: a ladder of 24 decisions over
-  ±2 LSB, a ladder of 24 across its trip point, and two short S-curves of 40 decisions. Each
-  step fits all decisions before it.
-- The S-curve is 800 decisions at the clock of the design (16 MHz, 60 % high), in a random
-  order over four levels, 1.5 sigma either side of the trip point after a one and after a
-  zero. Without memory these are the two levels of the usual S-curve, 400 decisions each.
-  With 800 decisions the bench takes 8 to 11 CPU minutes a corner, against a share of about 10
-  for all seven in the architecture note's CI budget. A run with 400 decisions failed at two
-  corners, where a level of 100 decisions held ones only, so we kept 800.
-- Each ngspice run makes 40 decisions after one noiseless decision at 0.5 LSB, which takes the
-  comparator out of its operating point. The bench reads OUTP and OUTN 1 ns before each
-  falling CLK edge and fails on a decision that VALID does not mark or that ends after its
-  noise window.
-- The estimator is the cumulative Gaussian most likely to give the record, with the trip
-  point moved half a memory term towards the last decision. Sigma, the trip point and the
-  memory come with spreads from the Fisher information. Every level must hold ones and zeros,
-  and the lowest and highest levels must lie either side of one half.
+- The search starts from the trip point of the comparator without noise, which the deck of
+  the offset bench finds by bisection on the same extracted netlist (noiseless_trip_uv).
+- A ladder of 24 decisions lies at 0.5, 1, 2 and 4 times a first guess of sigma (0.1 LSB)
+  either side of that point. A wide S-curve of 24 decisions at 1 and 2 times the sigma fitted
+  so far and three short S-curves of 24 at 1.5 times follow. Each stage fits all decisions
+  before it.
+- The S-curve is 200 decisions at the clock of the design (16 MHz, 60 % high), in a random
+  order over two levels 1.3 sigma either side of the trip point. Both levels must hold ones
+  and zeros, and their fractions of ones must lie either side of one half.
+- The estimate fits all 320 decisions together. It is the cumulative Gaussian most likely to
+  give the record, with the trip point moved half a memory term towards the last decision.
+  Sigma, the trip point and the memory come with spreads from the Fisher information, and the
+  row noise_spread_ratio holds the spread of sigma at 10 % of sigma.
+- Each ngspice run makes up to 50 decisions after one noiseless decision at 0.5 LSB, which
+  takes the comparator out of its operating point. The bench reads OUTP and OUTN 1 ns before
+  each falling CLK edge and fails on a decision that VALID does not mark.
 
-The record of each corner is ``scurve.txt`` in the run folder of the noise bench, with the
-level, the output, the output before it and the decision time of each decision, and
-``search.txt`` holds the search. At tt_27 the run log of the bench (``command.log``) also
-prints the points of the plot: each level with its ones and decisions in all, after a one and
-after a zero.
+An S-curve of 2 × 400 decisions at ±1.5 sigma gave a spread of about 4.7 %, and the spread
+goes as one over the root of the count, so 10 % needs about 180 decisions in the right place.
+The bench used to spend 128 decisions on a search from a ladder over ±2 LSB and then 800 on
+four levels about the trip points after a one and after a zero. A run with 400 decisions in
+that form failed at two corners, where a level of 100 decisions held ones only, because the
+old search placed its levels poorly. The noiseless trip point now sets the ladder, and the
+two levels hold 100 decisions each.
+
+We chose the counts by simulating the search. The test of the noise bench runs it on Gaussian
+comparators with sigma from 0.05 to 0.2 LSB, a trip point within ±0.1 LSB and a memory of
+0.2 sigma rms, with the noiseless trip point off by half the memory and 20 µV. Over 800 such
+comparators (seeds 800 to 1599) the S-curve failed to bracket once, the spread of sigma
+exceeded 10 % three times, and its median was 8.0 %. With two short S-curves and 224 decisions
+in the S-curve, the same 800 gave two failures and six spreads over 10 %.
 
 Memory and the integration rule
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -768,7 +819,8 @@ same unit.
 - trnoise_ratio: a trnoise current source, drain to source, with the rms of its samples from
   the 1 GHz density and a step of 45 ps, over 2.5 µs.
 - window_ratio: the windowed source exactly as the noise bench writes it (the same function,
-  window and step), with the same density at every point, over 12 runs of 100 periods.
+  window and step), with the same density at every point, over 36 runs of 100 periods, which
+  hold about as many drawn points as 12 runs of the former window of 2.5 decision times.
 
 Each ratio is the power of the drain current between 100 MHz and 1 GHz, from an FFT of the
 record, over the integral of the ``.noise`` density across the same band, the latter times
