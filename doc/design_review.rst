@@ -117,7 +117,9 @@ bootstrap's own row, and finding 7 in its noise part.
      - The own rows trnoise_ratio and window_ratio of the trnoise_static
        bench, each held between 0.9 and 1.1, four spreads of its estimator.
        The noise bench prints comparator_uv and comparator_noise_lsb with
-       their spreads from an S-curve of 2 × 400 decisions.
+       their spreads from a search and an S-curve of 320 decisions fitted
+       together, and the own row noise_spread_ratio holds the spread of sigma
+       at 10 % of sigma.
        ``aubsize:bench:fft`` and ``aubsize:check:prediction`` stand for the
        rest.
    * - 8

@@ -19,8 +19,8 @@ from .decision import EDGE_NS, timing
 WHITE_HZ = 1e9
 STEP_GRID = 1e-12
 # The window ends at this many times the decision time at the design overdrive. Noise after
-# that changes no decision: with the window cut at 0.7 times, paired runs of 400 decisions at
-# tt_27, ss_m40 and ff_m40 made the same decisions as with a window of 2.5 times.
+# that hardly moves a decision: against a window of 2.5 times, paired runs of 400 decisions with
+# the same samples changed none at tt_27 and ss_m40 and one at ff_m40.
 WINDOW_RATIO = 0.8
 # The integration time holds this many noise steps, so that the straight lines between the
 # samples keep the noise that the integrator sees. A longer step at the slower corners costs

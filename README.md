@@ -92,23 +92,23 @@ FAIL or ERROR, and prints the pending list and the minutes of each stage.
 
 | stage | minutes |
 |---|---|
-| install | 0.4 |
-| test | 2.7 |
-| signoff | 48.7 |
+| install | 0.3 |
+| test | 2.5 |
+| signoff | 20.9 |
 
-These come from `.ci/run` on a clean clone of commit e661df5 with an empty HOME, held to two
-cores by `taskset -c 0,1`, on 2026-12-23, 51.8 minutes in all. The verdict was SIGNOFF OPEN,
+These come from `.ci/run` on a clean clone of commit fd414b5 with an empty HOME, held to two
+cores by `taskset -c 0,1`, on 2026-12-23, 23.7 minutes in all. The verdict was SIGNOFF OPEN,
 with only rows of the pending list open, and `aubsize compare` passed with its misses listed.
 The benches took these minutes a corner, from the first to the last file of each run folder,
 two at a time on the two cores.
 
 | bench | minutes a corner | architecture note's share for seven corners |
 |---|---|---|
-| noise | 7.8 to 11.4, 66 for seven | about 10 |
+| noise | 1.6 to 1.9, 12.4 for seven | 15 |
 | trnoise_static | 0.5 to 0.6 | |
-| track | 0.9 to 1.0 | the switch part of fft |
-| offset, 40 samples at tt_27 | 5.2 of wall time in all, two runs at a time | about 4 |
+| track | 0.8 to 0.9 | the switch part of fft |
+| decision | 1.4 of wall time for all seven | 2 |
+| offset, 40 samples at tt_27 | 3.6 of wall time in all, two runs at a time | 10 |
 
-The faults took 6 minutes, most of it the track bench at every corner for
-bootstrap_cap_removed. The noise bench is over its share, and the budget's other benches are
-not built yet.
+The faults took 5.6 minutes, most of it the track bench at every corner for
+bootstrap_cap_removed. The budget's other benches are not built yet.
