@@ -291,3 +291,12 @@ def test_pair_of_two_models_fails():
 def test_unknown_corner_fails():
     with pytest.raises(design.DesignError, match="no corner"):
         hand.estimate("tt_99")
+
+
+def test_placed_deck_holds_library_netlist_and_supply_after_its_title(tmp_path):
+    from aubsize.spice import placed
+    netlist = tmp_path / "comparator.spice"
+    text = placed("* title\nvdd vdd 0 {vdd}\n.control\nrun\n.endc\n", netlist, ".include header.spice", 1.2)
+    assert text.splitlines()[:5] == ["* title", ".include header.spice", f".include {netlist.resolve()}",
+                                     "vdd vdd 0 1.2", ".control"]
+    assert "set num_threads=1" in text.splitlines()[5]

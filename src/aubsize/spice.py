@@ -64,9 +64,14 @@ def operating_point(circuit, probes, corner="tt", temp=27):
     return values
 
 
+def placed(deck, netlist, library, vdd):
+    """A bench deck as signoff writes it: the library lines and the netlist after its title,
+    the supply in place of {vdd}, and one thread."""
+    title, _, body = deck.partition("\n")
+    return "\n".join([title, library, f".include {Path(netlist).resolve()}",
+                      body.replace("{vdd}", f"{vdd:g}").replace(".control", ".control\nset num_threads=1", 1)])
+
+
 def bench(deck, netlist, folder, corner="tt", temp=27, vdd=1.2):
     """Run a bench deck on a netlist file as signoff would at one corner, in folder."""
-    title, _, body = deck.partition("\n")
-    text = "\n".join([title, header(corner, temp), f".include {Path(netlist).resolve()}",
-                      body.replace("{vdd}", f"{vdd:g}").replace(".control", ".control\nset num_threads=1", 1)])
-    return run(text, folder)
+    return run(placed(deck, netlist, header(corner, temp), vdd), folder)

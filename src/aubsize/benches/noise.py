@@ -355,9 +355,7 @@ def levels_about(trip, sigma, multiples, count):
 
 def noiseless_trip(setup):
     """Trip point in volts of the comparator without noise, by the bisection of the offset bench."""
-    title, _, body = offset.deck().partition("\n")
-    body = body.replace("{vdd}", f"{setup.vdd:g}").replace(".control", ".control\nset num_threads=1", 1)
-    deck = "\n".join([title, f".include {setup.header}", f".include {setup.netlist}", body])
+    deck = spice.placed(offset.deck(), setup.netlist, f".include {setup.header}", setup.vdd)
     return offset.measure(simulate(deck, setup.folder / "trip"), setup.vdd)["offset_mv"] * 1e-3
 
 
