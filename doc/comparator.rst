@@ -676,7 +676,7 @@ nothing, although a decision near the trip point takes up to twice the decision 
 the trip point, with the same samples in both, once with the window of 2.5 times and once cut
 short.
 
-.. list-table:: Decisions that changed when the window was cut, 400 a corner (``signoff sim`` headers and netlists of commit 74ffd01, decks of commit 6aebfe8)
+.. list-table:: Decisions that changed when the window was cut, 400 a corner (``signoff sim`` headers and netlists of commit 74ffd01, decks of the bench's decide at commit 6aebfe8, driven by a script outside the repository)
    :header-rows: 1
 
    * - corner
@@ -740,10 +740,11 @@ two levels hold 100 decisions each.
 
 We chose the counts by simulating the search. The test of the noise bench runs it on Gaussian
 comparators with sigma from 0.05 to 0.2 LSB, a trip point within ±0.1 LSB and a memory of
-0.2 sigma rms, with the noiseless trip point off by half the memory and 20 µV. Over 800 such
-comparators (seeds 800 to 1599) the S-curve failed to bracket once, the spread of sigma
-exceeded 10 % three times, and its median was 8.0 %. With two short S-curves and 224 decisions
-in the S-curve, the same 800 gave two failures and six spreads over 10 %.
+0.2 sigma rms, with the noiseless trip point off by half the memory and 20 µV. The same
+simulation, run outside the test on 800 such comparators (seeds 800 to 1599), failed to
+bracket once, and the spread of sigma exceeded 10 % three times, with a median of 7.9 %. With
+two short S-curves and 224 decisions in the S-curve, the same 800 gave four failures and six
+spreads over 10 %.
 
 Memory and the integration rule
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
