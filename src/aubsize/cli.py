@@ -13,14 +13,16 @@ from .sizing.pair import PairError
 from .spice import SpiceError
 from .sizing.switch import SwitchError
 
-CELLS = ["comparator", "bootstrap"]
+CELLS = ["comparator", "bootstrap", "cdac_p", "cdac_n"]
 BENCHES = ["decision", "offset"]
 
 
 def _netlist(cell, pair=None):
-    from .circuits import bootstrap, comparator
+    from .circuits import bootstrap, cdac, comparator
     if cell == "bootstrap":
         return bootstrap.netlist()
+    if cell.startswith("cdac_"):
+        return cdac.netlist(cell.removeprefix("cdac_"))
     return {"comparator": comparator.netlist}[cell](pair)
 
 

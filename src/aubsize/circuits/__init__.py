@@ -1,4 +1,8 @@
+import math
 from dataclasses import dataclass
+
+from .. import kit
+from ..kit import snap_up
 
 MODELS = {"n": "sg13_lv_nmos", "p": "sg13_lv_pmos"}
 BULK = {"n": "VSS", "p": "VDD"}
@@ -27,6 +31,16 @@ class Mos:
     def card(self):
         return (f"XM{self.name} {self.drain} {self.gate} {self.source} {self.bulk} {self.model} "
                 f"w={self.w:g}u l={self.l:g}u ng={self.ng}")
+
+
+FINGER_MAX_UM = 2.0
+
+
+def fingered(name, kind, drain, gate, source, w_um, l_um=0.13, bulk=None):
+    """A device of width w_um in fingers of at most FINGER_MAX_UM, each on the kit's grid."""
+    fingers = max(1, math.ceil(round(w_um / FINGER_MAX_UM, 6)))
+    finger = snap_up(w_um / fingers, kit.grid_um())
+    return Mos(name, kind, drain, gate, source, round(finger * fingers, 6), l_um, fingers, bulk)
 
 
 def inverter(name, a, y, wn=0.5, wp=1.0, l=0.13):

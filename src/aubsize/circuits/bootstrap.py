@@ -1,15 +1,12 @@
 import json
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import design, kit
-from ..kit import snap_up
-from . import Mos, inverter, subcircuit
+from .. import design
+from . import FINGER_MAX_UM, Mos, fingered, inverter, subcircuit
 
 PORTS = ["IN", "TOP", "TRACK", "VDD", "VSS"]
 CAPACITOR_MODEL = "cap_cmim"
-FINGER_MAX_UM = 2.0
 INPUT_L_UM = 8.0
 INPUT_W_PER_UM = 0.09
 
@@ -46,14 +43,6 @@ class Capacitor:
         return f"XC{self.name} {self.top} {self.bottom} {CAPACITOR_MODEL} w={self.side_um:g}u l={self.side_um:g}u"
 
 
-# HELPER DEVICES
-# Widths of the helpers that carry the gate's charge scale with the switch, the others are fixed.
-def _device(name, kind, drain, gate, source, w_um, l_um=0.13, bulk=None):
-    fingers = max(1, math.ceil(round(w_um / FINGER_MAX_UM, 6)))
-    finger = snap_up(w_um / fingers, kit.grid_um())
-    return Mos(name, kind, drain, gate, source, round(finger * fingers, 6), l_um, fingers, bulk)
-
-
 def devices(switch=None):
     switch = switch or drawn_switch()
     w = switch.w_um
@@ -78,30 +67,30 @@ def devices(switch=None):
     # BOOST
     # charge_top also brings boost_top down to VDD as soon as the gate falls at the end of
     # tracking, which keeps every device on boost_top under 1.5 V.
-    parts.append(_device("charge_top", "p", "boost_top", "gate", "VDD", max(0.3, w / 4), bulk="boost_top"))
-    parts.append(_device("discharge_bottom", "n", "boost_bottom", "hold_late", "VSS", 0.5))
+    parts.append(fingered("charge_top", "p", "boost_top", "gate", "VDD", max(0.3, w / 4), bulk="boost_top"))
+    parts.append(fingered("discharge_bottom", "n", "boost_bottom", "hold_late", "VSS", 0.5))
 
     # pass_off and pass_on hold pass_gate as a latch on the gate. pass_start sets it at the start
     # of tracking against the weak pass_off, and the gate pull-down resets it against pass.
-    parts.append(_device("pass", "p", "gate", "pass_gate", "boost_top", max(0.3, w / 8), bulk="boost_top"))
-    parts.append(_device("pass_off", "p", "pass_gate", "gate", "boost_top", 0.15, 0.5, bulk="boost_top"))
-    parts.append(_device("pass_start", "n", "pass_gate", "TRACK", "boost_bottom", 1.0))
-    parts.append(_device("pass_on", "n", "pass_gate", "gate", "boost_bottom", 0.15))
+    parts.append(fingered("pass", "p", "gate", "pass_gate", "boost_top", max(0.3, w / 8), bulk="boost_top"))
+    parts.append(fingered("pass_off", "p", "pass_gate", "gate", "boost_top", 0.15, 0.5, bulk="boost_top"))
+    parts.append(fingered("pass_start", "n", "pass_gate", "TRACK", "boost_bottom", 1.0))
+    parts.append(fingered("pass_on", "n", "pass_gate", "gate", "boost_bottom", 0.15))
 
     # The input device is weak, so that the bottom plate and the gate rise over some 20 ns and
     # TOP follows a full-scale step through the switch with the gate less than 1.5 V above it.
     # Its ramp and the switch's charging of TOP both scale with the mobility, so the lead of the
     # gate over TOP holds across corners. A device that joins TOP to the bottom plate would take
     # charge from TOP after the switch opens, while the bottom plate falls with boost_top.
-    parts.append(_device("input", "n", "IN", "gate", "boost_bottom", max(0.15, round(w * INPUT_W_PER_UM, 2)), INPUT_L_UM))
+    parts.append(fingered("input", "n", "IN", "gate", "boost_bottom", max(0.15, round(w * INPUT_W_PER_UM, 2)), INPUT_L_UM))
 
     # GATE PULL-DOWN
     # relief_boost is no wider than relief, so that relief_high stays near boost_top - VDD while
     # the stack pulls the gate down.
     stack = max(0.5, w / 4)
-    parts.append(_device("relief_boost", "n", "gate", "boost_top", "relief_high", stack))
-    parts.append(_device("relief", "n", "relief_high", "VDD", "relief_low", stack))
-    parts.append(_device("discharge_gate", "n", "relief_low", "hold", "VSS", stack))
+    parts.append(fingered("relief_boost", "n", "gate", "boost_top", "relief_high", stack))
+    parts.append(fingered("relief", "n", "relief_high", "VDD", "relief_low", stack))
+    parts.append(fingered("discharge_gate", "n", "relief_low", "hold", "VSS", stack))
     parts.append(Capacitor("boost", "boost_top", "boost_bottom", switch.boost_side_um))
     return parts
 
