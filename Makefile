@@ -11,7 +11,7 @@ BASE_PYTHON ?= $(firstword $(wildcard /root/.pyenv/versions/3.11.*/bin/python3) 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 AUBSIZE := PYTHONPATH=src $(PYTHON) -m aubsize
-CELLS := comparator bootstrap
+CELLS := comparator bootstrap cdac_p cdac_n
 BENCHES := decision offset
 
 .PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc plots check-offset \

@@ -27,9 +27,11 @@ def _netlist(cell, pair=None):
 
 
 def _layout(cell, path, pair=None):
-    from .layout import bootstrap, comparator
+    from .layout import bootstrap, cdac, comparator
     if cell == "bootstrap":
         return bootstrap.build(path)
+    if cell.startswith("cdac_"):
+        return cdac.build(path, cell.removeprefix("cdac_"))
     return {"comparator": comparator.build}[cell](path, pair)
 
 

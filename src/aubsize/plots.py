@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,7 @@ from .benches import MeasurementError, scurve, track
 from .model.spectrum import bin_powers, figures
 from .sizing import offset
 
-PLOTS = ("offset", "scurve", "spectrum")
+PLOTS = ("offset", "scurve", "spectrum", "cdac")
 WIDTH_IN = 5.0
 HEIGHT_IN = 3.2
 DPI = 110
@@ -115,6 +116,102 @@ def spectrum_plot(record, out, corner):
     print(f"wrote {out}")
 
 
+# The TopMetal1 pieces of the CDAC by what they cover, and the colour of each layer.
+PIECES = ("T", "X", "VSS guard", "dummy")
+COLOURS = {"Metal3": "tab:red", "Metal4": "tab:green", "Metal5": "tab:blue", "MIM": "0.55",
+           "T": "tab:orange", "X": "tab:purple", "VSS guard": "0.25", "dummy": "0.7"}
+
+
+def cdac_shapes(path, placement):
+    """Polygons of a drawn CDAC in um by layer, its TopMetal1 told apart by what each piece
+    covers, and the text of each position of placement at its MIM's centre."""
+    from .layout import db, layers
+
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    layout = db().Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise MeasurementError(f"{path} is no layout: {error}") from None
+    top = layout.top_cells()[0]
+
+    def region(name):
+        index = layout.find_layer(*layers()[f"{name}.drawing"])
+        return db().Region(top.begin_shapes_rec(index)).merged() if index is not None else db().Region()
+
+    def points(polygon):
+        return [(p.x * layout.dbu, p.y * layout.dbu) for p in polygon.to_simple_polygon().each_point()]
+
+    shapes = {name: [points(p) for p in region(name).each()] for name in ("Metal3", "Metal4", "Metal5", "MIM")}
+    mims = region("MIM")
+    index = layout.find_layer(*layers()["TopMetal1.text"])
+    labels = [t.dtext for t in top.shapes(index).each(db().Shapes.STexts)] if index is not None else []
+    label = next((t for t in labels if t.string == "T"), None)
+    if label is None or mims.is_empty():
+        raise MeasurementError(f"{path} holds no CDAC with a T label on TopMetal1")
+    spot = db().Point(round(label.x / layout.dbu), round(label.y / layout.dbu))
+    for name in PIECES:
+        shapes[name] = []
+    for piece in region("TopMetal1").each():
+        covered = mims.interacting(db().Region(piece)).count()
+        if piece.inside(spot):
+            kind = "T"
+        elif covered > 1:
+            kind = "X"
+        elif covered == 0:
+            kind = "VSS guard"
+        else:
+            kind = "dummy"
+        shapes[kind].append(points(piece))
+
+    centres = sorted(((b.center().x * layout.dbu, b.center().y * layout.dbu) for b in (p.bbox() for p in mims.each())))
+    xs = sorted({round(x, 3) for x, _ in centres})
+    ys = sorted({round(y, 3) for _, y in centres})
+    if len(xs) != placement.columns + 2 or len(ys) != placement.rows + 2:
+        raise MeasurementError(f"{path} has MIMs in {len(xs)} columns and {len(ys)} rows, "
+                               f"not the {placement.columns + 2} and {placement.rows + 2} of the placement")
+    texts = []
+    for x, y in centres:
+        site = placement.at(ys.index(round(y, 3)) - 1, xs.index(round(x, 3)) - 1)
+        text = {"dummy": "", "bridge": "B", "termination": "t"}.get(site.kind)
+        texts.append((x, y, ("R" if site.kind == "range" else "") + str(site.bit) if text is None else text))
+    return shapes, texts
+
+
+def cdac_plot(out, side="p"):
+    from matplotlib.patches import Patch, Polygon
+
+    from .circuits import cdac as circuit
+    from .layout import cdac
+    from .layout.centroid import place
+
+    sizes = circuit.drawn_cdac()
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / f"cdac_{side}.gds"
+        cdac.build(path, side, sizes)
+        shapes, texts = cdac_shapes(path, place(sizes))
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.5, 5.2), dpi=DPI)
+    order = [("Metal5", 0.25), ("MIM", 0.35), ("dummy", 0.5), ("VSS guard", 0.45), ("X", 0.45), ("T", 0.35),
+             ("Metal4", 0.9), ("Metal3", 0.9)]
+    for name, alpha in order:
+        for polygon in shapes[name]:
+            axes.add_patch(Polygon(polygon, closed=True, facecolor=COLOURS[name], edgecolor="none", alpha=alpha))
+    for x, y, text in texts:
+        axes.text(x, y, text, ha="center", va="center", fontsize=5.5)
+    axes.autoscale_view()
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"cdac_{side}: top plates T, X and the VSS guard on TopMetal1", fontsize=9)
+    legend = [Patch(facecolor=COLOURS[name], alpha=alpha, label=name) for name, alpha in order]
+    axes.legend(handles=legend, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False, fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"wrote {out}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.plots")
     parser.add_argument("--offsets", default=str(design.ROOT / "doc" / "runs" / "offset_mc.csv"))
@@ -137,6 +234,8 @@ def main(argv=None):
             scurve_plot(arguments.scurve, out / "scurve.png", Path(arguments.scurve).parent.name)
         if "spectrum" in arguments.plots:
             spectrum_plot(arguments.held, out / "held_spectrum.png", Path(arguments.held).parent.name)
+        if "cdac" in arguments.plots:
+            cdac_plot(out / "cdac_layout.png")
     except (MeasurementError, design.DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

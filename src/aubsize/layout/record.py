@@ -13,7 +13,8 @@ GENERATED_BY = ("python -m aubsize.layout.record, from the {cell} drawn around t
                 "design/sizes.json; rerun it after a deliberate change of the drawing, never edit by hand")
 
 # The sizes that each cell is drawn around, and what the record calls them.
-SIZES = {"comparator": ("pair", "drawn pair"), "bootstrap": ("switch", "switch")}
+SIZES = {"comparator": ("pair", "drawn pair"), "bootstrap": ("switch", "switch"),
+         "cdac_p": ("cdac", "CDAC sizes"), "cdac_n": ("cdac", "CDAC sizes")}
 
 
 class RecordError(LayoutError):
@@ -98,11 +99,14 @@ def differences(expected, actual):
 def record(cell="comparator", sizes=None):
     """The record of cell drawn around sizes, by default those of design/sizes.json."""
     from ..circuits import bootstrap as switch_circuit
+    from ..circuits import cdac as cdac_circuit
     from ..circuits import comparator as pair_circuit
-    from . import bootstrap, comparator
+    from . import bootstrap, cdac, comparator
 
     drawn = {"comparator": (pair_circuit.drawn_pair, comparator.build),
-             "bootstrap": (switch_circuit.drawn_switch, bootstrap.build)}
+             "bootstrap": (switch_circuit.drawn_switch, bootstrap.build),
+             "cdac_p": (cdac_circuit.drawn_cdac, lambda path, sizes: cdac.build(path, "p", sizes)),
+             "cdac_n": (cdac_circuit.drawn_cdac, lambda path, sizes: cdac.build(path, "n", sizes))}
     if cell not in drawn:
         raise RecordError(f"no layout record is kept for {cell}; cells: {', '.join(drawn)}")
     default, build = drawn[cell]
