@@ -209,25 +209,29 @@ def x_stack_depth(unit):
 
 # UNITS AND DUMMIES
 def tie_to_plate(drawing, x, y, plate, direction):
-    """A TopVia1 on a Metal5 tab out of the plate, under a TopMetal1 stub out of the top plate,
-    which puts both plates on one net."""
+    """A TopVia1 on a Metal5 tab out of the plate centred at (x, y), under a TopMetal1 stub out
+    of the top plate, which puts both plates on one net."""
     dx, dy = {"left": (-1, 0), "right": (1, 0), "down": (0, -1), "up": (0, 1)}[direction]
     reach = plate.side_um / 2 + TIE_FROM_EDGE
-    vx, vy = x + dx * reach, y + dy * reach
-    drawing.centred("TopVia1", vx, vy, TOPVIA, TOPVIA)
-    half = TOPVIA_PAD / 2
-    _span(drawing, "Metal5", x, y, vx, vy, dx, dy, plate.metal5_um, half, half)
-    _span(drawing, "TopMetal1", x, y, vx, vy, dx, dy, plate.topmetal_um, TOPVIA_REACH, TOPMETAL / 2)
+    via_x, via_y = x + dx * reach, y + dy * reach
+    drawing.centred("TopVia1", via_x, via_y, TOPVIA, TOPVIA)
+    for metal, inside, beyond, half in (("Metal5", plate.metal5_um, TOPVIA_PAD / 2, TOPVIA_PAD / 2),
+                                        ("TopMetal1", plate.topmetal_um, TOPVIA_REACH, TOPMETAL / 2)):
+        if dx:
+            drawing.rect(metal, x + dx * (inside - 0.01), via_y - half, via_x + dx * beyond, via_y + half)
+        else:
+            drawing.rect(metal, via_x - half, y + dy * (inside - 0.01), via_x + half, via_y + dy * beyond)
 
 
-def _span(drawing, metal, x, y, vx, vy, dx, dy, inside, beyond, half):
-    """A stub of metal from inside the plate, half wide on each side, past (vx, vy) by beyond."""
-    if dx:
-        x0, x1 = x + dx * (inside - 0.01), vx + dx * beyond
-        drawing.rect(metal, x0, vy - half, x1, vy + half)
-    else:
-        y0, y1 = y + dy * (inside - 0.01), vy + dy * beyond
-        drawing.rect(metal, vx - half, y0, vx + half, y1)
+def dummy_cells(layout, cell, plate):
+    """A dummy unit for each side of the ring, tied on its outer side, centred on its origin."""
+    cells = {}
+    for direction in ("left", "right", "down", "up"):
+        dummy = Drawing(layout, f"dummy_{direction}")
+        dummy.place(cell, -plate.side_um / 2, -plate.side_um / 2)
+        tie_to_plate(dummy, 0.0, 0.0, plate, direction)
+        cells[direction] = dummy.cell
+    return cells
 
 
 def outwards(placement, site):
@@ -238,14 +242,15 @@ def outwards(placement, site):
     return "left" if site.column < 0 else "right"
 
 
-def draw_units(drawing, placement, geometry, cells, plates):
+def draw_units(drawing, placement, geometry, cells, plates, dummies):
     for site in placement.sites:
-        kind = "bridge" if site.kind == "bridge" else "unit"
         x, y = geometry.x(site.column), geometry.y(site.row)
+        if site.kind == "dummy":
+            drawing.place(dummies[outwards(placement, site)], x, y)
+            continue
+        kind = "bridge" if site.kind == "bridge" else "unit"
         half = plates[kind].side_um / 2
         drawing.place(cells[kind], x - half, y - half)
-        if site.kind == "dummy":
-            tie_to_plate(drawing, x, y, plates[kind], outwards(placement, site))
 
 
 def ring(placement):
@@ -342,22 +347,19 @@ def draw_guard(drawing, placement, geometry, unit, bridge, x_bottom):
     meets the ring."""
     left, bottom, width, height = placement.block
     topmetal = max(unit.topmetal_um, bridge.topmetal_um)
-    gx0 = geometry.x(left - 1) + topmetal + TOPMETAL_SPACE
-    gx1 = geometry.x(left) - topmetal - TOPMETAL_SPACE
-    hx0 = geometry.x(left + width - 1) + topmetal + TOPMETAL_SPACE
-    hx1 = geometry.x(left + width) - topmetal - TOPMETAL_SPACE
-    cy0 = geometry.y(bottom - 1) + topmetal + TOPMETAL_SPACE
-    cy1 = x_bottom - TOPMETAL_SPACE
-    ay0 = geometry.y(bottom + height - 1) + topmetal + TOPMETAL_SPACE
-    ay1 = geometry.y(bottom + height) - topmetal - TOPMETAL_SPACE
-    if min(gx1 - gx0, hx1 - hx0, cy1 - cy0, ay1 - ay0) < TOPMETAL - 1e-6:
+    clear = topmetal + TOPMETAL_SPACE
+    left_side = (geometry.x(left - 1) + clear, geometry.x(left) - clear)
+    right_side = (geometry.x(left + width - 1) + clear, geometry.x(left + width) - clear)
+    corridor = (geometry.y(bottom - 1) + clear, x_bottom - TOPMETAL_SPACE)
+    above = (geometry.y(bottom + height - 1) + clear, geometry.y(bottom + height) - clear)
+    if min(high - low for low, high in (left_side, right_side, corridor, above)) < TOPMETAL - 1e-6:
         raise LayoutError("the guard around the LSB block is narrower than TopMetal1 may be")
     end = geometry.x(placement.columns) + unit.topmetal_um
-    drawing.rect("TopMetal1", gx0, cy0, end, cy1)
-    drawing.rect("TopMetal1", gx0, ay0, hx1, ay1)
-    drawing.rect("TopMetal1", gx0, cy0, gx1, ay1)
-    drawing.rect("TopMetal1", hx0, cy0, hx1, ay1)
-    return (cy0 + cy1) / 2, ay0
+    drawing.rect("TopMetal1", left_side[0], corridor[0], end, corridor[1])
+    drawing.rect("TopMetal1", left_side[0], above[0], right_side[1], above[1])
+    for x0, x1 in (left_side, right_side):
+        drawing.rect("TopMetal1", x0, corridor[0], x1, above[1])
+    return (corridor[0] + corridor[1]) / 2, above[0]
 
 
 # CHANNELS AND CORRIDOR
@@ -564,7 +566,7 @@ def build(path, side, cdac=None):
     top.place(drivers.drawing.cell, left_um, 0)
 
     # UNITS AND DUMMIES
-    draw_units(top, placement, geometry, cells, plates)
+    draw_units(top, placement, geometry, cells, plates, dummy_cells(layout, unit_cell, unit))
     join_ring(top, placement, geometry, unit)
 
     # T AND X PLATES
