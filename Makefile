@@ -51,6 +51,8 @@ update: netlist devices
 # CHECKS
 check-layout: layout
 	PYTHONPATH=src $(PYTHON) -m aubsize.layout.check build/gds/comparator.gds
+	PYTHONPATH=src $(PYTHON) -m aubsize.layout.check --dummies build/gds/cdac_p.gds
+	PYTHONPATH=src $(PYTHON) -m aubsize.layout.check --dummies build/gds/cdac_n.gds
 
 test: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m pytest -q

@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 
 from . import db, layers
 from .comparator import QUAD
@@ -8,6 +9,8 @@ from .comparator import QUAD
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 SUPPLY = "VSS"
+SIDES = {"to its left": (0, -1), "to its right": (0, 1), "below it": (1, -1), "above it": (1, 1)}
+REACH = 2.5
 
 
 class LayoutCheckError(Exception):
@@ -94,22 +97,30 @@ def _enclosing_ring(rings, gates, top):
                            f"the best encloses {best}")
 
 
-def _labels_on(layout, top, contacts):
+def _wiring(layout, top, steps=()):
+    """A netlist extractor of the metal stack and of further (lower, via, upper) steps."""
+    steps = list(zip(METALS, VIAS, METALS[1:])) + list(steps)
     l2n = db().LayoutToNetlist(top.name, layout.dbu)
-    conductors = {name: _region(layout, top, f"{name}.drawing") for name in METALS + VIAS}
-    for name, region in conductors.items():
-        l2n.register(region, name)
+    conductors = {}
+    for name in dict.fromkeys(name for step in steps for name in step):
+        conductors[name] = _region(layout, top, f"{name}.drawing")
+        l2n.register(conductors[name], name)
+        l2n.connect(conductors[name])
+    for lower, via, upper in steps:
+        l2n.connect(conductors[lower], conductors[via])
+        l2n.connect(conductors[via], conductors[upper])
+    return l2n, conductors
+
+
+def _labels_on(layout, top, contacts):
+    l2n, conductors = _wiring(layout, top)
 
     # Read labels from the .text purpose of the top cell only, as the kit's LVS deck does.
     labels = []
     for name in METALS:
         texts = db().Texts(_shapes(layout, top, f"{name}.text", depth=0))
         labels.append(l2n.register(texts, f"{name}.text"))
-        l2n.connect(conductors[name])
         l2n.connect(conductors[name], texts)
-    for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
-        l2n.connect(conductors[lower], conductors[via])
-        l2n.connect(conductors[via], conductors[upper])
     l2n.extract_netlist()
 
     nets = {}
@@ -148,21 +159,117 @@ def check_guard_ring(path, top=None):
             f"tied to {SUPPLY} through {covered.count()} contacts")
 
 
+@dataclass
+class Unit:
+    box: object
+    dummy: bool
+
+    def centre(self, axis):
+        return self.box.center().x if axis == 0 else self.box.center().y
+
+    def span(self, axis):
+        return (self.box.left, self.box.right) if axis == 0 else (self.box.bottom, self.box.top)
+
+    def beside(self, other, axis):
+        """Whether the extents of both units overlap across axis."""
+        (low, high), (other_low, other_high) = self.span(1 - axis), other.span(1 - axis)
+        return min(high, other_high) > max(low, other_low)
+
+    def where(self):
+        return f"({self.centre(0):.3f}, {self.centre(1):.3f}) um"
+
+
+def _inside(polygon):
+    piece = polygon.decompose_convex(db().Polygon.PO_any)[0]
+    points = list(piece.each_point())
+    return db().Point(round(sum(p.x for p in points) / len(points)), round(sum(p.y for p in points) / len(points)))
+
+
+def _units(layout, top):
+    l2n, conductors = _wiring(layout, top, [("MIM", "Vmim", "TopMetal1")])
+    plates = conductors["MIM"].merged()
+    if plates.is_empty():
+        raise LayoutCheckError(f"no units: top cell {top.name} has no MIM shapes")
+    l2n.extract_netlist()
+
+    units = []
+    for plate in plates.each():
+        upper = l2n.probe_net(conductors["MIM"], _inside(plate))
+        under = conductors["Metal5"] & db().Region(plate)
+        lower = {l2n.probe_net(conductors["Metal5"], _inside(piece)) for piece in under.each()}
+        dummy = upper is not None and {net.cluster_id for net in lower if net is not None} == {upper.cluster_id}
+        units.append(Unit(plate.bbox().to_dtype(layout.dbu), dummy))
+    return units
+
+
+def _pitch(units, axis):
+    """The least centre distance along axis between units side by side, None where none are."""
+    distances = [abs(other.centre(axis) - unit.centre(axis))
+                 for index, unit in enumerate(units) for other in units[index + 1:] if unit.beside(other, axis)]
+    return min(distances, default=None)
+
+
+def _has_neighbour(unit, units, side, pitches):
+    # A corridor or guard channel may part two rows or columns by more than a pitch, so a
+    # neighbour is any unit on that side whose extent overlaps, up to 2.5 pitches away.
+    # A hole of one position inside the array reads as such a corridor.
+    axis, sign = SIDES[side]
+    reach = REACH * pitches[axis]
+    return any(0 < sign * (other.centre(axis) - unit.centre(axis)) <= reach
+               for other in units if other is not unit and unit.beside(other, axis))
+
+
+def check_dummies(path, top=None):
+    path = os.fspath(path)
+    layout = _read(path)
+    top = _top_cell(layout, path, top)
+    units = _units(layout, top)
+
+    active = sorted((unit for unit in units if not unit.dummy), key=lambda unit: (unit.centre(1), unit.centre(0)))
+    dummies = len(units) - len(active)
+    if dummies == 0:
+        raise LayoutCheckError(f"no dummy among the {len(units)} units: no MIM has its top plate "
+                               f"on the net of its Metal5 plate")
+    if not active:
+        raise LayoutCheckError(f"no active unit among the {len(units)} units: every MIM has its top plate "
+                               f"on the net of its Metal5 plate")
+
+    # GRID PITCH
+    pitches = (_pitch(units, 0), _pitch(units, 1))
+    for axis, name, place in ((0, "x", "side by side"), (1, "y", "one above the other")):
+        if pitches[axis] is None:
+            raise LayoutCheckError(f"the {len(units)} units have no pitch along {name}: no two lie {place}")
+
+    # NEIGHBOURS
+    for unit in active:
+        for side, (axis, _) in SIDES.items():
+            if not _has_neighbour(unit, units, side, pitches):
+                raise LayoutCheckError(f"the active unit at {unit.where()} has no unit or dummy {side} "
+                                       f"within {REACH:g} pitches ({REACH * pitches[axis]:.3f} um)")
+
+    return (f"pass, {len(active)} active units checked, {dummies} dummies found, "
+            f"grid pitch {pitches[0]:.3f} x {pitches[1]:.3f} um")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.layout.check",
-                                     description="check the p+ guard ring around the comparator input quad")
+                                     description="check the p+ guard ring around the comparator input quad, "
+                                                 "or with --dummies the dummy ring of a capacitor array")
     parser.add_argument("gds", metavar="GDS")
     parser.add_argument("--top", metavar="NAME", help="top cell, by default the single top cell")
+    parser.add_argument("--dummies", action="store_true",
+                        help="check that every active MIM unit has a unit or a dummy on all four sides")
     arguments = parser.parse_args(argv)
+    check, name = (check_dummies, "dummy ring") if arguments.dummies else (check_guard_ring, "guard ring")
     try:
-        text = check_guard_ring(arguments.gds, arguments.top)
+        text = check(arguments.gds, arguments.top)
     except LayoutCheckError as error:
-        print(f"guard ring: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     except Exception as error:
-        print(f"guard ring: the check could not run: {type(error).__name__}: {_one_line(error)}", file=sys.stderr)
+        print(f"{name}: the check could not run: {type(error).__name__}: {_one_line(error)}", file=sys.stderr)
         return 2
-    print(f"guard ring: {text}")
+    print(f"{name}: {text}")
     return 0
 
 

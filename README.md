@@ -23,9 +23,10 @@ Two commands on a fresh clone do all of it.
 `make` creates a local Python environment in `.venv` the first time and installs the package
 into it. `make layout` builds the GDS alone, `make update` rewrites the committed netlists,
 device table and sizes from their generators, and `make check-layout` runs the guard-ring
-check. `make test-model` runs the proof of the converter model alone. `make mc`, which CI
-does not run, simulates the comparator offset on 200 mismatch samples and writes
-`doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`. `make plots`, which installs
+check of the comparator and the dummy-ring check of both CDAC halves. `make test-model` runs
+the proof of the converter model alone. `make mc`, which CI does not run, simulates the
+comparator offset on 200 mismatch samples and writes `doc/runs/offset_mc.rst` and
+`doc/runs/offset_mc.csv`. `make plots`, which installs
 matplotlib and is not run by CI either, draws the PNG figures of the notes from those runs.
 `make compare`, the last step of `make`, prints the tool's predictions beside the figures of
 the last signoff run at every corner: the switch's Ron, SFDR and step error against the track
