@@ -64,7 +64,7 @@ def _array(path, pitch=(PITCH, PITCH), missing=(), untied=(), tied=(), row_gap=0
                 top.rect("Metal5", x - 3.6, y - 3.6, x + 3.6, y + 3.6)
                 top.rect("TopMetal1", x - 2.5, y - 2.5, x + 2.5, y + 2.5)
 
-    # Every open top plate on one strap and every open bottom plate on another
+    # Straps of the open plates
     if joined:
         left, right = pitch[0] - 1.0, 4 * pitch[0] + column_gap + 1.0
         for row in CORE:
