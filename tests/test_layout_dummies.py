@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 import aubsize
-from aubsize.layout import Drawing, new_layout, pcell, write
+from aubsize.circuits import cdac as circuit
+from aubsize.layout import Drawing, cdac, centroid, new_layout, pcell, write
 from aubsize.layout.check import LayoutCheckError, check_dummies, main
 
 SIDE = 6.0
@@ -210,3 +211,13 @@ def test_module_run_fails_on_missing_file(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.startswith("dummy ring: no layout file")
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_cdac_layout_passes(tmp_path, side):
+    placement = centroid.place(circuit.drawn_cdac())
+    dummies = sum(site.kind == "dummy" for site in placement.sites)
+    path = tmp_path / f"cdac_{side}.gds"
+    cdac.build(path, side)
+    text = check_dummies(path)
+    assert text.startswith(f"pass, {len(placement.sites) - dummies} active units checked, {dummies} dummies found")
