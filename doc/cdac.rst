@@ -259,6 +259,22 @@ The couplings of T to the bottom plates act as part of each unit. Against their 
 72 fF unit that is about −0.07 and +0.07 LSB, and about −0.13 LSB of DNL at mid code, a hand
 figure from the couplings above that the linearity bench has not yet checked.
 
+The dummy-ring check ``python -m aubsize.layout.check --dummies GDS``, which
+``make check-layout`` runs on both cells, takes every MIM of the cell as a unit. A unit whose
+top plate (TopMetal1 through Vmim) and Metal5 plate are one net is a dummy, any other is active.
+The check fails unless every active unit has a unit or a dummy on each of its four sides, the
+nearest unit that overlaps it on that side within 2.5 grid pitches, so that the corridor, 1.86
+pitches from row to row, still counts. Both cells pass at f07f8c4 with 80 active units and 40
+dummies at a pitch of 11.22 × 8.57 um.
+
+- A hole of one position inside the array reads as a corridor, and the corner dummies are not
+  required.
+- The planted fault cdac_dummies_removed draws no dummy, and the check fails with no dummy among
+  the 80 units.
+- The planted fault cdac_top_plate_short ties the top plate of one bit-9 unit to its Metal5
+  plate. LVS fails on both cells, since T and BP9 become one net. The dummy-ring check passes
+  it with 49 active units, since every BP9 unit then reads as a dummy.
+
 ``tests/cases/cdac_p_layout.json`` and ``cdac_n_layout.json`` record the outline and the
 labels, and ``python -m aubsize.layout.record --cell cdac_p`` rewrites them after a deliberate
 change. ``make plots`` draws ``doc/cdac_layout.png`` from a fresh cdac_p.
