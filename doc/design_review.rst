@@ -147,7 +147,7 @@ Second review of the converter plan
 The second review of the converter plan found four cases by reading the
 architecture note and the specification, in its sections Conversion,
 Budgets, Blocks and Benches. Nothing was simulated for them here,
-because the CDAC, carry and convert benches do not exist yet. Cases 1 and 4
+because the CDAC, carry and convert benches do not exist yet. Cases 10 and 13
 concern the range units that the fix to finding 4 added.
 
 None of the parts involved is built yet. The fix column therefore gives the
@@ -162,7 +162,7 @@ rule that the later block must keep, then the way the second review suggests.
      - Severity
      - Fix
      - Covered by
-   * - 1
+   * - 10
      - The range units of bit 5 track the input and then go to the preset, VDD
        on P and VSS on N. At VIP = VIN = 0.6 V this moves T_P up and T_N down
        by 0.6 × 2/64 = 19 mV each, 16 LSB differential, so zero input reads
@@ -176,7 +176,7 @@ rule that the later block must keep, then the way the second review suggests.
        **Suggested way.** Use one unit of bit 9 and the unit of bit 4 as range
        units, since their presets are opposite.
      - ``aubsize:cell:cdac`` and ``sar_adc:spec:code_error_lsb``.
-   * - 2
+   * - 11
      - With a full-scale input near Nyquist, VIP is 0 V at one sample and
        1.2 V at the next. The boosted gate reaches about 2.3 V in a few hundred
        ps, while T_P charges 9.3 pF through at least 50 Ω with a time constant
@@ -197,7 +197,7 @@ rule that the later block must keep, then the way the second review suggests.
        capacitor's bottom plate follow the lower of the input and T, so the
        gate rises with T. ``aubsize:bench:carry`` stands for the conversions
        in stress_v.
-   * - 3
+   * - 12
      - The carry bench finds the transitions 511/512 and 512/513, which lie at
        w9 and w9 + w0 and so are always w0 apart. With bit 9 effectively 0.8 LSB
        too heavy at real edge times both move by 0.8 LSB and the bench reports a DNL of
@@ -209,7 +209,7 @@ rule that the later block must keep, then the way the second review suggests.
 
        **Suggested way.** Raise the count of conversions a region to match.
      - ``aubsize:bench:carry``.
-   * - 4
+   * - 13
      - The range units are whole units that also carry bit weight, so the tool
        cannot resize them to suit C_T. With C_T at 1 % (0.64 unit) the full
        scale is 2.4 V × 64/62.64 = 2.452 V and the LSB 2.395 mV, not
