@@ -15,7 +15,7 @@ CELLS := comparator bootstrap
 BENCHES := decision offset
 
 .PHONY: all signoff test test-model devices size netlist layout benches check-layout update clean mc plots check-offset \
-	compare
+	compare calibrate
 
 all: signoff
 
@@ -41,12 +41,14 @@ layout: $(VENV)/installed
 benches: $(VENV)/installed
 	$(AUBSIZE) bench --out build/benches $(BENCHES)
 
-# The sizing reads the committed device table, so the table is copied before it runs.
-update: netlist devices
-	cp build/netlist/*.spice netlist/
+# The sizing reads the committed device table, and the netlists read the committed sizes, so
+# each is copied before the next step runs.
+update: devices
 	cp build/design/device_table.csv design/
 	$(MAKE) size
 	cp build/design/sizes.json design/
+	$(MAKE) netlist
+	cp build/netlist/*.spice netlist/
 
 # CHECKS
 check-layout: layout
@@ -74,6 +76,13 @@ signoff: devices size netlist layout benches check-layout
 	signoff run signoff/sar_adc.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 	$(MAKE) compare
+
+# CALIBRATION
+# Outside CI. Rewrites the [cdac] inputs of design/sar_adc.toml from the extracted CDAC,
+# comparator and switch; make update then sizes on them.
+calibrate: layout
+	signoff extract signoff/sar_adc.toml cdac_p cdac_n comparator bootstrap
+	PYTHONPATH=src $(PYTHON) -m aubsize.benches.calibrate build/extracted
 
 # MONTE CARLO
 # Outside CI. The offset bench on 200 mismatch samples at the typical corner, reported in doc/runs.

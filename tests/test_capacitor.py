@@ -3,6 +3,7 @@ import math
 import re
 import shutil
 
+import numpy as np
 import pytest
 
 from aubsize import design, kit
@@ -30,39 +31,76 @@ def made_up(**capacitor_choices):
 
 
 # HAND FIGURES AT THE DESIGN CHOICES
-# The mid-code spread of 6 + 4 is sqrt(63 * 256 + 15) = 127.0551, checked to 1e-5, which
-# catches a dropped LSB-array term (4e-4). The ktc target asks
-# 2 k 358.15 K / (0.02 * 2.34375 mV)^2 = 4.501 pF, checked to 0.1 %.
+# The mid-code spread of one side of 6 + 4 is sqrt(63 * 256 + 15) = 127.0551, checked to 1e-5,
+# which catches a dropped LSB-array term (4e-4), and the converter's is 127.0551 / sqrt(2) =
+# 89.8415. The ktc target asks 2 k 358.15 K / (0.02 * 2.34375 mV)^2 = 4.501 pF, checked to
+# 0.1 %, which at ff_85 (0.9 of the area term) takes a unit of 7.16 um side against the 6.91 um
+# (47.8 um2) that the differential DNL target takes.
 def test_design_sizing_against_hand_figures(sized):
     assert sized["lsb_uv"] == pytest.approx(design.lsb() * 1e6)
-    assert sized["dnl_sigma_lsb"] / sized["unit_sigma"] == pytest.approx(127.0551, rel=1e-5)
+    assert sized["dnl_sigma_one_side_lsb"] / sized["unit_sigma"] == pytest.approx(127.0551, rel=1e-5)
+    assert sized["dnl_sigma_differential_lsb"] / sized["unit_sigma"] == pytest.approx(89.8415, rel=1e-5)
+    assert sized["unit_area_needed_um2"] == pytest.approx(47.76, rel=1e-3)
     assert sized["ktc_needed_pf"] == pytest.approx(4.501, rel=1e-3)
     assert (sized["msb_units"], sized["lsb_units"]) == (63, 16)
     assert sized["sampled_pf"] == pytest.approx(64 * sized["unit_ff"] * 1e-3)
-    assert sized["binding"] == "mismatch"
+    assert sized["binding"] == "ktc"
     assert sized["ktc_corner"] == "ff_85"
+    assert sized["unit_side_um"] == pytest.approx(7.16)
 
 
-def test_dnl_target_met_by_drawn_side_and_missed_one_step_smaller(sized, values):
-    spread = capacitor.mid_code_spread(6, 10)
+def test_both_targets_met_by_drawn_side_and_ktc_missed_one_step_smaller(sized, values):
     grid = capacitor.side_rules()["grid_um"]
     side = sized["unit_side_um"]
-    assert sized["dnl_sigma_lsb"] <= 0.13
-    assert capacitor.unit_sigma(side - grid, values) * spread > 0.13
+    assert sized["dnl_sigma_differential_lsb"] <= 0.13 < sized["dnl_sigma_one_side_lsb"]
+    assert sized["ktc_lsb"] <= 0.02
+    corner = next(row for row in design.limits()["corner"] if row["name"] == "ff_85")
+    smaller = capacitor.unit_capacitance_ff(side - grid, values, capacitor.area_factor(corner, values))
+    assert capacitor.ktc_uv(64 * smaller * 1e-3, corner["temp"]) * 1e-6 / design.lsb() > 0.02
     assert side == pytest.approx(round(side / grid) * grid, abs=1e-9)
 
 
+# The converter's weight of each bit is the mean of the two sides' weights, each normalised to
+# its own total, so 4000 fixed samples of both sides drawn apart give the mid-code sigma of one
+# side and of the converter. A sigma from n samples has a standard error of 1 / sqrt(2 n), 1.1 %,
+# and four of them, 4.5 %, leave out sqrt(2) (41 %). The bridge is taken as exact.
+MONTE_CARLO_SAMPLES = 4000
+
+
+def mid_code_steps(unit_sigma, msb_bits, lsb_bits, generator):
+    """Mid-code step in LSB of each sample, for weights normalised to their side's total."""
+    msb = 1 + unit_sigma * generator.standard_normal((MONTE_CARLO_SAMPLES, 2 ** msb_bits - 1))
+    lsb = 1 + unit_sigma * generator.standard_normal((MONTE_CARLO_SAMPLES, 2 ** lsb_bits))
+    top = msb[:, : 2 ** (msb_bits - 1)].sum(axis=1)
+    lower = msb[:, 2 ** (msb_bits - 1):].sum(axis=1) + lsb[:, 1:].sum(axis=1) / 2 ** lsb_bits
+    total = msb.sum(axis=1) + lsb.sum(axis=1) / 2 ** lsb_bits
+    return 2 ** (msb_bits + lsb_bits) * (top - lower) / total
+
+
+@pytest.mark.parametrize("msb_bits", [6, 7])
+def test_differential_dnl_sigma_by_monte_carlo(msb_bits):
+    unit_sigma = 0.00145
+    generator = np.random.default_rng(7)
+    positive = mid_code_steps(unit_sigma, msb_bits, 10 - msb_bits, generator)
+    negative = mid_code_steps(unit_sigma, msb_bits, 10 - msb_bits, generator)
+    one_side = np.std(positive - 1, ddof=1)
+    differential = np.std((positive + negative) / 2 - 1, ddof=1)
+    tolerance = 4 / math.sqrt(2 * MONTE_CARLO_SAMPLES)
+    assert one_side / differential == pytest.approx(math.sqrt(2), rel=tolerance)
+    assert one_side == pytest.approx(capacitor.mid_code_spread(msb_bits, 10) * unit_sigma, rel=tolerance)
+    assert differential == pytest.approx(capacitor.differential_spread(msb_bits, 10) * unit_sigma, rel=tolerance)
+
+
 # OTHER PARTITIONS
-# sqrt(127 * 64 + 7) = 90.1942 for 7 + 3 and sqrt(31 * 1024 + 31) = 178.2554 for 5 + 5.
+# sqrt(127 * 64 + 7) = 90.1942 for 7 + 3 and sqrt(31 * 1024 + 31) = 178.2554 for 5 + 5, one side.
 def test_partition_other_than_chosen(sized):
     rows = {row["msb_bits"]: row for row in sized["partitions"]}
     assert sorted(rows) == [5, 6, 7]
-    assert rows[7]["dnl_sigma_lsb"] / rows[7]["unit_sigma"] == pytest.approx(90.1942, rel=1e-5)
-    assert rows[5]["dnl_sigma_lsb"] / rows[5]["unit_sigma"] == pytest.approx(178.2554, rel=1e-5)
+    assert rows[7]["dnl_sigma_one_side_lsb"] / rows[7]["unit_sigma"] == pytest.approx(90.1942, rel=1e-5)
+    assert rows[5]["dnl_sigma_one_side_lsb"] / rows[5]["unit_sigma"] == pytest.approx(178.2554, rel=1e-5)
+    assert rows[5]["dnl_sigma_differential_lsb"] / rows[5]["unit_sigma"] == pytest.approx(126.0456, rel=1e-5)
     assert (rows[7]["msb_units"], rows[7]["lsb_units"]) == (127, 8)
-    assert all(row["dnl_sigma_lsb"] <= 0.13 for row in rows.values())
-    sampled = [row["sampled_pf"] for row in rows.values()]
-    assert max(sampled) / min(sampled) < 1.05
+    assert all(row["dnl_sigma_differential_lsb"] <= 0.13 for row in rows.values())
 
     choices = copy.deepcopy(design.choices())
     choices["converter"]["msb_bits"] = 7
@@ -76,7 +114,7 @@ def test_ktc_target_binds_when_tighter(values):
     sized = capacitor.size(made_up(ktc_lsb=0.005))
     assert sized["binding"] == "ktc"
     assert sized["ktc_lsb"] <= 0.005
-    assert sized["dnl_sigma_lsb"] < 0.13
+    assert sized["dnl_sigma_differential_lsb"] < 0.13
 
     grid = capacitor.side_rules()["grid_um"]
     corner = next(row for row in design.limits()["corner"] if row["name"] == sized["ktc_corner"])

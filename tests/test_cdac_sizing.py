@@ -1,12 +1,14 @@
+import copy
+import json
 import math
 
 import numpy as np
 import pytest
 from scipy.linalg import expm
 
-from aubsize import design
-from aubsize.circuits.cdac import Cdac
-from aubsize.sizing import cdac
+from aubsize import design, kit
+from aubsize.circuits.cdac import Cdac, drawn_cdac
+from aubsize.sizing import capacitor, cdac, drivers
 from aubsize.sizing.cdac import CdacError
 
 CASES = design.ROOT / "tests" / "cases"
@@ -253,3 +255,111 @@ def test_missing_or_garbled_extraction_fails(tmp_path):
     renamed.write_text((CASES / "extracted_cdac.spice").read_text().replace("X__", "Y__").replace(" X ", " Y "))
     with pytest.raises(CdacError, match="no net X"):
         cdac.parasitics(renamed, "cdac_p")
+
+
+# SIZING OF THE DRAWN CDAC
+@pytest.fixture(scope="module")
+def drawn():
+    sizes = json.loads((design.ROOT / "design" / "sizes.json").read_text())["cdac"]
+    return sizes, drawn_cdac()
+
+
+@pytest.fixture(scope="module")
+def setting():
+    choices = design.choices()
+    return cdac.goal(choices), capacitor.kit_values(), capacitor.corner_rows(design.limits())
+
+
+def slowest(cell, aim, values, corners):
+    return max(max(cdac.corner_settling(cell, corner, aim, values, cdac.stage_curves(cell, corner)).values())
+               for corner in corners)
+
+
+# The drawn drivers settle within the aim at every corner and the same rule at 0.9 of the scale
+# does not, which snapping to the grid and the reference's width can't hide.
+def test_drawn_drivers_settle_within_the_aim_and_a_tenth_narrower_do_not(drawn, setting):
+    sizes, cell = drawn
+    aim, values, corners = setting
+    assert sizes["settle_worst_ns"] <= aim.settle_aim_ns
+    assert slowest(cell, aim, values, corners) == pytest.approx(sizes["settle_worst_ns"], rel=1e-4)
+    narrower = cdac.scaled_drivers(cell, 0.9 * sizes["driver_um_a_unit"], sizes["pmos_ratio"], kit.microns("nmos_minW"))
+    assert slowest(narrower, aim, values, corners) > aim.settle_aim_ns
+
+
+def test_drawn_reset_is_the_least_width_that_settles_x(drawn, setting):
+    sizes, cell = drawn
+    aim, values, corners = setting
+    grid = kit.grid_um()
+    times = [max(cdac.reset_ns(cell, width, corner, aim, values, sizes["x_swing_v"][corner["name"]]).values())
+             for width in (cell.reset_w_um, cell.reset_w_um - grid) for corner in corners]
+    assert max(times[:len(corners)]) <= sizes["reset_allowed_ns"] < max(times[len(corners):])
+
+
+def test_drawn_range_switch_is_the_least_that_follows_the_input(drawn, setting):
+    sizes, cell = drawn
+    _, values, corners = setting
+    wn, wp = cell.range_switch
+    narrower = wn - kit.grid_um()
+    assert max(sizes["range_switch_ns"].values()) <= sizes["sampling_time_constant_ns"]
+    assert max(cdac.range_switch_ns(narrower, cdac._width(sizes["pmos_ratio"] * narrower, kit.microns("nmos_minW")), corner, values, cell)
+               for corner in corners) > sizes["sampling_time_constant_ns"]
+
+
+def test_drawn_full_scale_and_charge_follow_the_inputs(drawn, setting):
+    sizes, cell = drawn
+    aim, values, corners = setting
+    for corner in corners:
+        figures = sizes["corners"][corner["name"]]
+        unit, bridge = cdac.corner_capacitors(cell, corner, values)
+        assert figures["full_scale_vpp"] == pytest.approx(
+            cdac.full_scale_vpp(corner["vdd"], 64 * unit, 2 * unit, aim.top_node_ff(corner["process"])), rel=1e-5)
+        assert figures["full_scale_vpp"] >= 2.4
+        assert abs(figures["boundary_dnl_lsb"]) < 0.05
+    assert sizes["charge_worst_ua"] < 20
+
+
+def test_least_width_finds_the_threshold_on_the_grid():
+    assert cdac.least_width(lambda width: width >= 1.2345, 0.15) == pytest.approx(1.235)
+    assert cdac.least_width(lambda width: True, 0.15) == 0.15
+    with pytest.raises(CdacError, match="no width"):
+        cdac.least_width(lambda width: False, 0.15)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.pop("x_ff"), "no \\[cdac\\] x_ff"),
+    (lambda table: table.update(tx_ff=-0.5), "tx_ff"),
+    (lambda table: table.update(comparator_ff={"tt": 40, "ss": 40}), "comparator_ff"),
+    (lambda table: table.update(settle_aim_ns=0), "settle_aim_ns"),
+    (lambda table: table.update(reset_share=1.5), "reset_share"),
+])
+def test_garbled_design_inputs_fail(change, message):
+    choices = copy.deepcopy(design.choices())
+    change(choices["cdac"])
+    with pytest.raises(CdacError, match=message):
+        cdac.goal(choices)
+    with pytest.raises(CdacError, match="no \\[cdac\\] table"):
+        cdac.goal({})
+
+
+# DRIVER STAGES
+def test_step_resistance_of_a_linear_stage_is_its_resistance():
+    volts = np.linspace(0, 1.3, 651)
+    curve = drivers.Curve(volts, volts / 2e3)
+    assert curve.on_ohm == pytest.approx(2e3)
+    assert curve.seconds_per_farad(1.2, 1.2 / 2048) == pytest.approx(2e3 * math.log(2048), rel=1e-6)
+    assert curve.step_ohm(1.2, 2048) == pytest.approx(2e3, rel=1e-6)
+    with pytest.raises(drivers.DriverError):
+        curve.seconds_per_farad(1.4, 0.001)
+
+
+# A stage that saturates takes longer than its on-resistance says, and a stack of two devices
+# has about twice the resistance of one.
+def test_kit_stages_at_the_slow_corner():
+    stages = [drivers.Stage("n", (1.0,)), drivers.Stage("n", (1.0, 1.0)), drivers.Stage("p", (1.0,))]
+    curves = drivers.curves(stages, "ss", -40, 1.2)
+    single, stack, pmos = (curves[stage] for stage in stages)
+    assert single.step_ohm(1.2, 2048) > single.on_ohm
+    assert 1.6 < stack.on_ohm / single.on_ohm < 2.4
+    assert pmos.on_ohm > 2 * single.on_ohm
+    with pytest.raises(drivers.DriverError):
+        drivers.curves([drivers.Stage("n", (0.0,))], "ss", -40, 1.2)

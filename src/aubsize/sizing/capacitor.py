@@ -153,9 +153,16 @@ def unit_sigma(side_um, values):
 
 
 def mid_code_spread(msb_bits, bits):
-    """Sigma of the mid-code step in LSB over the relative sigma of one unit."""
+    """Sigma of one side's mid-code step in LSB over the relative sigma of one unit."""
     lsb_bits = bits - msb_bits
     return math.sqrt((2 ** msb_bits - 1) * 4 ** lsb_bits + 2 ** lsb_bits - 1)
+
+
+def differential_spread(msb_bits, bits):
+    """Sigma of the converter's mid-code step in LSB over the relative sigma of one unit. Each
+    weight of the converter is the mean of the two sides' normalised weights, whose mismatch
+    is independent."""
+    return mid_code_spread(msb_bits, bits) / math.sqrt(2)
 
 
 def ktc_uv(sampled_pf, temp_c):
@@ -214,24 +221,25 @@ def corner_rows(limits):
     return rows
 
 
-def _ktc_side(unit_pf, factor, values):
-    """Least side of a unit of unit_pf, solving the area and perimeter terms together."""
+def side_for(capacitance_pf, factor, values):
+    """Side in um of a square capacitor of capacitance_pf, solving the area and perimeter terms
+    together, with the area term scaled by factor."""
     area = factor * values["area_f_per_um2"] * 1e15
     perimeter = 4 * values["perimeter_f_per_um"] * 1e15
-    unit = unit_pf * 1e3
-    return (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * unit)) / (2 * area)
+    capacitance = capacitance_pf * 1e3
+    return (-perimeter + math.sqrt(perimeter ** 2 + 4 * area * capacitance)) / (2 * area)
 
 
 def partition(msb_bits, bits, dnl_sigma_lsb, ktc_lsb, lsb, corners, values, rules):
-    """Unit and array of one split, sized for the mid-code DNL sigma and the kT/C noise."""
+    """Unit and array of one split, sized for the converter's mid-code DNL sigma and the kT/C noise."""
     units = 2 ** msb_bits
-    spread = mid_code_spread(msb_bits, bits)
+    spread = differential_spread(msb_bits, bits)
     sigma_needed = dnl_sigma_lsb / spread
     mismatch_side = values["mismatch_um"] / sigma_needed
 
     ktc_needed = {corner["name"]: 2 * BOLTZMANN * (corner["temp"] + ZERO_CELSIUS)
                   / (ktc_lsb * lsb) ** 2 * 1e12 for corner in corners}
-    ktc_side = max(_ktc_side(ktc_needed[corner["name"]] / units, area_factor(corner, values), values)
+    ktc_side = max(side_for(ktc_needed[corner["name"]] / units, area_factor(corner, values), values)
                    for corner in corners)
 
     sides = {"mismatch": mismatch_side, "ktc": ktc_side, "minimum_side": rules["min_side_um"]}
@@ -265,7 +273,8 @@ def partition(msb_bits, bits, dnl_sigma_lsb, ktc_lsb, lsb, corners, values, rule
         "ktc_lsb": noise * 1e-6 / lsb,
         "ktc_needed_pf": ktc_needed[worst["name"]],
         "binding": binding,
-        "dnl_sigma_lsb": unit_sigma(side, values) * spread,
+        "dnl_sigma_one_side_lsb": unit_sigma(side, values) * mid_code_spread(msb_bits, bits),
+        "dnl_sigma_differential_lsb": unit_sigma(side, values) * spread,
     }
 
 

@@ -2,7 +2,7 @@ import json
 import math
 
 from .. import design
-from . import capacitor, pair, switch
+from . import capacitor, cdac, pair, switch
 
 GENERATOR = ("aubsize size, from design/sar_adc.toml, the locked signoff/sar_adc.limits.toml and "
              "design/device_table.csv; edit those and rerun, not this file")
@@ -40,6 +40,9 @@ def sizes(choices=None, limits=None, configuration=None):
         capacitors["unit_side_um"], values, largest) * 1e-15
     switches = switch.size(choices, limits, sampled_capacitance_f=sampled_f)
 
+    # CDAC BRIDGE, FULL SCALE, DRIVERS, RESET AND CHARGE
+    array = cdac.size(choices, limits, capacitors, switches)
+
     # COMPARATOR INPUT PAIR
     pairs = pair.size(choices, limits)
     added = pair.wiring(choices["comparator"])
@@ -71,7 +74,7 @@ def sizes(choices=None, limits=None, configuration=None):
                  "test_tone_khz": rate_mhz * 1e3 * signal["periods"] / signal["samples"],
                  "test_amplitude_dbfs": signal["amplitude_dbfs"]}
     return _rounded({"generated_by": GENERATOR, "converter": converter, "capacitor": capacitors,
-                     "switch": switches, "comparator_pair": pairs, "noise": noise})
+                     "switch": switches, "comparator_pair": pairs, "noise": noise, "cdac": array})
 
 
 def text(choices=None, limits=None):
