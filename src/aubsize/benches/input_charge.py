@@ -7,7 +7,7 @@ from ..tables import MeasurementError, integral, read_table
 
 HOLD_S = 50e-9
 RAMP_S = 200e-9
-STEP_S = 0.05e-9
+STEP_S = 0.5e-9
 OPTIONS = ".options reltol=1e-5 abstol=1e-14"
 
 
