@@ -1,13 +1,13 @@
 Sizing
 ======
 
-``aubsize size`` sizes the CDAC unit capacitor, the sampling switch and the comparator input
-pair from the design choices in ``design/sar_adc.toml``, the locked specification and the
-device table. It writes ``design/sizes.json``, which sign-off holds equal to a rebuilt copy.
+``aubsize size`` sizes the CDAC unit capacitor, the sampling switch, the rest of the CDAC and
+the comparator input pair from the design choices in ``design/sar_adc.toml``, the locked
+specification and the device table. It writes ``design/sizes.json``, which sign-off holds equal to a rebuilt copy.
 ``make update`` rebuilds the device table and the sizes and copies both into ``design/``.
 
 Every figure below comes from ``design/sizes.json`` as committed at ed00e88, unless a
-paragraph names another run. The LSB is the specification's least full scale over 1024,
+paragraph, table or section names another run. The LSB is the specification's least full scale over 1024,
 2.344 mV.
 
 Device table
@@ -52,59 +52,79 @@ root of the area in µm². ``aubsize.sizing.capacitor`` reads each of these from
 model files.
 
 The mid-code DNL is the error of the 511/512 step. With a MSB bits and b = 10 − a LSB bits,
-its sigma is
+one side's step has the sigma
 
-   σ\ :sub:`DNL` = σ\ :sub:`unit` √((2\ :sup:`a` − 1) 4\ :sup:`b` + 2\ :sup:`b` − 1) LSB,
+   σ\ :sub:`side` = σ\ :sub:`unit` √((2\ :sup:`a` − 1) 4\ :sup:`b` + 2\ :sup:`b` − 1) LSB,
 
-or 127.06 σ\ :sub:`unit` for 6 + 4. The target of 0.13 LSB sets σ\ :sub:`unit`, the kit's
-coefficient sets the area, and the side is snapped up to the 5 nm grid. The kT/C target of
-0.02 LSB needs only 4.50 pF a side, so mismatch binds for every partition.
+or 127.06 σ\ :sub:`unit` for 6 + 4. The converter's weight of each bit is the mean of the two
+sides' normalised weights, whose mismatch is independent, so the converter's step has
+σ\ :sub:`side` / √2, 89.84 σ\ :sub:`unit`. The sizing holds this differential sigma to the
+target of 0.13 LSB, which asks 47.8 µm² a unit. Before 9255bef it held the one-sided sigma and
+drew 95.6 µm².
 
-.. list-table:: Unit and array a side, kT/C of the differential sample at ff_85 (the smallest capacitors at the highest temperature)
+The kT/C target of 0.02 LSB asks 4.50 pF a side at ff_85, the smallest capacitors at the
+highest temperature. It now binds for every partition, by a few percent over mismatch. The
+side is the larger of the two, snapped up to the 5 nm grid, and ``design/sizes.json`` keeps
+both DNL figures as ``dnl_sigma_one_side_lsb`` and ``dnl_sigma_differential_lsb``.
+
+.. list-table:: Unit and array a side, kT/C of the differential sample at ff_85, ``design/sizes.json`` at 1780fa1
    :header-rows: 1
 
    * - partition
+     - mismatch asks (µm²)
      - unit side (µm)
      - unit (fF)
      - units (MSB + LSB)
      - sampled (pF)
      - kT/C (µV)
-     - DNL sigma (LSB)
+     - DNL sigma, one side (LSB)
+     - DNL sigma, converter (LSB)
    * - 5 + 5
-     - 13.715
-     - 284.3
+     - 94.0
+     - 10.150
+     - 156.2
      - 31 + 32
-     - 9.10
-     - 34.7
-     - 0.1300
+     - 5.00
+     - 46.9
+     - 0.176
+     - 0.124
    * - **6 + 4**
-     - **9.775**
-     - **144.9**
+     - **47.8**
+     - **7.160**
+     - **78.0**
      - **63 + 16**
-     - **9.27**
-     - **34.4**
-     - **0.1300**
+     - **4.99**
+     - **46.9**
+     - **0.177**
+     - **0.125**
    * - 7 + 3
-     - 6.940
-     - 73.4
+     - 24.1
+     - 5.045
+     - 39.0
      - 127 + 8
-     - 9.39
-     - 34.2
-     - 0.1300
+     - 4.99
+     - 46.9
+     - 0.179
+     - 0.126
 
 The split changes the unit count and not the capacitance that mismatch demands. The LSB
-count includes the termination unit. The kT/C of 34.4 µV is 0.015 LSB.
+count includes the termination unit. The kT/C of 46.9 µV is 0.020 LSB.
 
-Two second simulations back these figures. We ran them with
-``capacitor.simulate_ktc`` and ``capacitor.simulate_mismatch`` at ed00e88.
+``tests/test_capacitor.py`` draws the units of both sides apart in a Monte Carlo of 4000 fixed
+samples, normalises each side's weights to its own total and takes the converter's weight as
+their mean. The one-sided and the converter's mid-code sigma stand √2 apart and each on its
+formula, within four standard errors of a 4000-sample sigma (4.5 %), for 6 + 4 and 7 + 3.
+
+Two second simulations back these figures.
 
 - kT/C. A 1.00 pF cap_cmim charged through an sg13_lv_nmos switch at tt and 85 °C holds 1.033
-  times kT/C in ``.noise`` integrated from 1 kHz to 1 THz. The switch model's channel noise at
-  zero drain bias lies 3.5 % above 4kT g\ :sub:`ds`. The test bound is 0.95 to 1.10 in power.
-- Mismatch. 200 pairs of the drawn unit with the kit's cap_typ_mismatch library and seed 1
-  give σ\ :sub:`pair`/√2 = 0.975 × 10\ :sup:`−3`, against 1.023 × 10\ :sup:`−3` from the
-  sizing (ratio 0.953). The bound of 0.85 to 1.15 is three standard errors of a 200-pair
-  estimate and leaves out a factor of √2.
+  times kT/C in ``.noise`` integrated from 1 kHz to 1 THz (``capacitor.simulate_ktc`` at
+  ed00e88). The switch model's channel noise at zero drain bias lies 3.5 % above
+  4kT g\ :sub:`ds`. The test bound is 0.95 to 1.10 in power.
+- Mismatch. 200 pairs of the drawn 7.16 µm unit with the kit's cap_typ_mismatch library and
+  seed 1 give σ\ :sub:`pair`/√2 = 1.331 × 10\ :sup:`−3`, against 1.397 × 10\ :sup:`−3` from
+  the sizing (ratio 0.953, ``capacitor.simulate_mismatch`` at 1780fa1). The bound of 0.85 to
+  1.15 is three standard errors of a 200-pair estimate and leaves out a factor of √2.
 
 Sampling switch
 ---------------
@@ -134,16 +154,16 @@ R(vin) C dvin/dt. The tool finds that a switch of about ten times that resistanc
 so the differential sample keeps only the even part of R about the common mode, and the
 share's drop of drive bends R enough to give it one.
 
-The least width that meets 77 dB at every corner is 1.67 µm at L = 0.13 µm. The switch is
-sized against the wcs capacitors, 10.19 pF a side, at every corner.
+The least width that meets 77 dB at every corner is 1.025 µm at L = 0.13 µm. The switch is
+sized against the wcs capacitors, 5.49 pF a side, at every corner. On the 9.27 pF of the
+one-sided unit it was 1.67 µm (6179d00).
 
 Tracking lasts from the first rising CLK edge to the falling edge of the last tracking cycle at
 the shortest high phase, (3 − 1 + 0.4) / 16 MHz = 150 ns. ``design.tracking_s`` gives it from
 the clock of ``design/sar_adc.toml`` to the sizing and to the track bench alike. Before 0eb1977
-the sizing took three whole cycles, 187.5 ns. The shorter tracking left the width, Ron and SFDR
-as they were and moved the settling and step figures below.
+the sizing took three whole cycles, 187.5 ns.
 
-.. list-table:: Sized switch, W = 1.67 µm, L = 0.13 µm, s = 0.950, 10.19 pF, 476.6 kHz at −0.5 dBFS, at 6179d00
+.. list-table:: Sized switch, W = 1.025 µm, L = 0.13 µm, s = 0.950, 5.49 pF, 476.6 kHz at −0.5 dBFS, ``design/sizes.json`` at 1780fa1
    :header-rows: 1
 
    * - corner
@@ -151,38 +171,88 @@ as they were and moved the settling and step figures below.
      - SFDR, tracking model (dB)
      - SFDR, first order (dB)
    * - tt_27
-     - 433 to 662
-     - 80.8
-     - 81.0
+     - 737 to 1150
+     - 80.9
+     - 81.1
    * - tt_m40
-     - 399 to 656
-     - 79.2
+     - 682 to 1145
+     - 79.3
      - 79.4
    * - tt_85
-     - 481 to 701
-     - 81.8
+     - 817 to 1214
      - 81.9
+     - 82.1
    * - ss_m40
-     - 425 to 727
+     - 731 to 1282
      - 77.0
      - 77.2
    * - ss_85
-     - 511 to 777
+     - 874 to 1357
      - 79.2
-     - 79.3
+     - 79.4
    * - ff_m40
-     - 383 to 582
-     - 82.5
-     - 82.6
+     - 648 to 1005
+     - 82.7
+     - 82.8
    * - ff_85
-     - 470 to 642
-     - 85.0
-     - 85.2
+     - 792 to 1101
+     - 85.3
+     - 85.4
 
-- The SFDR binds at ss_m40. Settling has 7.1 dB of resistance to spare (7.9 ns worst time
-  constant against the 150 ns of tracking, ``design/sizes.json`` at 0eb1977).
-- The gate capacitance with overlaps is 3.34 fF. The share sets the boost capacitor at
-  287 fF, a cap_cmim of 13.785 µm side, 86 times the gate.
+- The SFDR binds at ss_m40. Settling has 7.7 dB of resistance to spare (7.4 ns worst time
+  constant against the 150 ns of tracking).
+- The gate capacitance with overlaps is 2.05 fF. The share still sets the boost capacitor at
+  287 fF, a cap_cmim of 13.785 µm side, 140 times the gate.
+
+The drawn switch on the new sampled capacitance passes signoff's DRC, LVS and PEX, and the
+track bench on the extracted cell meets every row at every corner. We ran
+``signoff run signoff/sar_adc.toml --only drc,lvs,pex`` and
+``signoff sim signoff/sar_adc.toml track --corner C`` at each corner on the bootstrap and
+sampled units of b32907f (about 55 s a corner on one core).
+
+.. list-table:: Track bench on the extracted bootstrap of b32907f, 64 units of 7.16 µm a side
+   :header-rows: 1
+
+   * - corner
+     - switch_sfdr_db (at least 70, aim 75)
+     - track_error_lsb (at most 0.25)
+     - switch_stress_v (at most 1.5)
+     - bootstrap_ua (aim 3)
+   * - tt_27
+     - 90.9
+     - 5.7e-7
+     - 1.407
+     - 0.341
+   * - tt_m40
+     - 90.3
+     - 2.2e-6
+     - 1.407
+     - 0.334
+   * - tt_85
+     - 88.8
+     - 7.4e-6
+     - 1.409
+     - 0.377
+   * - ss_m40
+     - 85.3
+     - 9.4e-7
+     - 1.412
+     - 0.342
+   * - ss_85
+     - 89.6
+     - 9.7e-6
+     - 1.411
+     - 0.337
+   * - ff_m40
+     - 90.0
+     - 1.5e-6
+     - 1.405
+     - 0.364
+   * - ff_85
+     - 81.3
+     - 8.2e-5
+     - 1.410
+     - 0.453
 
 Full-scale step
 ~~~~~~~~~~~~~~~
@@ -191,9 +261,9 @@ After a full-scale step the top plate starts at the other rail. A gate that rose
 s (vin + VDD) would stand up to 2.3 V over the top plate, so the cell holds its gate at most
 gate_lead_v = 1.3 V above the top plate while the plate follows, under the 1.5 V device
 limit. ``switch.step_error`` runs two switches with behavioural gates
-min(s (vin + VDD), v\ :sub:`top` + 1.3 V) through the 150 ns of tracking. At 1.67 µm the
-error left is at most 5.8 × 10\ :sup:`−6` LSB (ss_85), near the floor of the transient's
-tolerance (``design/sizes.json`` at 0eb1977). At 0.66 µm it would be 1.7 LSB at ss_85, far past
+min(s (vin + VDD), v\ :sub:`top` + 1.3 V) through the 150 ns of tracking. At 1.025 µm on
+5.49 pF the error left is at most 1.6 × 10\ :sup:`−6` LSB (ss_85), near the floor of the
+transient's tolerance (``design/sizes.json`` at 1780fa1). At 0.66 µm it would be 1.7 LSB at ss_85, far past
 the 0.25 LSB target, and 0.28 LSB in 187.5 ns (``switch.step_error`` at 22e4e1b).
 
 A transient of two sg13_lv_nmos switches with behavioural gate sources, tracking a plain
@@ -201,6 +271,294 @@ capacitor, agrees with the tracking model with the full VDD on the gate at the w
 0.66 µm (80.70 dB against 80.70 dB at tt_27) and at a quarter of it (58.92 dB against
 58.92 dB). We ran it with ``switch.simulated_error`` at ed00e88. The test bound is 1 dB, and
 a factor of 2 in a harmonic would move the figure by 6 dB.
+
+CDAC
+----
+
+``aubsize size`` writes the section ``cdac`` of ``design/sizes.json``, which the netlist and the
+layout of cdac_p and cdac_n read: the unit and bridge sides, the output stage of every bit's
+driver, the three-state stages and input switches of the two range units, and the X reset. It
+also states what the CDAC is predicted to do at every corner, the nominal full scale, the
+settling of each step and the switching current, for the settle bench to hold against.
+``aubsize.sizing.cdac`` holds the formulas and the RC model. Every figure of this section comes
+from ``design/sizes.json`` at 1780fa1.
+
+The parasitics that the schematic lacks are design inputs in the ``[cdac]`` table of
+``design/sar_adc.toml``, each with a comment naming the run that made it.
+
+.. list-table:: Design inputs at 1780fa1
+   :header-rows: 1
+
+   * - input
+     - value (fF)
+     - source
+   * - x_ff, X to everything but T
+     - 15
+     - hand estimate, the CDAC is not drawn yet
+   * - tx_ff, X to T
+     - 1
+     - hand estimate
+   * - top_ff, the CDAC's own parasitic on T
+     - 20
+     - hand estimate
+   * - comparator_ff, tt, ss, ff
+     - 34.23, 33.89, 34.54
+     - ``make calibrate`` at 9614f0d
+   * - switch_top_ff
+     - 1.61
+     - ``make calibrate`` at 9614f0d
+   * - route_ff
+     - 12
+     - hand estimate until the top is drawn
+
+Bridge
+~~~~~~
+
+The bridge is one MIM of its own size. The LSB array spans exactly one MSB unit when
+
+   C\ :sub:`b` = (16 C\ :sub:`u` + C\ :sub:`X`) / 15 − C\ :sub:`TX`,
+
+with 2\ :sup:`lsb_bits` in place of 16 for other partitions. C\ :sub:`X` is the capacitance
+of X to everything but T, and C\ :sub:`TX` the coupling of X to T in parallel with the bridge.
+With a unit of 78.04 fF the bridge asks 83.25 fF. Its side solves the area and perimeter terms
+together and goes to the nearest grid point, 7.395 µm, which draws 83.21 fF and leaves 0.006 LSB
+at each 16-code boundary.
+
+A drawn bridge whose parasitics move gives the code below each carry into the MSB array a DNL
+of (15)(1 − 16 w), with w the weight of an LSB-array unit in MSB units
+(``boundary_dnl_lsb``). At this unit a fF more of C\ :sub:`TX` moves it by −0.167 LSB and a
+fF more of C\ :sub:`X` by +0.011 LSB. A test holds the formula against the code widths of an
+ideal SAR loop on the bit weights.
+
+Full scale
+~~~~~~~~~~
+
+The range units make the DAC span larger than the input span, and the converter's nominal
+full scale is
+
+   FS = 2 VDD C\ :sub:`DAC` / (C\ :sub:`DAC` − C\ :sub:`range` + C\ :sub:`T`),
+
+with C\ :sub:`DAC` the 64 units of a side at the corner's MIM corner, C\ :sub:`range` two of
+them and C\ :sub:`T` the whole T node: the CDAC's own parasitic, the comparator's input at the
+process, the switch's TOP and the route. The sizes give FS and its LSB at every corner.
+
+.. list-table:: Nominal full scale
+   :header-rows: 1
+
+   * - corners
+     - unit (fF)
+     - C\ :sub:`T` (fF)
+     - full scale (Vpp)
+     - LSB (µV)
+   * - tt_27, tt_m40, tt_85
+     - 78.04
+     - 67.84
+     - 2.4432
+     - 2385.9
+   * - ss_m40, ss_85 (wcs)
+     - 85.73
+     - 67.50
+     - 2.4464
+     - 2389.0
+   * - ff_m40, ff_85 (bcs)
+     - 70.35
+     - 68.15
+     - 2.4393
+     - 2382.1
+
+Leaving the comparator's 34.2 fF out of C\ :sub:`T` would state 2.4603 Vpp at tt, 0.7 % high.
+
+Drivers
+~~~~~~~
+
+Each step must settle to 0.25 LSB of T within 30 ns of the bit cycle. The time constant of one
+driver on its own units is no figure for it, since the other drivers hold their plates through
+their own resistance and change the settling several-fold. The sizing therefore solves the RC
+network of one side as a whole.
+
+- The nodes are T, X and every bottom-plate net. The units and the bridge join them as the
+  netlist has them, C\ :sub:`T` and C\ :sub:`X` go to ground, and C\ :sub:`TX` joins T and X.
+- Each plate returns to its driver's rail through a resistance from the kit's devices at the
+  corner, from one ngspice sweep of the stages' current against their drop. A stage that moves
+  its plate is the resistance that settles a lone capacitor from the full swing to a 2048th in
+  the same time as the stage does, which holds the slow start in saturation. A stage that
+  holds its plate is its on-resistance.
+- T and X float. They follow the plates through the capacitance, and the generalised
+  eigenvectors of the plates' conductance and capacitance give T as a sum of decaying
+  exponentials. The settling time is when T last leaves 0.25 LSB of its final value, the LSB
+  being the settled step of bit 9 over 512.
+- The steps are bit 9 from its preset to the other rail and back, all LSB-array bits at once
+  both ways, and the range units from IN to their presets with IN at either rail, on both
+  sides.
+
+Every output stage is a fixed width a unit moved, NMOS at the scale and PMOS at 2.66 times it,
+the ratio of step resistances a µm at tt_27, with the kit's 0.15 µm as the floor. A three-state
+stage has two devices in series and takes twice the width. The sizing searches the least scale
+whose every step settles within the aim of 20 ns at every corner (``settle_aim_ns``, 10 ns
+under the budget for the extracted wiring and the drivers' junctions), on stages scaled from a
+2 µm reference, and then checks the drawn stages' own sweeps. The scale is 0.0254 µm of NMOS a
+unit. Tests hold the model against a single RC in closed form and a two-driver network against
+the matrix exponential, and the drivers at 0.9 of the scale miss the aim.
+
+.. list-table:: Output stages, W in µm, NMOS / PMOS
+   :header-rows: 1
+
+   * - bit
+     - units moved
+     - W
+   * - 9
+     - 31
+     - 0.79 / 2.095
+   * - 8
+     - 16
+     - 0.41 / 1.085
+   * - 7
+     - 8
+     - 0.205 / 0.545
+   * - 6
+     - 4
+     - 0.15 / 0.275
+   * - 5
+     - 2
+     - 0.15 / 0.15
+   * - 3
+     - 8
+     - 0.205 / 0.545
+   * - 2
+     - 4
+     - 0.15 / 0.275
+   * - 1, 0
+     - 2, 1
+     - 0.15 / 0.15
+   * - range units of bits 9 and 4, three-state
+     - 1 each
+     - 0.15 / 0.15, two in series
+
+.. list-table:: Predicted settling to 0.25 LSB (ns), the worse side
+   :header-rows: 1
+
+   * - corner
+     - bit 9 from preset
+     - bit 9 back
+     - LSB bits
+     - range units
+   * - tt_27
+     - 14.5
+     - 14.6
+     - 3.0
+     - 5.4
+   * - tt_m40
+     - 13.6
+     - 13.7
+     - 2.8
+     - 4.9
+   * - tt_85
+     - 15.7
+     - 16.0
+     - 3.2
+     - 5.8
+   * - ss_m40
+     - 17.0
+     - 17.1
+     - 3.5
+     - 6.2
+   * - **ss_85**
+     - **19.7**
+     - **19.9**
+     - **4.0**
+     - **7.2**
+   * - ff_m40
+     - 11.0
+     - 11.2
+     - 2.2
+     - 3.8
+   * - ff_85
+     - 12.9
+     - 13.3
+     - 2.6
+     - 4.7
+
+The hot slow corner binds, 16 % slower than ss_m40, so we size against every corner rather
+than ss_m40 alone. The bit-9 steps dominate, and on either side the one that falls through the
+NMOS takes 1.4 to 4.5 ns longer than the one that rises.
+
+Range switches and X reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- A range unit's bottom plate follows IN through a transmission gate while T follows it through
+  the sampling switch. The gate's largest resistance over the input, times the unit, is held to
+  the sampling switch's worst time constant of 7.45 ns, so both plates of the unit hold the same
+  lag at the sampling edge. At mid-rail the gate is weakest, and ss_m40 binds with 7.42 ns at
+  0.33 / 0.88 µm, PMOS at the drivers' ratio.
+- X is reset through a PMOS to VDD on the P side and an NMOS to VSS on the N side, each with
+  its gate swinging the full supply. The reset closes through tracking, so the sizing holds
+  X's settling from its farthest excursion to 0.01 LSB referred to T within a quarter of the
+  150 ns of tracking. A charge count over the conversions of all 1024 codes puts X at most
+  1.079 V from its rail. 0.81 µm at L = 0.13 µm meets it, the P side binding at ss_85 with
+  37.4 ns against 37.5 ns.
+
+Each of the three is the least width on the grid that meets its rule, and a test shows one grid
+step less missing it.
+
+Charge count
+~~~~~~~~~~~~
+
+The switching current comes from the capacitor network of both sides over whole conversions of
+an ideal SAR at codes 1, 511 and 1022, the inputs at the code centres of the corner's nominal
+full scale. The P plates follow the register and the N plates its complement, the preset
+0111111111, and each decision writes its bit and clears the next. While tracking T sits at the
+input, X at its rail and the range plates at the input. At sampling T and X float, then the
+plates follow the decisions and the reset returns to tracking. A node held at VDD after a change
+draws its change of charge from VDD, and the sum over a conversion at 1 MS/s is the current.
+
+.. list-table:: CDAC current from VDD, both sides, 1 MS/s (µA)
+   :header-rows: 1
+
+   * - capacitors
+     - code 1
+     - code 511
+     - code 1022
+   * - typ (tt corners)
+     - 5.13
+     - 7.75
+     - 12.18
+   * - wcs (ss corners)
+     - 5.63
+     - 8.51
+     - 13.38
+   * - bcs (ff corners)
+     - 4.63
+     - 6.99
+     - 10.98
+
+The worst, 13.4 µA, stays under the architecture's 20 µA. The codes differ because the input
+source, not VDD, charges T during tracking, and near the top of the range it charges the P side
+far from where the conversion left it. A test checks the first decision of a code above mid
+scale against the hand count of 20 C\ :sub:`u` VDD, and the X range over all codes against the
+architecture's −0.04 to 1.24 V.
+
+Calibration
+~~~~~~~~~~~
+
+``make calibrate`` runs outside CI. It runs
+``signoff extract signoff/sar_adc.toml cdac_p cdac_n comparator bootstrap`` and
+``python -m aubsize.benches.calibrate build/extracted``, which rewrites the inputs of the
+``[cdac]`` table with a comment naming the commit it ran on. ``make update`` then sizes on them.
+
+- ``sizing.cdac.parasitics`` reads C\ :sub:`X`, C\ :sub:`TX` and the CDAC's parasitic on T from
+  the capacitors of each extracted side, pieces of a net joined. A capacitor from T to a bottom
+  plate moves with that bit and counts in its weight, not in C\ :sub:`T`. The inputs are the
+  mean of cdac_p and cdac_n.
+- A short deck on the extracted comparator holds CLK low and takes INP and INN apart from the
+  rails to 0.6 V and back, and the charge each input takes from either end, over the span,
+  is its large-signal capacitance. The input is the mean of both inputs over the corners of
+  each process.
+- The same deck on the extracted bootstrap holds TRACK low and IN at 0.6 V and moves TOP.
+
+At 9614f0d we ran the comparator and switch parts on the drawn cells, 46 s on one core. The
+comparator's inputs take 34.23, 33.89 and 34.54 fF at tt, ss and ff, and the held switch's TOP
+1.61 fF. The CDAC part has run on the test cases only, since the CDAC is not drawn on this
+branch. A missing or garbled netlist fails the run and leaves the design file as it was.
 
 Comparator input pair
 ---------------------
@@ -476,17 +834,17 @@ It lies 27 to 45 % under the noise bench, which the comparator note explains.
 Noise budget
 ------------
 
-.. list-table:: Noise budget of ``design/sizes.json`` at b861d42
+.. list-table:: Noise budget of ``design/sizes.json`` at 1780fa1
    :header-rows: 1
 
    * - source
      - rms (LSB)
    * - kT/C, ff_85
-     - 0.015
+     - 0.020
    * - comparator integrating stage, drawn pair, worst process at 85 °C
      - 0.178
    * - total
-     - 0.179
+     - 0.180
    * - specification limit
      - 0.35
 
@@ -496,8 +854,6 @@ drawn and the comparator as drawn have no noise bench yet.
 Not sized yet
 -------------
 
-- the bridge capacitor, which needs the extracted X-node parasitic
-- the range units and the nominal full scale, which need the extracted top-plate parasitic
-- the power and timing budgets
-
-These stand in the pending list as aubsize:model:sizing.
+- the power and timing budgets of the converter as a whole, beyond the CDAC's own current and
+  settling above
+- the CDAC's parasitics from its own extraction, which wait for the drawn CDAC
