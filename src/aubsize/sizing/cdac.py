@@ -191,7 +191,7 @@ def settle_ns(net, ohms, step_v, tolerance_v, node="T"):
     S dv/dt = -G v with S the plates' block less what the floating nodes take, and the
     generalised eigenvectors of G and S give the response as a sum of decaying exponentials."""
     _positive(tolerance_v=tolerance_v)
-    plates = list(net.plates)
+    floating, plates, follow, schur = net.following
     missing = [plate for plate in plates if plate not in ohms]
     if missing:
         raise CdacError(f"no driver resistance for {', '.join(missing)}")
@@ -206,7 +206,6 @@ def settle_ns(net, ohms, step_v, tolerance_v, node="T"):
     if node not in net.nodes or node in plates or node in RAILS:
         raise CdacError(f"{node} is no floating node of the network")
 
-    floating, plates, follow, schur = net.following
     conductance = np.diag([1 / ohms[plate] for plate in plates])
     rates, modes = eigh(conductance, schur)
     if not np.all(rates > 0):
@@ -567,14 +566,13 @@ def scaled_drivers(cdac, scale, ratio, minimum_um):
 def plate_stages(cdac):
     """The NMOS and PMOS stage that drives each bottom plate."""
     found = {}
-    ranged = circuit.range_bits(cdac)
-    for bit in range(cdac.top_bit, -1, -1):
-        if cdac.units(bit) - (bit in ranged) > 0:
-            wn, wp = cdac.drivers[bit]
-            found[circuit.plate(bit)] = {"n": Stage("n", (wn,)), "p": Stage("p", (wp,))}
-        if bit in ranged:
+    for plate, bit in plate_bits(cdac):
+        if plate == circuit.range_plate(bit):
             wn, wp = cdac.range_driver
-            found[circuit.range_plate(bit)] = {"n": Stage("n", (wn, wn)), "p": Stage("p", (wp, wp))}
+            found[plate] = {"n": Stage("n", (wn, wn)), "p": Stage("p", (wp, wp))}
+        else:
+            wn, wp = cdac.drivers[bit]
+            found[plate] = {"n": Stage("n", (wn,)), "p": Stage("p", (wp,))}
     return found
 
 
