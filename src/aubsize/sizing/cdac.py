@@ -426,8 +426,9 @@ def _subcircuit_lines(path, cell):
     return lines
 
 
+# Magic writes the nets that are no ports in lower case.
 def _net(node):
-    return node.split("__")[0]
+    return node.split("__")[0].upper()
 
 
 def parasitics(path, cell):
@@ -538,17 +539,19 @@ def corner_network(cdac, side, corner, aim, values):
     return _NETWORKS[key]
 
 
+# Sides and widths go in steps of two grid points, since the layout centres the bridge on the
+# grid and the kit's PCell draws a finger under 0.3 um without contacts off a 10 nm step.
 def bridge_side_um(unit_ff, aim, lsb_units, values):
-    """Side of the square bridge on the grid nearest to the capacitance that bridge_ff asks."""
+    """Side of the square bridge in steps of two grid points nearest to the capacitance that bridge_ff asks."""
     needed = bridge_ff(unit_ff, aim.x_ff, aim.tx_ff, lsb_units)
     side = capacitor.side_for(needed * 1e-3, 1.0, values)
-    grid = kit.grid_um()
-    return needed, max(round(round(side / grid) * grid, 6), kit.microns("cmim_minLW"))
+    step = 2 * kit.grid_um()
+    return needed, max(round(round(side / step) * step, 6), kit.microns("cmim_minLW"))
 
 
 # DRIVERS
 def _width(width_um, minimum_um):
-    return max(minimum_um, snap_up(width_um, kit.grid_um()))
+    return max(minimum_um, snap_up(width_um, 2 * kit.grid_um()))
 
 
 def scaled_drivers(cdac, scale, ratio, minimum_um):
