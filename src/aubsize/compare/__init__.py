@@ -3,12 +3,15 @@ import json
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design, kit
 from ..sizing import devices
 from ..sizing import offset as hand
+from ..benches import MeasurementError
+from ..benches import settle
 from ..spice import SpiceError
 from . import offset
 
@@ -50,6 +53,16 @@ SWITCH = [
 ]
 DECISION = [Prediction("decision_ns", "decision_ns", "ns"), Prediction("energy_fj", "energy_fj", "fJ")]
 NOISE = [Prediction("comparator_uv", "noise_uv", "uV")]
+SETTLE = [Prediction("dac_settle_ns", "settle_ns", "ns"), Prediction("cdac_ua", "cdac_ua", "uA")]
+
+# The capacitances that the settle bench reads from each extracted side beside the design inputs,
+# which are the same at every corner.
+INPUTS = [Prediction(f"{name}_{side}_ff", f"{name}_ff", "fF") for name in ("x", "tx", "top") for side in settle.SIDES]
+
+# The RC model of the whole network on the extracted capacitances and the measured drivers beside
+# the bench's slower MSB step, within a band that a model a factor of two off leaves.
+HAND = Prediction("msb_rc_ns", None, "ns")
+HAND_BAND = (1 / 1.5, 1.5)
 
 # The hand estimate against the long run of make mc, and the run's short sigma against the
 # band in which a sigma of its first samples lies.
@@ -70,6 +83,7 @@ BLOCKS = {
     "track": Block("track", "command.log", ("switch",), SWITCH),
     "decision": Block("decision", "post.log", DRAWN, DECISION),
     "noise": Block("noise", "command.log", DRAWN, NOISE),
+    "settle": Block("settle", "command.log", ("cdac",), SETTLE),
 }
 NAMES = [*BLOCKS, "offset"]
 
@@ -199,6 +213,28 @@ def offset_rows(run_folder, long_path, corners):
             Row(OFFSET_RUN, corner, long["sigma_mv"], short, band)], sources
 
 
+def settle_rows(run_folder, corners, design_path):
+    """The design inputs beside the capacitances of each extracted side, and the RC model beside
+    the bench, at each corner, with a line naming where each figure came from."""
+    path = Path(design_path)
+    try:
+        inputs = settle.design_inputs(tomllib.loads(path.read_text()), "tt")
+    except FileNotFoundError:
+        raise ComparisonError(f"{path} is missing") from None
+    except (tomllib.TOMLDecodeError, MeasurementError) as error:
+        raise ComparisonError(f"{path}: {error}") from None
+    simulated = measured(run_folder, "settle", corners, INPUTS + [HAND, Prediction("msb_settle_ns", None, "ns")])
+    found = [Row(p, corner, getattr(inputs, p.sized), simulated[corner][p.figure]) for p in INPUTS for corner in corners]
+    found += [Row(HAND, corner, simulated[corner][HAND.figure], simulated[corner]["msb_settle_ns"], HAND_BAND)
+              for corner in corners]
+    sources = [f"x, tx and top: tool the [cdac] inputs of {path.name}, ngspice the settle bench's reading of each "
+               "extracted side",
+               f"{HAND.figure}: tool the RC network of each side on its extracted capacitances and its driver paths "
+               f"at {settle.DROP * 1e3:g} mV from the rail, ngspice the slower MSB step of the settle bench, "
+               f"band {HAND_BAND[0]:.3f} to {HAND_BAND[1]:.3f} times the tool"]
+    return found, sources
+
+
 def _distance(row):
     """How far a row lies from ngspice: dB apart, or the factor between the two figures, so
     that a prediction ten times too small counts as far as one ten times too large."""
@@ -263,6 +299,8 @@ def main(argv=None):
     parser.add_argument("--sizes", default=str(design.ROOT / "design" / "sizes.json"))
     parser.add_argument("--pending", default=str(design.ROOT / "signoff" / "pending"))
     parser.add_argument("--long-run", default=str(offset.LONG_RUN), help="the offsets that make mc wrote")
+    parser.add_argument("--design", default=str(design.ROOT / "design" / "sar_adc.toml"),
+                        help="the design choices, whose [cdac] inputs the settle bench's capacitances meet")
     parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
                         help="a corner to compare, once for each; every corner of the predictions if none")
     parser.add_argument("benches", nargs="*", default=NAMES)
@@ -283,6 +321,10 @@ def main(argv=None):
                                f"bench {name}")
             table += rows(predicted, measured(arguments.run, block.bench, predicted, block.wanted, block.log),
                           block.wanted)
+            if name == "settle":
+                found, named = settle_rows(arguments.run, list(predicted), arguments.design)
+                table += found
+                sources += named
         listed = pending_keys(arguments.pending)
     except ComparisonError as error:
         print(f"aubsize compare: {error}", file=sys.stderr)
