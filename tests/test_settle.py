@@ -266,7 +266,7 @@ def test_charge_deck_follows_the_ideal_loop():
 
 def test_charge_deck_ends_after_the_last_sampling():
     bench = setup()
-    assert f"tran 1n {bench.sampled(3) * 1e9 + 1:.4f}n 0 1n" in settle.charge_deck(bench)
+    assert f"tran 5n {bench.sampled(3) * 1e9 + 1:.4f}n 0 5n" in settle.charge_deck(bench)
 
 
 def test_charge_deck_without_an_input_for_each_code_fails():

@@ -22,7 +22,7 @@ EDGE = 100e-12
 
 # Numerical error must stay far below the settling band of about 0.3 mV on steps of 0.6 V.
 TOLERANCES = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
-TIGHT_TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-14 trtol=1"
+TIGHT_TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-13"
 
 # HOLD
 # At the sampling edge the X reset opens first, then the sampling switch, then the range-unit
@@ -37,7 +37,9 @@ SWITCH_L_UM = 0.13
 # Each step has a window of its own, longer than a bit cycle, so that a slow tail still shows as
 # a settling time rather than a wrong final value.
 WINDOW = 100e-9
-STEP_PRINT = 0.1e-9
+# The longest time step. Against 0.1 ns the settling times moved by at most 0.03 ns on the
+# schematic at tt_27, for 40 % of the CPU time.
+STEP_PRINT = 0.5e-9
 SETTLE_LSB = 0.25
 # The last part of each window, over which T must move less than a fraction of the band for its
 # last value to stand as the final one.
@@ -52,7 +54,8 @@ MOVE_BAND = (0.5, 1.5)
 # timing budget.
 DECIDE = 25e-9
 CODES = (1, 511, 1022)
-CHARGE_PRINT = 1e-9
+# Against 1 ns the charge of each conversion moved by 0.01 % on the schematic at tt_27.
+CHARGE_PRINT = 5e-9
 RESIDUE_LSB = 2
 # The residue is read this long before TRACK rises again.
 RESIDUE_LEAD = 10e-9
