@@ -4,32 +4,30 @@ import pytest
 
 from aubsize import compare
 
-TOOL = {"settle_ns": 20.0, "cdac_ua": 10.0}
+INPUTS = {"x_ff": 15.0, "tx_ff": 1.0, "top_ff": 30.0, "comparator_ff": {"tt": 40, "ss": 40, "ff": 40},
+          "switch_top_ff": 4.0, "route_ff": 12.0}
 NGSPICE = {"dac_settle_ns": 20.0, "cdac_ua": 10.0, "x_p_ff": 15.0, "x_n_ff": 15.0, "tx_p_ff": 1.0, "tx_n_ff": 1.0,
            "top_p_ff": 30.0, "top_n_ff": 30.0, "msb_settle_ns": 20.0, "msb_rc_ns": 20.0}
-DESIGN = """[cdac]
-x_ff = 15.0
-tx_ff = 1.0
-top_ff = 30.0
-comparator_ff = {tt = 38.0, ss = 45.0, ff = 32.0}
-switch_ff = 10.0
-route_ff = 10.0
-"""
 
 
-def write_run(folder, corners, pending="", tool=None, ngspice=None, design=DESIGN):
-    """A run folder with the settle bench's log at every corner, the sizes and the design choices."""
-    tool, ngspice = tool or {}, ngspice or {}
-    sizes = {"cdac": {"corners": [dict(TOOL, name=name, **tool.get(name, {})) for name in corners]}}
-    (folder / "sizes.json").write_text(json.dumps(sizes))
+def sizes(corners, settle_ns=None, charge=None, inputs=None):
+    settle_ns, charge = settle_ns or {}, charge or {}
+    return {"cdac": {"inputs": dict(INPUTS, **(inputs or {})),
+                     "settling": {name: {"worst_ns": settle_ns.get(name, 20.0)} for name in corners},
+                     "charge_ua": {name: charge.get(name, {"1": 8.0, "511": 10.0, "1022": 12.0}) for name in corners}}}
+
+
+def write_run(folder, corners, pending="", ngspice=None, tool=None):
+    """A run folder with the settle bench's log at every corner, and the sizes."""
+    ngspice = ngspice or {}
+    (folder / "sizes.json").write_text(json.dumps(tool or sizes(corners)))
     for name in corners:
         log = folder / "run" / "spec" / "settle" / name / "command.log"
         log.parent.mkdir(parents=True, exist_ok=True)
         log.write_text("".join(f"{key} = {value}\n" for key, value in dict(NGSPICE, **ngspice.get(name, {})).items()))
     (folder / "pending").write_text(pending)
-    (folder / "sar_adc.toml").write_text(design)
     return ["--run", str(folder / "run"), "--sizes", str(folder / "sizes.json"), "--pending", str(folder / "pending"),
-            "--design", str(folder / "sar_adc.toml"), "settle"]
+            "settle"]
 
 
 def test_settle_predictions_that_meet_ngspice_pass(tmp_path, capsys):
@@ -84,15 +82,30 @@ def test_garbled_figure_fails(tmp_path, capsys):
     assert "tx_p_ff is not a number" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("design, message", [("", "no CDAC input 'cdac'"), ("[cdac\n", "sar_adc.toml"),
-                                             (DESIGN.replace("tx_ff = 1.0", "tx_ff = -1.0"), "tx_ff is -1.0")])
-def test_missing_or_garbled_design_inputs_fail(tmp_path, capsys, design, message):
-    assert compare.main(write_run(tmp_path, ["tt_27"], design=design)) == 2
+@pytest.mark.parametrize("spoil, message", [(lambda s: s["cdac"].pop("inputs"), "no CDAC predictions"),
+                                            (lambda s: s["cdac"]["inputs"].update(tx_ff="one"), "tx_ff is not a finite number"),
+                                            (lambda s: s["cdac"]["charge_ua"]["tt_27"].clear(), "no charge count"),
+                                            (lambda s: s["cdac"]["settling"].clear(), "lists no corner")])
+def test_missing_or_garbled_predictions_fail(tmp_path, capsys, spoil, message):
+    tool = sizes(["tt_27"])
+    spoil(tool)
+    assert compare.main(write_run(tmp_path, ["tt_27"], tool=tool)) == 2
     assert message in capsys.readouterr().err
 
 
-def test_missing_design_file_fails(tmp_path, capsys):
+def test_charge_count_is_the_mean_of_its_codes(tmp_path, capsys):
+    tool = sizes(["tt_27"], charge={"tt_27": {"1": 6.0, "511": 9.0, "1022": 12.0}})
+    assert compare.main(write_run(tmp_path, ["tt_27"], tool=tool, ngspice={"tt_27": {"cdac_ua": 9.0}})) == 0
+    assert "| cdac_ua | tt_27 | 9 | 9 | +0.0 % |  |" in capsys.readouterr().out
+
+
+def test_missing_sizes_fail(tmp_path, capsys):
     arguments = write_run(tmp_path, ["tt_27"])
-    (tmp_path / "sar_adc.toml").unlink()
+    (tmp_path / "sizes.json").unlink()
     assert compare.main(arguments) == 2
     assert "is missing" in capsys.readouterr().err
+
+
+def test_committed_sizes_hold_the_cdac_predictions_at_every_corner():
+    predicted = compare.cdac_predictions(compare.design.ROOT / "design" / "sizes.json")
+    assert sorted(predicted) == sorted(corner["name"] for corner in compare.design.limits()["corner"])

@@ -299,7 +299,8 @@ def case_paths(tmp_path, netlist=CASES / "extracted_cdac_sides.spice"):
     paths = []
     for side, cell in zip(settle.SIDES, settle.CELLS):
         plates = sorted(set(settle.sizing.register_plates(cdac, side, settle.sizing.preset(cdac))))
-        paths += settle.driver_paths(settle.devices_of(netlist, cell, tmp_path), side, plates)
+        copy = settle.side_netlist(netlist, cell, tmp_path)
+        paths += settle.driver_paths(settle.extracted.read(copy), side, plates)
     return paths
 
 
@@ -307,7 +308,7 @@ def test_each_plate_has_a_path_to_each_rail(tmp_path):
     paths = case_paths(tmp_path)
     assert len(paths) == 2 * 11 * 2
     stacked = [p for p in paths if p.plate == "BR9" and p.side == "n" and p.rail == "VSS"][0]
-    assert len(stacked.devices) == 2 and stacked.middle == ("range9_nm",)
+    assert len(stacked.devices) == 2 and stacked.middle == ("RANGE9_NM",)
     straight = [p for p in paths if p.plate == "BP9" and p.side == "p" and p.rail == "VDD"][0]
     assert len(straight.devices) == 1 and straight.middle == ()
 
@@ -345,18 +346,25 @@ def test_missing_or_garbled_current_fails(tmp_path, printed, message):
 
 
 # CAPACITANCES
-TABLE = {"cdac": {"x_ff": 15.0, "tx_ff": 1.0, "top_ff": 30.0, "comparator_ff": {"tt": 38.0, "ss": 45.0, "ff": 32.0},
-                  "switch_ff": 10.0, "route_ff": 10.0}}
+TABLE = {"cdac": {"settle_aim_ns": 20, "settle_lsb": 0.25, "reset_error_lsb": 0.01, "reset_share": 0.25,
+                  "x_ff": 15.0, "tx_ff": 1.0, "top_ff": 30.0, "comparator_ff": {"tt": 38.0, "ss": 45.0, "ff": 32.0},
+                  "switch_top_ff": 10.0, "route_ff": 10.0}}
 
 
-def test_design_inputs_take_the_comparator_of_the_process():
-    assert settle.design_inputs(TABLE, "ss").load_ff == pytest.approx(65.0)
-    assert settle.design_inputs(TABLE, "ff").comparator_ff == 32.0
+def test_load_takes_the_comparator_of_the_process():
+    inputs = settle.design_inputs(TABLE)
+    assert settle.load_ff(inputs, "ss") == pytest.approx(65.0)
+    assert settle.load_ff(inputs, "ff") == pytest.approx(52.0)
 
 
-@pytest.mark.parametrize("change, message", [(("x_ff", None), "'x_ff'"), (("tx_ff", -1.0), "tx_ff is -1.0"),
-                                             (("route_ff", "ten"), "route_ff is 'ten'"),
-                                             (("comparator_ff", {"tt": 38.0}), "'ss'")])
+def test_load_at_an_unknown_process_fails():
+    with pytest.raises(MeasurementError, match="no comparator at process sf"):
+        settle.load_ff(settle.design_inputs(TABLE), "sf")
+
+
+@pytest.mark.parametrize("change, message", [(("x_ff", None), "no \\[cdac\\] x_ff"), (("tx_ff", -1.0), "tx_ff"),
+                                             (("route_ff", "ten"), "route_ff"),
+                                             (("comparator_ff", {"tt": 38.0}), "comparator_ff")])
 def test_missing_or_garbled_design_input_fails(change, message):
     table = {"cdac": dict(TABLE["cdac"])}
     name, value = change
@@ -365,11 +373,11 @@ def test_missing_or_garbled_design_input_fails(change, message):
     else:
         table["cdac"][name] = value
     with pytest.raises(MeasurementError, match=message):
-        settle.design_inputs(table, "ss")
+        settle.design_inputs(table)
 
 
-def test_case_parasitics_of_both_sides():
-    found = settle.extracted_parasitics(CASES / "extracted_cdac_sides.spice")
+def test_case_parasitics_of_both_sides(tmp_path):
+    found = settle.extracted_parasitics(CASES / "extracted_cdac_sides.spice", tmp_path)
     assert found["p"].x_ff == pytest.approx(9.75) and found["n"].x_ff == pytest.approx(9.0)
     assert found["p"].tx_ff == pytest.approx(0.6) and found["n"].tx_ff == pytest.approx(0.45)
     assert found["p"].top_ff == pytest.approx(24.0)
@@ -377,7 +385,7 @@ def test_case_parasitics_of_both_sides():
 
 def drift_of(x_p, x_n, tx_p=1.0, tx_n=1.0):
     cdac = made_up()
-    inputs = settle.design_inputs(TABLE, "tt")
+    inputs = settle.design_inputs(TABLE)
     unit = 75.0
     drawn = settle.Corner(unit, settle.sizing.bridge_ff(unit, inputs.x_ff, inputs.tx_ff, 16))
     parasitics = {"p": settle.sizing.Parasitics(x_p, tx_p, 20.0), "n": settle.sizing.Parasitics(x_n, tx_n, 20.0)}
@@ -405,10 +413,9 @@ def test_drift_either_side_of_the_row(extra, over):
 
 def test_full_scale_of_two_sides_is_the_mean_of_their_spans():
     cdac = made_up()
-    inputs = settle.design_inputs(TABLE, "tt")
     drawn = settle.Corner(75.0, 80.0)
     parasitics = {"p": settle.sizing.Parasitics(0, 0, 20.0), "n": settle.sizing.Parasitics(0, 0, 40.0)}
-    span = settle.full_scale(cdac, drawn, parasitics, inputs, VDD)
+    span = settle.full_scale(cdac, drawn, parasitics, 58.0, VDD)
     expected = (2 * VDD * 64 * 75 / (62 * 75 + 78) + 2 * VDD * 64 * 75 / (62 * 75 + 98)) / 2
     assert span == pytest.approx(expected, rel=1e-12)
 
@@ -533,3 +540,94 @@ def test_cases_are_written_where_asked(tmp_path, capsys):
 def test_cases_of_a_missing_netlist_fail(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         settle.cases(tmp_path / "none.spice")
+
+
+# WIRING AND THE RC NETWORK
+def test_transfer_of_a_chain_and_a_branch():
+    # A driver node D, a wire of 100 ohm to A, then 50 ohm on to B and 30 ohm to C.
+    resistors = [("D", "A", 100.0), ("A", "B", 50.0), ("A", "C", 30.0)]
+    found = settle.transfer(resistors, {"D"}, ["B", "C"])
+    assert found == pytest.approx(np.array([[150.0, 100.0], [100.0, 130.0]]))
+
+
+def test_transfer_of_parallel_wires():
+    found = settle.transfer([("D", "A", 100.0), ("D", "A", 100.0)], {"D"}, ["A"])
+    assert found[0, 0] == pytest.approx(50.0)
+
+
+def test_target_on_the_root_has_no_wire():
+    assert settle.transfer([], {"BP9"}, ["BP9"])[0, 0] == 0.0
+
+
+def test_target_that_no_wire_reaches_fails():
+    with pytest.raises(MeasurementError, match="no wire joins B to D"):
+        settle.transfer([("D", "A", 100.0)], {"D"}, ["A", "B"])
+
+
+def test_path_wiring_weighs_every_pair_of_units(tmp_path):
+    copy = tmp_path / "side.spice"
+    copy.write_text("X0 T BP9__A1 cap_cmim w=7u l=7u\nX1 T BP9__A2 cap_cmim w=7u l=7u\n"
+                    "R0 BP9__D BP9__A1 100\nR1 BP9__A1 BP9__A2 100\nR2 VSS__S VSS 20\n")
+    device = settle.extracted.Device("X2", "BP9__D", "B9_N", "VSS__S", "VSS", "sg13_lv_nmos", "w=1u l=0.13u")
+    path = settle.DriverPath("p", "BP9", "VSS", (device,), ())
+    resistors, units = settle.wiring(copy)
+    # Transfer resistances 100, 100, 100 and 200 ohm on the plate, 20 ohm on the rail.
+    assert settle.path_wiring(resistors, units, path) == pytest.approx(125.0 + 20.0)
+
+
+def test_garbled_resistor_fails(tmp_path):
+    copy = tmp_path / "side.spice"
+    copy.write_text("R0 BP9__D BP9__A1 ohm\n")
+    with pytest.raises(MeasurementError, match="side.spice:1: a resistor with no value"):
+        settle.wiring(copy)
+
+
+def case_network(tmp_path, side="p", load=56.0):
+    cdac = made_up()
+    copy = settle.side_netlist(CASES / "extracted_cdac_sides.spice", f"cdac_{side}", tmp_path)
+    values, factor = settle.mim_corner({"name": "tt_27", "cap": "typ"})
+    plates = settle.sizing.register_plates(cdac, side, settle.sizing.preset(cdac))
+    return settle.extracted_network(copy, plates, factor, values, load), values
+
+
+def test_network_holds_the_units_and_every_extracted_capacitor(tmp_path):
+    net, values = case_network(tmp_path)
+    unit = settle.capacitor.unit_capacitance_ff(6.93, values)
+    matrix = net.matrix * 1e15
+    t, x, bp9 = net.index("T"), net.index("X"), net.index("BP9")
+    # T: five MSB units, two range units and the unit to X, C0, C1 to VDD, C2 to BP9, C5 to X and the load.
+    assert matrix[t, t] == pytest.approx(8 * unit + 21.5 + 2.5 + 0.75 + 0.6 + 56.0, rel=1e-9)
+    assert -matrix[t, x] == pytest.approx(unit + 0.6, rel=1e-9)
+    assert -matrix[t, bp9] == pytest.approx(unit + 0.75, rel=1e-9)
+
+
+def test_driven_nets_count_as_ground(tmp_path):
+    net, _ = case_network(tmp_path)
+    assert "RESET_N" not in net.nodes and "B9_N" not in net.nodes
+
+
+def test_unit_that_is_not_square_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((CASES / "extracted_cdac_sides.spice").read_text().replace("w=6.93u l=6.93u", "w=6.93u l=7u", 1))
+    cdac = made_up()
+    copy = settle.side_netlist(netlist, "cdac_p", tmp_path / "sides")
+    values, factor = settle.mim_corner({"name": "tt_27", "cap": "typ"})
+    with pytest.raises(MeasurementError, match="not square"):
+        settle.extracted_network(copy, settle.sizing.register_plates(cdac, "p", 511), factor, values, 56.0)
+
+
+def test_rc_model_of_the_case(tmp_path):
+    bench = setup()
+    networks = {side: case_network(tmp_path / side, side)[0] for side in settle.SIDES}
+    ohms = {(side, plate, rail): 1000.0 for side in settle.SIDES for plate in networks[side].plates
+            for rail in ("VDD", "VSS")}
+    times = settle.rc_settling(bench, networks, ohms)
+    assert set(times) == {(step.name, side) for step in bench.steps() for side in settle.SIDES}
+    assert all(0 < time < 30e-9 for time in times.values())
+
+
+def test_side_copy_joins_continuations_and_names_nodes_in_upper_case(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cdac_p T X\nX0 t__a_1 bp9__a_2\n+ cap_cmim w=7u l=7u\nC0 x vss 1f\n.ends cdac_p\n")
+    text = settle.side_netlist(netlist, "cdac_p", tmp_path / "sides").read_text()
+    assert "X0 T__A_1 BP9__A_2 cap_cmim w=7u l=7u" in text and "C0 X VSS 1f" in text

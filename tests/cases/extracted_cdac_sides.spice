@@ -53,6 +53,46 @@ C3 X VSS 9.25f
 C4 X__a_3t1 BP3 0.5f
 C5 X T__a_1t30 0.6f
 C6 RESET_N VSS 0.9f
+R10 BP0__a_2t0 BP0 40
+R11 BP1__a_2t1 BP1 45
+R12 BP2__a_2t2 BP2 50
+R13 BP3__a_2t3 BP3 55
+R14 BP5__a_2t5 BP5 25
+R15 BP6__a_2t6 BP6 30
+R16 BP7__a_2t7 BP7 35
+R17 BP8__a_2t8 BP8 40
+R18 BP9__a_2t9 BP9 45
+R19 T__a_1t24 T 50
+R20 T__a_1t29 T 55
+R21 T__a_1t30 T 25
+R22 T__a_1t5 T 30
+R23 T__a_1t6 T 35
+R24 T__a_1t7 T 40
+R25 T__a_1t8 T 45
+R26 VDD__label0xt0 VDD 50
+R27 VDD__label0xt1 VDD 55
+R28 VDD__label0xt2 VDD 25
+R29 VDD__label0xt3 VDD 30
+R30 VDD__label0xt5 VDD 35
+R31 VDD__label0xt6 VDD 40
+R32 VDD__label0xt7 VDD 45
+R33 VDD__label0xt8 VDD 50
+R34 VDD__label0xt9 VDD 55
+R35 VDD__label9xt0 VDD 25
+R36 VSS__label1xt0 VSS 30
+R37 VSS__label1xt1 VSS 35
+R38 VSS__label1xt2 VSS 40
+R39 VSS__label1xt3 VSS 45
+R40 VSS__label1xt5 VSS 50
+R41 VSS__label1xt6 VSS 55
+R42 VSS__label1xt7 VSS 25
+R43 VSS__label1xt8 VSS 30
+R44 VSS__label1xt9 VSS 35
+R45 X__a_3t0 X 40
+R46 X__a_3t1 X 45
+R47 X__a_3t2 X 50
+R48 X__a_3t30 X 55
+R49 X__a_3t31 X 25
 .ends cdac_p
 .subckt cdac_n T IN TRACK RESET B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 VDD VSS
 X0 T__a_1t9 BP9__a_2t9 cap_cmim w=6.93u l=6.93u
@@ -107,4 +147,44 @@ C3 X VSS 8.5f
 C4 X__a_3t1 BP3 0.5f
 C5 X T__a_1t30 0.45f
 C6 RESET_N VSS 0.9f
+R10 BP0__a_2t0 BP0 40
+R11 BP1__a_2t1 BP1 45
+R12 BP2__a_2t2 BP2 50
+R13 BP3__a_2t3 BP3 55
+R14 BP5__a_2t5 BP5 25
+R15 BP6__a_2t6 BP6 30
+R16 BP7__a_2t7 BP7 35
+R17 BP8__a_2t8 BP8 40
+R18 BP9__a_2t9 BP9 45
+R19 T__a_1t24 T 50
+R20 T__a_1t29 T 55
+R21 T__a_1t30 T 25
+R22 T__a_1t5 T 30
+R23 T__a_1t6 T 35
+R24 T__a_1t7 T 40
+R25 T__a_1t8 T 45
+R26 VDD__label0xt0 VDD 50
+R27 VDD__label0xt1 VDD 55
+R28 VDD__label0xt2 VDD 25
+R29 VDD__label0xt3 VDD 30
+R30 VDD__label0xt5 VDD 35
+R31 VDD__label0xt6 VDD 40
+R32 VDD__label0xt7 VDD 45
+R33 VDD__label0xt8 VDD 50
+R34 VDD__label0xt9 VDD 55
+R35 VSS__label1xt0 VSS 25
+R36 VSS__label1xt1 VSS 30
+R37 VSS__label1xt2 VSS 35
+R38 VSS__label1xt3 VSS 40
+R39 VSS__label1xt5 VSS 45
+R40 VSS__label1xt6 VSS 50
+R41 VSS__label1xt7 VSS 55
+R42 VSS__label1xt8 VSS 25
+R43 VSS__label1xt9 VSS 30
+R44 VSS__label9xt0 VSS 35
+R45 X__a_3t0 X 40
+R46 X__a_3t1 X 45
+R47 X__a_3t2 X 50
+R48 X__a_3t30 X 55
+R49 X__a_3t31 X 25
 .ends cdac_n

@@ -20,9 +20,12 @@ CELLS = ("cdac_p", "cdac_n")
 SIDES = ("p", "n")
 EDGE = 100e-12
 
-# Numerical error must stay far below the settling band of about 0.3 mV on steps of 0.6 V.
-TOLERANCES = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
-TIGHT_TOLERANCES = "reltol=1e-6 vntol=1e-8 abstol=1e-13"
+# Numerical error must stay far below the settling band of about 0.3 mV on steps of 0.6 V. On the
+# extracted sides at tt_27 the settling times moved by at most 0.04 ns against TIGHT_TOLERANCES,
+# and the charge of each conversion by 0.03 % against them, for 59 % and 35 % of the CPU time.
+TOLERANCES = "reltol=1e-4 vntol=1e-6 abstol=1e-12"
+CHARGE_TOLERANCES = "reltol=1e-3 vntol=1e-6 abstol=1e-12"
+TIGHT_TOLERANCES = "reltol=1e-5 vntol=1e-7 abstol=1e-13"
 
 # HOLD
 # At the sampling edge the X reset opens first, then the sampling switch, then the range-unit
@@ -59,6 +62,9 @@ CHARGE_PRINT = 5e-9
 RESIDUE_LSB = 2
 # The residue is read this long before TRACK rises again.
 RESIDUE_LEAD = 10e-9
+
+# Each side's subcircuit is copied into this folder of the run.
+SIDES_FOLDER = "sides"
 
 # DRIVER RESISTANCE
 # Each driver's path is read at this drop from its rail, where the tail of a step settles.
@@ -176,23 +182,41 @@ def ports_of(netlist, cdac):
             raise MeasurementError(f"{path}: {cell} has ports {' '.join(names)}, not {' '.join(expected)}")
 
 
-def devices_of(netlist, cell, folder):
-    """MOS devices of one side of a netlist that holds both, read from a copy of its subcircuit."""
+def side_netlist(netlist, cell, folder):
+    """A copy of one side's subcircuit with its continuation lines joined and its node names in
+    upper case. Magic writes the nets that are not ports in lower case, the schematic names them
+    in upper case, and ngspice reads both alike."""
+    if not Path(netlist).is_file():
+        raise MeasurementError(f"{netlist} is missing")
     lines, inside = [], False
     for line in Path(netlist).read_text().splitlines():
         fields = line.split()
         if fields[:1] and fields[0].lower() == ".subckt":
             inside = len(fields) > 1 and fields[1] == cell
-        if inside:
-            lines.append(line)
-        if fields[:1] and fields[0].lower() == ".ends":
+        if not inside or not fields:
+            continue
+        if fields[0].startswith("+") and lines:
+            lines[-1] += [field for field in [fields[0][1:]] + fields[1:] if field]
+        else:
+            lines.append(fields)
+        if fields[0].lower() == ".ends":
             inside = False
     if not lines:
         raise MeasurementError(f"{netlist} holds no subcircuit {cell}")
+    for fields in lines:
+        kind = fields[0][0].lower()
+        if kind == "x":
+            nodes = [k for k, field in enumerate(fields[1:], start=1) if "=" not in field][:-1]
+        elif kind in "cr":
+            nodes = [1, 2]
+        else:
+            nodes = []
+        for k in nodes:
+            fields[k] = fields[k].upper()
     Path(folder).mkdir(parents=True, exist_ok=True)
     path = Path(folder) / f"{cell}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return extracted.read(path)
+    path.write_text("".join(" ".join(fields) + "\n" for fields in lines))
+    return path
 
 
 # DECKS
@@ -241,8 +265,10 @@ def sides(setup, bit_net):
 
 def control(stop, step, tolerances, table, columns):
     """A transient on one thread, since ngspice takes every core it may run on, and a table of
-    the columns written to 16 digits."""
+    the columns written to 16 digits. KLU solves the extracted sides in a quarter to a half of
+    the time of the default solver, with the same figures at ss_m40."""
     return f""".options {tolerances}
+.option klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -300,7 +326,7 @@ def settle_deck(setup, tolerances=TOLERANCES):
             + sides(setup, bit_net) + control(stop, STEP_PRINT, tolerances, "settle.txt", SETTLE_COLUMNS))
 
 
-def charge_deck(setup, tolerances=TOLERANCES):
+def charge_deck(setup, tolerances=CHARGE_TOLERANCES):
     """Whole conversions at each input of setup.inputs, the bits of each from an ideal SAR loop,
     then the tracking of one more, so that each conversion ends with the return to the presets."""
     count = len(setup.inputs)
@@ -459,35 +485,21 @@ def residues(setup, data):
 
 
 # CAPACITANCES
-@dataclass(frozen=True)
-class Inputs:
-    """The design inputs in fF: X to ground, X to T, the CDAC's own parasitic on T, and the
-    comparator, switch and route on T."""
-    x_ff: float
-    tx_ff: float
-    top_ff: float
-    comparator_ff: float
-    switch_ff: float
-    route_ff: float
-
-    @property
-    def load_ff(self):
-        return self.comparator_ff + self.switch_ff + self.route_ff
-
-
-def design_inputs(choices, process):
-    """The [cdac] inputs of the design choices, the comparator's at a process corner."""
+def design_inputs(choices):
+    """The [cdac] inputs of the design choices: C_X, C_TX, the CDAC's own parasitic on T, and the
+    comparator by process, the switch and the route on T, in fF."""
     try:
-        table = choices["cdac"]
-        comparator = table["comparator_ff"][process]
-        values = dict(x_ff=table["x_ff"], tx_ff=table["tx_ff"], top_ff=table["top_ff"], comparator_ff=comparator,
-                      switch_ff=table["switch_ff"], route_ff=table["route_ff"])
-    except (KeyError, TypeError) as error:
-        raise MeasurementError(f"the design choices give no CDAC input {error} at process {process}") from None
-    for name, value in values.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < float("inf"):
-            raise MeasurementError(f"the CDAC input {name} is {value!r}, not a capacitance in fF")
-    return Inputs(**{name: float(value) for name, value in values.items()})
+        return sizing.goal(choices)
+    except sizing.CdacError as error:
+        raise MeasurementError(str(error)) from None
+
+
+def load_ff(inputs, process):
+    """The comparator, switch and route on each T at a process corner."""
+    try:
+        return inputs.top_node_ff(process) - inputs.top_ff
+    except KeyError:
+        raise MeasurementError(f"the design inputs give no comparator at process {process}") from None
 
 
 @dataclass(frozen=True)
@@ -497,31 +509,37 @@ class Corner:
     bridge_ff: float
 
 
-def drawn_at(cdac, corner_row, values=None):
+def mim_corner(corner, values=None):
+    """The kit's MIM values and the area factor of a corner's MIM corner."""
     try:
         values = values or capacitor.kit_values()
-        factor = capacitor.area_factor(corner_row, values)
-        return Corner(capacitor.unit_capacitance_ff(cdac.unit_side_um, values, factor),
-                      capacitor.unit_capacitance_ff(cdac.bridge_side_um, values, factor))
+        return values, capacitor.area_factor(corner, values)
     except capacitor.CapacitorError as error:
         raise MeasurementError(str(error)) from None
 
 
-def extracted_parasitics(netlist):
-    """C_X, C_TX and the CDAC's own parasitic on T of each side, by side."""
+def drawn_at(cdac, corner, values=None):
+    values, factor = mim_corner(corner, values)
+    return Corner(capacitor.unit_capacitance_ff(cdac.unit_side_um, values, factor),
+                  capacitor.unit_capacitance_ff(cdac.bridge_side_um, values, factor))
+
+
+def extracted_parasitics(netlist, folder):
+    """C_X, C_TX and the CDAC's own parasitic on T of each side, by side, each side read from its
+    copy in folder."""
     try:
-        return {side: sizing.parasitics(netlist, cell) for side, cell in zip(SIDES, CELLS)}
+        return {side: sizing.parasitics(side_netlist(netlist, cell, folder), cell) for side, cell in zip(SIDES, CELLS)}
     except sizing.CdacError as error:
         raise MeasurementError(str(error)) from None
 
 
-def full_scale(cdac, drawn, parasitics, inputs, vdd):
+def full_scale(cdac, drawn, parasitics, load, vdd):
     """The nominal differential full scale, the mean of the spans of the two sides."""
     units = 2 ** cdac.msb_bits
     ranged = len(circuit.range_bits(cdac))
     try:
         return sum(sizing.full_scale_vpp(vdd, units * drawn.unit_ff, ranged * drawn.unit_ff,
-                                         parasitics[side].top_ff + inputs.load_ff) for side in SIDES) / len(SIDES)
+                                         parasitics[side].top_ff + load) for side in SIDES) / len(SIDES)
     except sizing.CdacError as error:
         raise MeasurementError(str(error)) from None
 
@@ -569,6 +587,78 @@ def driver_paths(devices, side, plates):
                 raise MeasurementError(f"cdac_{side} has no path from {plate} to {rail}")
             paths.append(DriverPath(side, plate, rail, tuple(straight + stacked), tuple(middles)))
     return paths
+
+
+# WIRING RESISTANCE
+def wiring(path):
+    """Resistors and capacitor units of one side's copy: every R element as (node, node, ohm),
+    and the bottom-plate node of every cap_cmim by its net."""
+    resistors, units = [], {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0][0] in "rR":
+            try:
+                ohm = float(fields[3])
+            except (IndexError, ValueError):
+                raise MeasurementError(f"{path}:{number}: a resistor with no value in ohm") from None
+            if not ohm >= 0:
+                raise MeasurementError(f"{path}:{number}: a resistance of {ohm} ohm")
+            resistors.append((fields[1], fields[2], ohm))
+        elif fields[0][0] in "xX" and "cap_cmim" in fields:
+            units.setdefault(extracted.net(fields[2]), []).append(fields[2])
+    return resistors, units
+
+
+def transfer(resistors, roots, targets):
+    """Transfer resistances between targets, with every root node tied to ground. A target that
+    no resistor joins to the roots fails."""
+    ground = "\0ground"
+    tied = {node: ground for node in roots}
+    edges = [(tied.get(a, a), tied.get(b, b), ohm) for a, b, ohm in resistors]
+    reached, frontier = {ground}, [ground]
+    while frontier:
+        node = frontier.pop()
+        for a, b, _ in edges:
+            for here, there in ((a, b), (b, a)):
+                if here == node and there not in reached:
+                    reached.add(there)
+                    frontier.append(there)
+    lost = [target for target in targets if tied.get(target, target) not in reached]
+    if lost:
+        raise MeasurementError(f"no wire joins {lost[0]} to {sorted(roots)[0]}")
+    nodes = sorted(reached - {ground})
+    index = {node: k for k, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for a, b, ohm in edges:
+        if a not in reached or a == b:
+            continue
+        conductance = 1 / max(ohm, 1e-6)
+        for here, there in ((a, b), (b, a)):
+            if here != ground:
+                matrix[index[here], index[here]] += conductance
+                if there != ground:
+                    matrix[index[here], index[there]] -= conductance
+    picked = [index.get(tied.get(target, target)) for target in targets]
+    inverse = np.linalg.inv(matrix) if nodes else np.zeros((0, 0))
+    return np.array([[0.0 if i is None or j is None else inverse[i, j] for j in picked] for i in picked])
+
+
+def path_wiring(resistors, units, path):
+    """Wiring of a driver path: on the plate, the transfer resistance from the path's devices
+    averaged over every pair of the plate's units, which weighs each unit's wire by the charge it
+    carries; on the rail, the resistance from the devices to the port."""
+    def pieces(net):
+        return {node for device in path.devices for node in (device.drain, device.source)
+                if extracted.net(node) == net}
+
+    plate = pieces(path.plate)
+    if path.plate not in units:
+        raise MeasurementError(f"cdac_{path.side} has no unit on {path.plate}")
+    on_plate = float(np.mean(transfer(resistors, plate, units[path.plate])))
+    on_rail = float(transfer(resistors, pieces(path.rail), [path.rail])[0, 0])
+    return on_plate + on_rail
 
 
 RAIL_NODES = {"VDD": "vdd", "VSS": "vss"}
@@ -639,16 +729,52 @@ def range_step(setup, side):
     return sizing.Step("range", moved, rails)
 
 
-def rc_settling(setup, drawn, parasitics, ohms):
-    """Settling time in s of each step of sizing.steps on the RC network of each side: the drawn
-    units and bridge, the extracted C_X, C_TX and T with the deck's load, and the measured driver
-    paths, by (step, side)."""
+CAPACITANCE = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([afpnum]?)F?", re.I)
+SCALES = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+MICRONS = re.compile(r"^([wl])=([-+.\deE]+)u$", re.I)
+
+
+def extracted_network(path, plates, factor, values, load):
+    """Network of one side's copy at a corner: every cap_cmim at the corner's area factor and
+    every extracted capacitor, each between nets, with the load on T. Nets other than T, X, the
+    bottom plates and the rails are driven, so they count as VSS."""
+    kept = set(plates) | {"T", "X", "VDD", "VSS"}
+    parts = [("T", "VSS", load)]
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0][0] not in "xXcC":
+            continue
+        if fields[0][0] in "xX" and "cap_cmim" not in fields:
+            continue
+        first, second = (extracted.net(node) if extracted.net(node) in kept else "VSS" for node in fields[1:3])
+        if fields[0][0] in "cC":
+            match = CAPACITANCE.fullmatch(fields[3]) if len(fields) > 3 else None
+            if not match:
+                raise MeasurementError(f"{path}:{number}: a capacitor with no value")
+            value = float(match.group(1)) * SCALES[match.group(2).lower()] * 1e15
+        else:
+            sizes = dict(m.groups() for m in (MICRONS.match(field) for field in fields) if m)
+            if set(sizes) != {"w", "l"} or sizes["w"] != sizes["l"]:
+                raise MeasurementError(f"{path}:{number}: a cap_cmim that is not square")
+            value = capacitor.unit_capacitance_ff(float(sizes["w"]), values, factor)
+        if value < 0:
+            raise MeasurementError(f"{path}:{number}: a negative capacitance")
+        if first != second:
+            parts.append((first, second, value))
+    try:
+        return sizing.network_of(parts)
+    except sizing.CdacError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def rc_settling(setup, networks, ohms):
+    """Settling time in s of each step of each side on its network, with the driver paths that
+    the bench measured, by (step, side). The range step starts from the held sample and the
+    others are those of sizing.steps."""
     times = {}
     for side in SIDES:
-        found = parasitics[side]
+        net = networks[side]
         try:
-            net = sizing.network(setup.cdac, side, drawn.unit_ff, drawn.bridge_ff, found.x_ff, found.tx_ff,
-                                 found.top_ff + setup.load * 1e15)
             tolerance = SETTLE_LSB * sizing.top_lsb_v(net, setup.cdac, setup.vdd)
             for step in [range_step(setup, side)] + [s for s in sizing.steps(setup.cdac, side, setup.vdd)
                                                      if not s.name.startswith("range")]:
@@ -673,10 +799,10 @@ def bench_setup(folder, header, netlist, corner, vdd, parasitics, cdac=None):
     choices = design.choices()
     clock = choices["clock"]
     common = choices["converter"]["common_mode_v"]
-    inputs = design_inputs(choices, corner["process"])
+    load = load_ff(design_inputs(choices), corner["process"])
     drawn = drawn_at(cdac, corner)
-    span = full_scale(cdac, drawn, parasitics, inputs, vdd)
-    top = sum(parasitics[side].top_ff for side in SIDES) / len(SIDES) + inputs.load_ff
+    span = full_scale(cdac, drawn, parasitics, load, vdd)
+    top = sum(parasitics[side].top_ff for side in SIDES) / len(SIDES) + load
     levels = []
     for code in CODES:
         positive, negative = sizing.code_input_v(code, cdac.bits, span, common)
@@ -685,7 +811,7 @@ def bench_setup(folder, header, netlist, corner, vdd, parasitics, cdac=None):
     # and T stays between the rails through the step of the top bit.
     level = -span / 2 * 10 ** (choices["test_signal"]["amplitude_dbfs"] / 20)
     return Setup(Path(folder), Path(header), Path(netlist), corner["name"], vdd, cdac, common, level,
-                 inputs.load_ff * 1e-15, span / 2 ** cdac.bits, top / drawn.unit_ff, 1e-6 / clock["frequency_mhz"],
+                 load * 1e-15, span / 2 ** cdac.bits, top / drawn.unit_ff, 1e-6 / clock["frequency_mhz"],
                  clock["cycles_per_conversion"], clock["tracking_cycles"], clock["shortest_high"], CODES, tuple(levels))
 
 
@@ -694,8 +820,9 @@ def setup_from():
     if not name:
         raise MeasurementError("SIGNOFF_CORNER is not set")
     netlist = signoff_file("SIGNOFF_NETLIST")
-    return bench_setup(run_folder().resolve(), signoff_file("SIGNOFF_HEADER"), netlist, corner_row(name), supply(),
-                       extracted_parasitics(netlist))
+    folder = run_folder().resolve()
+    return bench_setup(folder, signoff_file("SIGNOFF_HEADER"), netlist, corner_row(name), supply(),
+                       extracted_parasitics(netlist, folder / SIDES_FOLDER))
 
 
 def charge_count(setup, drawn, parasitics):
@@ -717,12 +844,12 @@ def charge_count(setup, drawn, parasitics):
     return counted
 
 
-def measure(tolerances=TOLERANCES):
+def measure(tolerances=None):
     setup = setup_from()
     ports_of(setup.netlist, setup.cdac)
-    parasitics = extracted_parasitics(setup.netlist)
+    parasitics = extracted_parasitics(setup.netlist, setup.folder / SIDES_FOLDER)
     corner = corner_row(setup.corner)
-    inputs = design_inputs(design.choices(), corner["process"])
+    inputs = design_inputs(design.choices())
     drawn = drawn_at(setup.cdac, corner)
 
     # Each table is removed once its figures are out. A table whose reading fails stays for
@@ -730,13 +857,13 @@ def measure(tolerances=TOLERANCES):
 
     # STEPS
     folder = setup.folder / "settle"
-    simulate(settle_deck(setup, tolerances), folder)
+    simulate(settle_deck(setup, tolerances or TOLERANCES), folder)
     times = step_settling(setup, read_table(folder / "settle.txt", ["time"] + SETTLE_COLUMNS))
     (folder / "settle.txt").unlink()
 
     # CONVERSIONS
     folder = setup.folder / "charge"
-    simulate(charge_deck(setup, tolerances), folder)
+    simulate(charge_deck(setup, tolerances or CHARGE_TOLERANCES), folder)
     data = read_table(folder / "charge.txt", ["time"] + CHARGE_COLUMNS)
     charges = conversion_charges(setup, data)
     left = residues(setup, data)
@@ -744,12 +871,24 @@ def measure(tolerances=TOLERANCES):
 
     # DRIVERS
     folder = setup.folder / "ron"
-    paths = []
+    paths, wires = [], {}
     for side, cell in zip(SIDES, CELLS):
+        copy = setup.folder / SIDES_FOLDER / f"{cell}.spice"
         plates = sorted(set(sizing.register_plates(setup.cdac, side, sizing.preset(setup.cdac))))
-        paths += driver_paths(devices_of(setup.netlist, cell, folder), side, plates)
-    ohms = resistances(simulate(ron_deck(setup, paths), folder), paths)
-    hand = rc_settling(setup, drawn, parasitics, ohms)
+        found = driver_paths(extracted.read(copy), side, plates)
+        resistors, units = wiring(copy)
+        wires.update({(side, path.plate, path.rail): path_wiring(resistors, units, path) for path in found})
+        paths += found
+    devices = resistances(simulate(ron_deck(setup, paths), folder), paths)
+    ohms = {key: value + wires[key] for key, value in devices.items()}
+
+    # RC MODEL
+    values, factor = mim_corner(corner)
+    networks = {side: extracted_network(setup.folder / SIDES_FOLDER / f"{cell}.spice",
+                                        sizing.register_plates(setup.cdac, side, sizing.preset(setup.cdac)),
+                                        factor, values, setup.load * 1e15)
+                for side, cell in zip(SIDES, CELLS)}
+    hand = rc_settling(setup, networks, ohms)
 
     slowest, name, side = worst(times)
     top = f"bit{setup.top_bit}"
@@ -760,8 +899,9 @@ def measure(tolerances=TOLERANCES):
               + (f"{hand[step, where] * 1e9:.2f} ns" if (step, where) in hand else "none"))
     print(f"residues at {setup.corner}: " + ", ".join(f"code {code} {value:+.3f} LSB"
                                                       for code, value in zip(setup.codes, left)))
-    print(f"driver paths at {setup.corner}: " + ", ".join(f"cdac_{s} {plate} to {rail} {value:.0f} ohm"
-                                                          for (s, plate, rail), value in sorted(ohms.items())))
+    print(f"driver paths at {setup.corner}, devices and wiring: "
+          + ", ".join(f"cdac_{s} {plate} to {rail} {value:.0f} and {wires[s, plate, rail]:.0f} ohm"
+                      for (s, plate, rail), value in sorted(devices.items())))
     figures = {"dac_settle_ns": slowest * 1e9}
     for step in setup.steps():
         figures[f"settle_{step.name}_ns"] = max(times[step.name, s] for s in SIDES) * 1e9
@@ -795,13 +935,13 @@ def case_decks(netlist=CASE_NETLIST):
     driver paths of netlist and the header and cells in the folder of the deck."""
     path = design.ROOT / netlist
     corner = design.limits()["corner"][0]
-    setup = bench_setup(Path("."), Path("header.spice"), Path("cells.spice"), corner, corner["vdd"],
-                        extracted_parasitics(path))
     paths = []
-    for side, cell in zip(SIDES, CELLS):
-        plates = sorted(set(sizing.register_plates(setup.cdac, side, sizing.preset(setup.cdac))))
-        with tempfile.TemporaryDirectory() as folder:
-            paths += driver_paths(devices_of(path, cell, folder), side, plates)
+    with tempfile.TemporaryDirectory() as folder:
+        setup = bench_setup(Path("."), Path("header.spice"), Path("cells.spice"), corner, corner["vdd"],
+                            extracted_parasitics(path, folder))
+        for side, cell in zip(SIDES, CELLS):
+            plates = sorted(set(sizing.register_plates(setup.cdac, side, sizing.preset(setup.cdac))))
+            paths += driver_paths(extracted.read(Path(folder) / f"{cell}.spice"), side, plates)
     return {"step": settle_deck(setup), "charge": charge_deck(setup), "ron": ron_deck(setup, paths)}
 
 
@@ -820,9 +960,10 @@ def write_cases(folder, netlist=CASE_NETLIST):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.benches.settle")
-    parser.add_argument("--tolerances", default=TOLERANCES,
-                        help=f"ngspice options of the transients, to check the bench's own (default {TOLERANCES!r}) "
-                             f"against tighter ones such as {TIGHT_TOLERANCES!r}")
+    parser.add_argument("--tolerances",
+                        help=f"ngspice options of both transients, to check the bench's own ({TOLERANCES!r} for the "
+                             f"steps and {CHARGE_TOLERANCES!r} for the conversions) against tighter ones such as "
+                             f"{TIGHT_TOLERANCES!r}")
     parser.add_argument("--cases", metavar="FOLDER", nargs="?", const=str(design.ROOT / CASE_NETLIST.parent),
                         help="write the decks of the test cases into FOLDER (by default tests/cases) and simulate "
                              "nothing")

@@ -3,14 +3,12 @@ import json
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import design, kit
 from ..sizing import devices
 from ..sizing import offset as hand
-from ..benches import MeasurementError
 from ..benches import settle
 from ..spice import SpiceError
 from . import offset
@@ -53,10 +51,10 @@ SWITCH = [
 ]
 DECISION = [Prediction("decision_ns", "decision_ns", "ns"), Prediction("energy_fj", "energy_fj", "fJ")]
 NOISE = [Prediction("comparator_uv", "noise_uv", "uV")]
-SETTLE = [Prediction("dac_settle_ns", "settle_ns", "ns"), Prediction("cdac_ua", "cdac_ua", "uA")]
-
-# The capacitances that the settle bench reads from each extracted side beside the design inputs,
-# which are the same at every corner.
+# The settle bench's worst step beside the worst step of the sizing's RC network, its current
+# beside the charge count at the same codes, and the capacitances that it reads from each
+# extracted side beside the design inputs, which are the same at every corner.
+SETTLE = [Prediction("dac_settle_ns", "worst_ns", "ns"), Prediction("cdac_ua", "charge_ua", "uA")]
 INPUTS = [Prediction(f"{name}_{side}_ff", f"{name}_ff", "fF") for name in ("x", "tx", "top") for side in settle.SIDES]
 
 # The RC model of the whole network on the extracted capacitances and the measured drivers beside
@@ -83,9 +81,8 @@ BLOCKS = {
     "track": Block("track", "command.log", ("switch",), SWITCH),
     "decision": Block("decision", "post.log", DRAWN, DECISION),
     "noise": Block("noise", "command.log", DRAWN, NOISE),
-    "settle": Block("settle", "command.log", ("cdac",), SETTLE),
 }
-NAMES = [*BLOCKS, "offset"]
+NAMES = [*BLOCKS, "settle", "offset"]
 
 
 @dataclass(frozen=True)
@@ -213,22 +210,42 @@ def offset_rows(run_folder, long_path, corners):
             Row(OFFSET_RUN, corner, long["sigma_mv"], short, band)], sources
 
 
-def settle_rows(run_folder, corners, design_path):
-    """The design inputs beside the capacitances of each extracted side, and the RC model beside
-    the bench, at each corner, with a line naming where each figure came from."""
-    path = Path(design_path)
+def cdac_predictions(sizes_path):
+    """The sizing's worst settling, mean charge count over its codes and design inputs of the
+    CDAC, by corner, under the figure names of the settle bench."""
+    path = Path(sizes_path)
     try:
-        inputs = settle.design_inputs(tomllib.loads(path.read_text()), "tt")
+        cdac = json.loads(path.read_text())["cdac"]
+        settling, charges, inputs = cdac["settling"], cdac["charge_ua"], cdac["inputs"]
+        found = {}
+        for corner, row in settling.items():
+            codes = [_number(value, f"{path}: {corner} charge_ua") for value in charges[corner].values()]
+            if not codes:
+                raise ComparisonError(f"{path} gives no charge count at {corner}")
+            found[corner] = {"dac_settle_ns": _number(row["worst_ns"], f"{path}: {corner} worst_ns"),
+                             "cdac_ua": sum(codes) / len(codes)}
+            found[corner].update({p.figure: _number(inputs[p.sized], f"{path}: {p.sized}") for p in INPUTS})
     except FileNotFoundError:
         raise ComparisonError(f"{path} is missing") from None
-    except (tomllib.TOMLDecodeError, MeasurementError) as error:
-        raise ComparisonError(f"{path}: {error}") from None
-    simulated = measured(run_folder, "settle", corners, INPUTS + [HAND, Prediction("msb_settle_ns", None, "ns")])
-    found = [Row(p, corner, getattr(inputs, p.sized), simulated[corner][p.figure]) for p in INPUTS for corner in corners]
+    except (KeyError, TypeError, AttributeError, json.JSONDecodeError) as error:
+        raise ComparisonError(f"{path} has no CDAC predictions: {error!r}") from None
+    if not found:
+        raise ComparisonError(f"{path} lists no corner of the CDAC's settling")
+    return found
+
+
+def settle_rows(run_folder, sizes_path, corners):
+    """The sizing's CDAC predictions and the RC model beside the settle bench at each corner, with
+    a line naming where each figure came from."""
+    predicted = chosen(cdac_predictions(sizes_path), corners, "bench settle")
+    extra = [HAND, Prediction("msb_settle_ns", None, "ns")]
+    simulated = measured(run_folder, "settle", predicted, SETTLE + INPUTS + extra)
+    found = rows(predicted, simulated, SETTLE + INPUTS)
     found += [Row(HAND, corner, simulated[corner][HAND.figure], simulated[corner]["msb_settle_ns"], HAND_BAND)
-              for corner in corners]
-    sources = [f"x, tx and top: tool the [cdac] inputs of {path.name}, ngspice the settle bench's reading of each "
-               "extracted side",
+              for corner in predicted]
+    sources = ["dac_settle_ns and cdac_ua: tool the worst step of the sizing's RC network and the mean of its charge "
+               "count at codes 1, 511 and 1022; x, tx and top: tool the design inputs, ngspice the settle bench's "
+               "reading of each extracted side",
                f"{HAND.figure}: tool the RC network of each side on its extracted capacitances and its driver paths "
                f"at {settle.DROP * 1e3:g} mV from the rail, ngspice the slower MSB step of the settle bench, "
                f"band {HAND_BAND[0]:.3f} to {HAND_BAND[1]:.3f} times the tool"]
@@ -299,8 +316,6 @@ def main(argv=None):
     parser.add_argument("--sizes", default=str(design.ROOT / "design" / "sizes.json"))
     parser.add_argument("--pending", default=str(design.ROOT / "signoff" / "pending"))
     parser.add_argument("--long-run", default=str(offset.LONG_RUN), help="the offsets that make mc wrote")
-    parser.add_argument("--design", default=str(design.ROOT / "design" / "sar_adc.toml"),
-                        help="the design choices, whose [cdac] inputs the settle bench's capacitances meet")
     parser.add_argument("--corner", action="append", dest="corners", metavar="NAME",
                         help="a corner to compare, once for each; every corner of the predictions if none")
     parser.add_argument("benches", nargs="*", default=NAMES)
@@ -311,8 +326,9 @@ def main(argv=None):
             raise ComparisonError(f"no predictions for bench {', '.join(unknown)}")
         table, sources = [], []
         for name in arguments.benches:
-            if name == "offset":
-                found, named = offset_rows(arguments.run, arguments.long_run, arguments.corners)
+            if name in ("offset", "settle"):
+                found, named = (offset_rows(arguments.run, arguments.long_run, arguments.corners) if name == "offset"
+                                else settle_rows(arguments.run, arguments.sizes, arguments.corners))
                 table += found
                 sources += named
                 continue
@@ -321,10 +337,6 @@ def main(argv=None):
                                f"bench {name}")
             table += rows(predicted, measured(arguments.run, block.bench, predicted, block.wanted, block.log),
                           block.wanted)
-            if name == "settle":
-                found, named = settle_rows(arguments.run, list(predicted), arguments.design)
-                table += found
-                sources += named
         listed = pending_keys(arguments.pending)
     except ComparisonError as error:
         print(f"aubsize compare: {error}", file=sys.stderr)
