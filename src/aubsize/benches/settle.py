@@ -825,19 +825,16 @@ def setup_from():
                        extracted_parasitics(netlist, folder / SIDES_FOLDER))
 
 
-def charge_count(setup, drawn, parasitics):
-    """Charge in C that both sides draw over each conversion of the deck by a count on the
-    extracted capacitances, with the register of registers()."""
+def charge_count(setup, networks):
+    """Charge in C that both sides draw over each conversion of the deck, by a count on the
+    network of each side with the register of registers()."""
     counted = []
     for code, level in zip(setup.codes, setup.inputs):
         total = 0.0
         for side, sign in zip(SIDES, (1, -1)):
-            found = parasitics[side]
             try:
-                net = sizing.network(setup.cdac, side, drawn.unit_ff, drawn.bridge_ff, found.x_ff, found.tx_ff,
-                                     found.top_ff + setup.load * 1e15)
-                total += sizing.conversion_charge(net, setup.cdac, side, registers(setup.cdac, code)[-1], setup.vdd,
-                                                  setup.common + sign * level / 2).drawn_c
+                total += sizing.conversion_charge(networks[side], setup.cdac, side, registers(setup.cdac, code)[-1],
+                                                  setup.vdd, setup.common + sign * level / 2).drawn_c
             except sizing.CdacError as error:
                 raise MeasurementError(f"the charge count of cdac_{side}: {error}") from None
         counted.append(total)
@@ -896,7 +893,7 @@ def measure(tolerances=None):
     print(f"dac_settle_ns at {setup.corner}: {name} on cdac_{side}, band {band(setup) * 1e6:.1f} uV on each T")
     for (step, where), time in sorted(times.items()):
         print(f"settled {step} cdac_{where} at {setup.corner}: ngspice {time * 1e9:.2f} ns, RC model "
-              + (f"{hand[step, where] * 1e9:.2f} ns" if (step, where) in hand else "none"))
+              f"{hand[step, where] * 1e9:.2f} ns")
     print(f"residues at {setup.corner}: " + ", ".join(f"code {code} {value:+.3f} LSB"
                                                       for code, value in zip(setup.codes, left)))
     print(f"driver paths at {setup.corner}, devices and wiring: "
@@ -919,7 +916,11 @@ def measure(tolerances=None):
     figures["cdac_ua"] = sum(charges) / len(charges) / setup.period * 1e6
     for code, charge in zip(setup.codes, charges):
         figures[f"cdac_{code}_ua"] = charge / setup.period * 1e6
-    figures["cdac_count_ua"] = sum(charge_count(setup, drawn, parasitics)) / len(charges) / setup.period * 1e6
+    counted = charge_count(setup, networks)
+    print(f"switching charge at {setup.corner}, ngspice and count: "
+          + ", ".join(f"code {code} {charge * 1e12:.3f} and {count * 1e12:.3f} pC"
+                      for code, charge, count in zip(setup.codes, charges, counted)))
+    figures["cdac_count_ua"] = sum(counted) / len(counted) / setup.period * 1e6
     return figures
 
 
