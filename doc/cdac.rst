@@ -277,3 +277,219 @@ Departures from the floorplan
 - The guard's corridor side runs on to the right dummy column over the X track.
 - The generator refuses a core with filler dummies, which the 5+5 and 7+3 placements hold, so
   only the drawn 6+4 partition builds.
+
+
+Settle bench
+------------
+
+The ``settle`` bench (``aubsize.benches.settle``) runs ngspice on both extracted sides,
+``cdac_p`` and ``cdac_n``, at every corner. Its entry in ``signoff/sar_adc.toml`` names both
+cells, ``cell = ["cdac_p", "cdac_n"]``, and signoff then writes both subcircuits into the one
+``SIGNOFF_NETLIST``. With a single cell the file holds that cell alone.
+
+Each T is loaded with the comparator, the switch and the route of the ``[cdac]`` inputs of
+``design/sar_adc.toml`` as one capacitor, the comparator's at the corner's process. A kit NMOS
+of 1 µm, its gate driven VDD above its input while tracking, stands in for the bootstrapped
+switch. The bench runs three decks.
+
+- Steps. Both sides hold a sample at the negative peak of the −0.5 dBFS test tone, where the
+  range-unit step is largest and T stays between the rails through the MSB step. RESET falls,
+  then the sampling switches open 1 ns later and TRACK 1 ns after that, which drives the range
+  units from IN to their presets. Bit 9 then steps from its preset to the other rail, the four
+  LSB-array bits step together away from their presets and back, and bit 9 steps back. The P
+  and N bits step the opposite ways at once, as in a conversion. Each step has a window of
+  100 ns, and T floats throughout.
+- Conversions. Three whole conversions at the centres of codes 1, 511 and 1022 of the nominal
+  full scale, at the converter's clock (150 ns of tracking, ten bit cycles of 62.5 ns, 1 µs in
+  all), then the tracking of a fourth. The bits come from an ideal SAR loop and change 25 ns
+  after each rising edge, the comparator's and the logic's share of the timing budget.
+- Drivers. Every path from a bottom plate to each rail, alone in an operating point with its
+  gates at full drive and its plate 10 mV from the rail. An output stage is one path, and a
+  three-state range stage two devices in series.
+
+dac_settle_ns is the time from the middle of the driving edge until T stays within its share of
+0.25 LSB of its value at the end of the window, the worst of the five steps and of both sides.
+The LSB is the nominal full scale at the corner over 1024. The two sides step the opposite
+ways, so their errors add on T_P − T_N, and each T is held to half of 0.25 LSB, referred to T
+by its gain (C_DAC − C_range + C_T) / (C_DAC + C_T). T must move less than a fifth of that band
+over the last 20 ns of the window for its last value to stand as the final one, and each step
+must move T by half to one and a half times a charge count on the nominal units, else the
+bench fails.
+
+cdac_ua is the VDD current of both sides over the three conversions at 1 MS/s, each
+conversion counted from its sampling edge to the next, so that it holds the return to the
+presets and the X reset. T_P − T_N at the end of each conversion's bit cycles must lie within
+2 LSB, which shows that the bits convert the input. The P plates follow the register, and a
+high input must lower T_P, so the register of a conversion to code D ends at 1023 − D.
+
+C_X, C_TX and the CDAC's own parasitic on T come from the capacitors of each extracted side
+(``sizing.cdac.parasitics``). With the comparator, switch and route inputs they give
+full_scale_nominal_vpp, 2 VDD C_DAC / (C_DAC − C_range + C_T), the mean of the two sides'
+spans. bridge_drift_lsb is the DNL at the 16-code boundaries that the extracted C_X and C_TX
+give with the drawn bridge, less what the design inputs give (``sizing.cdac.boundary_dnl_lsb``),
+the worse side.
+
+The RC model of the whole network (``sizing.cdac.settle_ns``) is the bench's hand figure. Its
+network holds every cap_cmim and every extracted capacitor of each side at the corner's MIM
+corner, each between nets, with the deck's load on T. Nets other than T, X, the bottom plates
+and the rails are driven, so they count as ground. Each driver path is its devices' resistance
+from the third deck plus its wiring. On the plate the wiring is the transfer resistance from the
+devices averaged over every pair of the plate's units, which weighs each unit's wire by the
+charge it carries, and on the rail it is the resistance from the devices to the port.
+msb_rc_ns, the slower of its two bit-9 steps on either side, stands beside the bench's
+msb_settle_ns in ``aubsize compare``, which fails it outside 0.667 to 1.5 times, so a model a
+factor of two off fails.
+
+A first model held only C_X, C_TX and T from the extraction, as the sizing's network does, and
+the devices' resistance without wiring. On the same extraction at tt_27 it gave 7.6 ns against
+the bench's 15.0 ns. The couplings between bottom plates (75 fF from BP8 to BP9, 30 fF from
+BP7 to BP9 and from BR9 to BP8) and BP9's 70 fF to ground load the drivers, and the full
+network with the wiring gives 12.7 ns.
+
+cdac_count_ua is the same charge count as the sizing's (``sizing.cdac.conversion_charge``) on
+that network, with the register at the complement of the code. It leaves out the predrivers
+and the drivers' own junctions.
+
+Magic writes the nets that are not ports in lower case, and ``sizing.cdac.parasitics`` looks
+for ``X`` and ``BP9``. The bench therefore copies each side's subcircuit into ``sides/`` of its
+run folder with every node name in upper case, which ngspice reads alike, and reads the
+parasitics, devices and wiring from the copy.
+
+``tests/cases/settle_step.sp``, ``settle_charge.sp`` and ``settle_ron.sp`` hold the three decks
+at tt_27 on the small netlist ``tests/cases/extracted_cdac_sides.spice``, and
+``python -m aubsize.benches.settle --cases`` rewrites them after a deliberate change.
+
+The steps and the conversions run with KLU and looser tolerances than the other benches
+(reltol 1e-4 for the steps, 1e-3 for the conversions). Against reltol 1e-5, vntol 1e-7 and
+abstol 1e-13 the settling times moved by at most 0.04 ns and the charge of each conversion by
+0.03 % on the extracted sides at tt_27. At ss_m40 KLU moved the settling times by at most
+0.03 ns and left the charge unchanged to five digits, in a quarter of the time for the steps
+and under half for the conversions.
+
+Results
+~~~~~~~
+
+The runs below are ``signoff sim signoff/sar_adc.toml settle --corner CORNER`` at fc7da69, on
+the layout of cdac-layout ffd18bf with the sizes of cdac-sizing 9614f0d. That layout refuses
+three driver widths and the bridge side of those sizes (0.205 µm and 0.275 µm fingers, a
+7.395 µm bridge whose half side is off the grid), so a local copy of ``design/sizes.json``
+took 0.21 µm, 0.28 µm and 7.40 µm, and the netlists and layout were built from it. The copy
+was not committed.
+
+.. list-table:: Settling in ns, the worse side of each step
+   :header-rows: 1
+
+   * - corner
+     - range units
+     - bit 9 from preset
+     - LSB bits from preset
+     - LSB bits back
+     - bit 9 back
+     - dac_settle_ns
+     - RC model, bit 9
+   * - tt_27
+     - 10.1
+     - 13.9
+     - 5.0
+     - 5.1
+     - 15.0
+     - 15.0
+     - 12.7
+   * - tt_m40
+     - 9.3
+     - 13.3
+     - 4.7
+     - 4.7
+     - 14.2
+     - 14.2
+     - 11.8
+   * - tt_85
+     - 10.9
+     - 14.9
+     - 5.3
+     - 5.5
+     - 17.4
+     - 17.4
+     - 15.0
+   * - ss_m40
+     - 12.0
+     - 15.6
+     - 5.6
+     - 5.6
+     - 17.4
+     - 17.4
+     - 14.7
+   * - ss_85
+     - 13.6
+     - 17.5
+     - 6.3
+     - 6.6
+     - 16.7
+     - 17.5
+     - 15.3
+   * - ff_m40
+     - 7.6
+     - 11.4
+     - 3.8
+     - 4.0
+     - 13.8
+     - 13.8
+     - 12.0
+   * - ff_85
+     - 9.0
+     - 13.0
+     - 4.4
+     - 4.7
+     - 16.5
+     - 16.5
+     - 14.7
+
+Every step settles within 17.5 ns, under the 30 ns row, and the bench lies 1.13 to 1.20 times
+the RC model. The range-unit step settles in 7.6 to 13.6 ns, within the 25 ns low phase before
+the first decision.
+
+.. list-table:: Capacitances, full scale and switching current
+   :header-rows: 1
+
+   * - corner
+     - full_scale_nominal_vpp (V)
+     - bridge_drift_lsb (LSB)
+     - cdac_ua (µA)
+     - at codes 1, 511, 1022 (µA)
+     - cdac_count_ua (µA)
+   * - tt_27, tt_m40, tt_85
+     - 2.423
+     - 0.765
+     - 13.05 to 13.06
+     - 16.3, 15.6, 7.2
+     - 12.65
+   * - ss_m40, ss_85
+     - 2.428
+     - 0.700
+     - 14.03
+     - 17.5, 16.9, 7.7
+     - 13.62
+   * - ff_m40, ff_85
+     - 2.417
+     - 0.844
+     - 12.08 to 12.14
+     - 15.1 to 15.2, 14.4 to 14.5, 6.7 to 6.8
+     - 11.68
+
+The extracted sides give C_X of 79.9 fF (cdac_p) and 78.0 fF (cdac_n), C_TX of 0.53 fF and
+52.3 fF of the CDAC's own parasitic on T, against the design inputs of 15, 1 and 20 fF, which
+are hand estimates until ``make calibrate`` has run. The drawn bridge, sized for 15 fF of C_X,
+then leaves 0.70 to 0.84 LSB of DNL at every 16-code boundary, and bridge_drift_lsb fails at
+every corner. The residues show the same error, 1.08 to 1.27 LSB at code 511 against about
+0.5 LSB for the code's centre. The row passes only once the inputs are calibrated and the
+bridge redrawn from them.
+
+``aubsize compare --run FOLDER settle`` on these runs puts the sizing's worst step 2 % to 19 %
+from the bench (19.3 % at ff_85, its closest to the band), and the rest stands in
+``signoff/pending`` as listed misses. The sizing's charge count gives 7.5 to 9.2 µA against
+12.1 to 14.0 µA, since its P plates follow the code rather than its complement, which drives
+T away from balance in each conversion, and since it leaves out the plate wiring. Its counts at
+codes 1 and 1022 come out in the reverse order of the bench's.
+
+Each corner took 15 to 22 s of one core, Magic's extraction of both sides included, 2.2 CPU
+minutes for the seven corners.

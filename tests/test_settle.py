@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from aubsize import spice
-from aubsize.benches import MeasurementError, read_table, settle
+from aubsize.benches import MeasurementError, settle
 from aubsize.circuits.cdac import Cdac
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -507,6 +507,7 @@ def test_command_fails_on_a_conversion_that_does_not_converge(monkeypatch, tmp_p
     monkeypatch.setattr(spice, "run", fake_ngspice(spoil))
     with pytest.raises(SystemExit) as stop:
         settle.main([])
+    assert stop.value.code == 1
     assert "so its bits do not convert its input" in capsys.readouterr().err
 
 
