@@ -9,6 +9,7 @@ from pathlib import Path
 from .. import design, kit
 from ..sizing import devices
 from ..sizing import offset as hand
+from ..benches import settle
 from ..spice import SpiceError
 from . import offset
 
@@ -50,6 +51,16 @@ SWITCH = [
 ]
 DECISION = [Prediction("decision_ns", "decision_ns", "ns"), Prediction("energy_fj", "energy_fj", "fJ")]
 NOISE = [Prediction("comparator_uv", "noise_uv", "uV")]
+# The settle bench's worst step beside the worst step of the sizing's RC network, its current
+# beside the charge count at the same codes, and the capacitances that it reads from each
+# extracted side beside the design inputs, which are the same at every corner.
+SETTLE = [Prediction("dac_settle_ns", "worst_ns", "ns"), Prediction("cdac_ua", "charge_ua", "uA")]
+INPUTS = [Prediction(f"{name}_{side}_ff", f"{name}_ff", "fF") for name in ("x", "tx", "top") for side in settle.SIDES]
+
+# The RC model of the whole network on the extracted capacitances and the measured drivers beside
+# the bench's slower MSB step, within a band that a model a factor of two off leaves.
+HAND = Prediction("msb_rc_ns", None, "ns")
+HAND_BAND = (1 / 1.5, 1.5)
 
 # The hand estimate against the long run of make mc, and the run's short sigma against the
 # band in which a sigma of its first samples lies.
@@ -71,7 +82,7 @@ BLOCKS = {
     "decision": Block("decision", "post.log", DRAWN, DECISION),
     "noise": Block("noise", "command.log", DRAWN, NOISE),
 }
-NAMES = [*BLOCKS, "offset"]
+NAMES = [*BLOCKS, "settle", "offset"]
 
 
 @dataclass(frozen=True)
@@ -199,6 +210,48 @@ def offset_rows(run_folder, long_path, corners):
             Row(OFFSET_RUN, corner, long["sigma_mv"], short, band)], sources
 
 
+def cdac_predictions(sizes_path):
+    """The sizing's worst settling, mean charge count over its codes and design inputs of the
+    CDAC, by corner, under the figure names of the settle bench."""
+    path = Path(sizes_path)
+    try:
+        cdac = json.loads(path.read_text())["cdac"]
+        settling, charges, inputs = cdac["settling"], cdac["charge_ua"], cdac["inputs"]
+        found = {}
+        for corner, row in settling.items():
+            codes = [_number(value, f"{path}: {corner} charge_ua") for value in charges[corner].values()]
+            if not codes:
+                raise ComparisonError(f"{path} gives no charge count at {corner}")
+            found[corner] = {"dac_settle_ns": _number(row["worst_ns"], f"{path}: {corner} worst_ns"),
+                             "cdac_ua": sum(codes) / len(codes)}
+            found[corner].update({p.figure: _number(inputs[p.sized], f"{path}: {p.sized}") for p in INPUTS})
+    except FileNotFoundError:
+        raise ComparisonError(f"{path} is missing") from None
+    except (KeyError, TypeError, AttributeError, json.JSONDecodeError) as error:
+        raise ComparisonError(f"{path} has no CDAC predictions: {error!r}") from None
+    if not found:
+        raise ComparisonError(f"{path} lists no corner of the CDAC's settling")
+    return found
+
+
+def settle_rows(run_folder, sizes_path, corners):
+    """The sizing's CDAC predictions and the RC model beside the settle bench at each corner, with
+    a line naming where each figure came from."""
+    predicted = chosen(cdac_predictions(sizes_path), corners, "bench settle")
+    extra = [HAND, Prediction("msb_settle_ns", None, "ns")]
+    simulated = measured(run_folder, "settle", predicted, SETTLE + INPUTS + extra)
+    found = rows(predicted, simulated, SETTLE + INPUTS)
+    found += [Row(HAND, corner, simulated[corner][HAND.figure], simulated[corner]["msb_settle_ns"], HAND_BAND)
+              for corner in predicted]
+    sources = ["dac_settle_ns and cdac_ua: tool the worst step of the sizing's RC network and the mean of its charge "
+               "count at codes 1, 511 and 1022; x, tx and top: tool the design inputs, ngspice the settle bench's "
+               "reading of each extracted side",
+               f"{HAND.figure}: tool the RC network of each side on its extracted capacitances and its driver paths "
+               f"at {settle.DROP * 1e3:g} mV from the rail, ngspice the slower MSB step of the settle bench, "
+               f"band {HAND_BAND[0]:.3f} to {HAND_BAND[1]:.3f} times the tool"]
+    return found, sources
+
+
 def _distance(row):
     """How far a row lies from ngspice: dB apart, or the factor between the two figures, so
     that a prediction ten times too small counts as far as one ten times too large."""
@@ -273,8 +326,9 @@ def main(argv=None):
             raise ComparisonError(f"no predictions for bench {', '.join(unknown)}")
         table, sources = [], []
         for name in arguments.benches:
-            if name == "offset":
-                found, named = offset_rows(arguments.run, arguments.long_run, arguments.corners)
+            if name in ("offset", "settle"):
+                found, named = (offset_rows(arguments.run, arguments.long_run, arguments.corners) if name == "offset"
+                                else settle_rows(arguments.run, arguments.sizes, arguments.corners))
                 table += found
                 sources += named
                 continue
