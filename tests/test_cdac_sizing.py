@@ -195,12 +195,13 @@ def ideal(side):
     return cdac.network(made_up(), side, UNIT_FF, bridge, 0.0, 0.0, 0.0)
 
 
-# Without parasitics T carries 64 units. The first decision of a code above mid scale lifts the
-# 32 units of bit 9 and drops the 16 of bit 8, so T rises by VDD / 4 and X by a sixteenth of
-# that; VDD gives 32 u (3/4 VDD) and takes back 15 u VDD / 4 and 16 u VDD / 64, 20 u VDD.
+# Without parasitics T carries 64 units. The first decision of a code above mid scale drops the
+# 16 units of bit 8 on the P side, so T falls by VDD / 4 and X by a sixteenth of that. The 15
+# units of bits 7 to 4 on T and the 16 of the LSB array on X stay at VDD, and VDD gives them
+# 15 u VDD / 4 and 16 u VDD / 64, 4 u VDD.
 def test_first_decision_draws_the_hand_charge():
     conversion = cdac.conversion_charge(ideal("p"), made_up(), "p", 700, 1.2, 0.9)
-    assert conversion.steps_c[1] == pytest.approx(20 * UNIT_FF * 1e-15 * 1.2, rel=1e-9)
+    assert conversion.steps_c[1] == pytest.approx(4 * UNIT_FF * 1e-15 * 1.2, rel=1e-9)
     assert len(conversion.steps_c) == 12 and len(conversion.x_v) == 11
 
 

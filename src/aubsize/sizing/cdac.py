@@ -358,8 +358,10 @@ def conversion_charge(net, cdac, side, code, vdd, vin):
     at_vdd = [net.index(node) for node, v in tracking.items() if v == vdd and node != "T" and node not in ranged]
     states = [(volts, at_vdd)]
 
+    # A high input must lower T_P, so the P plates, which follow the register, end at the
+    # complement of the code.
     charges = (net.matrix @ volts)[free]
-    for register in conversion_states(cdac, code):
+    for register in conversion_states(cdac, 2 ** cdac.bits - 1 - code):
         levels = {**rails, **plates_at(register)}
         fixed = np.array([levels[net.nodes[k]] for k in held])
         volts = np.zeros(len(net.nodes))
