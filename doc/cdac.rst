@@ -1,3 +1,108 @@
+Capacitive DAC
+==============
+
+Each side of the converter holds one split-array CDAC. Its top plate T is the sampled node and
+the comparator's input, its bottom plates switch between VDD and VSS, which serve as the
+reference, and the LSB array reaches T through a bridge capacitor from the node X. The cells
+``cdac_p`` and ``cdac_n`` come from one generator and differ only in the X reset and the rail of
+the termination unit. Both are signed off in DRC, LVS and PEX.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - T
+     - inout
+     - top plate of the MSB array, joined to the bootstrap's TOP and the comparator input
+   * - IN
+     - input
+     - the converter input of this side, followed by the two range units while tracking
+   * - TRACK
+     - input
+     - high while tracking, the range units' switches closed and their drivers let go
+   * - RESET
+     - input
+     - high while X is held at its rail
+   * - B9 to B0
+     - input
+     - Bk high puts the bottom plates of bit k at VDD
+   * - VDD, VSS
+     - supply
+     - 1.2 V and ground
+
+Circuit
+-------
+
+The MSB array holds bits 9 to 4 on T, 63 units. The LSB array holds bits 3 to 0 and a
+termination unit on X, 16 units, and the bridge joins X to T. One unit of bit 9 and the unit
+of bit 4 are range units with bottom-plate nets of their own, BR9 and BR4.
+
+- Tracking (TRACK and RESET high). T follows IN through the bootstrap. The bottom plates sit at
+  the preset, on the P side bit 9 at VSS and all others at VDD, the N side mirrored. X is held at
+  the rail of its own LSB presets, VDD through a PMOS on the P side and VSS through an NMOS on
+  the N side, each with its gate swinging the whole supply. The range units' transmission gates
+  hold their bottom plates at IN while their three-state stages let go.
+- Sampling. RESET falls first, then the bootstrap opens, then TRACK falls, so that the range
+  units step from IN to their presets on a held charge. Their presets are opposite, so their
+  steps cancel at equal inputs and VIP = VIN reads the mid code.
+- Bit cycles. The SAR logic sets each bit from the comparator's valid signal, and every output
+  stage moves its plates at once. The P plates follow the complement of the code and the N
+  plates the code, so each decision draws T_P and T_N towards each other.
+
+Every bit has a predriver and an output stage between VDD and VSS. The output stages scale
+with the units that they move, with the kit's least width as a floor, and bit 4 has only its
+three-state range stage. The termination unit's bottom plate sits on the reset rail.
+
+Sizes
+-----
+
+``aubsize size`` sizes the unit, the bridge and the drivers and writes them into the ``cdac``
+section of ``design/sizes.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - value
+     - set by
+   * - unit
+     - 7.16 µm square, 78.0 fF
+     - kT/C of 0.02 LSB at ff_85 on 64 units, 4.99 pF a side
+   * - mid-code DNL sigma
+     - 0.125 LSB for the converter, 0.177 LSB for one side
+     - the differential target of 0.13 LSB asks 47.8 µm², so kT/C binds
+   * - bridge
+     - 7.60 µm square, 87.9 fF asked
+     - C_b = (16 C_u + C_X) / 15 − C_TX on the calibrated C_X and C_TX
+   * - bit-9 output stage
+     - NMOS 0.79 µm, PMOS 2.09 µm
+     - every step within 20 ns in the RC network of all drivers, the bridge and T
+   * - range switch
+     - NMOS 0.33 µm, PMOS 0.88 µm
+     - its time constant within the sampling switch's, 7.45 ns at ss_m40
+   * - X reset
+     - 0.845 µm, L 0.13 µm
+     - X within 0.01 LSB of its rail in a quarter of the 150 ns of tracking
+
+The design inputs in the ``[cdac]`` table of ``design/sar_adc.toml`` hold C_X, C_TX, the CDAC's
+own parasitic on T, the comparator's large-signal input charge by process, the switch's
+parasitic on TOP and a route estimate of 12 fF until the top is drawn. ``make calibrate`` runs
+``signoff extract`` on the CDAC, comparator and bootstrap and rewrites all but the route with
+the commit that it ran on. CI does not recalibrate, and the settle bench's bridge_drift_lsb
+fails a layout change that was not calibrated.
+
+The nominal full scale, 2 VDD C_DAC / (C_DAC − C_range + C_T), follows the MIM corner, with
+C_T the whole T node of about 102 fF. The sizing gives 2.4263 Vpp at tt, 2.4310 Vpp at ss and
+2.4207 Vpp at ff, each with its LSB in ``design/sizes.json``. The bridge is right at typical
+capacitors. C_X is mostly wiring, which does not follow the MIM corner, so the 16-code
+boundaries move by −0.062 LSB at the wcs and 0.087 LSB at the bcs capacitors by the sizing's
+count.
+
 Layout
 ------
 
@@ -14,19 +119,19 @@ of the termination unit.
    * - quantity
      - value
    * - unit, bridge
-     - 6.93 µm and 7.16 µm square
+     - 7.16 µm and 7.60 µm square
    * - column pitch
-     - 11.22 µm
+     - 12.48 µm
    * - row pitch
-     - 8.57 µm
+     - 9.20 µm
    * - pitch across the corridor and across the gap above the LSB block
-     - 15.96 µm
+     - 16.40 µm
    * - grid
      - core of 10 × 8 inside a full dummy ring, 12 × 10
    * - cdac_p
-     - 140.675 µm × 121.18 µm
+     - 154.765 µm × 125.07 µm
    * - cdac_n
-     - 140.255 µm × 120.68 µm
+     - 154.345 µm × 124.625 µm
 
 The column pitch is set by the guard between T and X, three TopMetal1 spaces and the guard
 between two top plates. The row pitch is set by the Metal5 space between two bottom plates.
@@ -234,7 +339,9 @@ Checks and extraction
 133 devices and 16 ports matching in cdac_n and 135 in cdac_p, 1164 fF of wiring in cdac_n
 and 1210 fF in cdac_p. ``signoff extract signoff/sar_adc.toml cdac_p cdac_n`` writes both
 extracted netlists in about 1.8 s of wall time. The couplings below add up Magic's coupling
-capacitors of ``build/extracted/cdac_p.spice`` by net.
+capacitors of ``build/extracted/cdac_p.spice`` by net. These figures come from the first
+drawing, on the provisional unit of 6.93 µm and a 7.16 µm bridge (ffd18bf). The drawn 7.16 µm
+unit extracts to C_X of 81.9 fF and C_TX of 0.75 fF, as the calibration below gives.
 
 .. list-table::
    :header-rows: 1
@@ -263,9 +370,9 @@ The dummy-ring check ``python -m aubsize.layout.check --dummies GDS``, which
 ``make check-layout`` runs on both cells, takes every MIM of the cell as a unit. A unit whose
 top plate (TopMetal1 through Vmim) and Metal5 plate are one net is a dummy, any other is active.
 The check fails unless every active unit has a unit or a dummy on each of its four sides, the
-nearest unit that overlaps it on that side within 2.5 grid pitches, so that the corridor, 1.86
-pitches from row to row, still counts. Both cells pass at f07f8c4 with 80 active units and 40
-dummies at a pitch of 11.22 × 8.57 um.
+nearest unit that overlaps it on that side within 2.5 grid pitches, so that the corridor, 1.78
+pitches from row to row, still counts. Both cells of the drawn 7.16 µm unit pass with 80 active
+units and 40 dummies at a pitch of 12.48 × 9.20 µm.
 
 - A hole of one position inside the array reads as a corridor, and the corner dummies are not
   required.
