@@ -2,14 +2,14 @@ Design review findings
 ======================
 
 We size, draw and extract a 10-bit 1 MS/s differential SAR ADC on IHP SG13G2,
-and two reviews of the converter plan looked for ways in which it could fail.
+and three reviews of the converter plan looked for ways in which it could fail.
 This note holds their findings. Each finding comes with its failing case, its
 severity, the fix, and the test or run that covers it. We wrote the note from
-the architecture note, the first design review, the second review of the
-converter plan and the pending list of the sign-off. The numbers in the tables
-are those of the two reviews, and no bench was run for it.
+the architecture note, the design review of the plan and the pending list of the
+sign-off. The numbers in the failing cases are those of the reviews. The covered-by
+column names the rows, tests and runs that show each fix.
 
-Severity follows one scale in both tables.
+Severity follows one scale in all three tables.
 
 - **high** means a limit of the specification would be missed silently.
 - **medium** means a limit could be missed, but a bench would show it.
@@ -144,7 +144,8 @@ bootstrap's own row, and finding 7 in its noise part.
 Second review of the converter plan
 -----------------------------------
 
-The second review of the converter plan found four cases by reading the
+The second review of the converter plan found four cases, numbered 10 to 13 as in the
+design review, by reading the
 architecture note and the specification, in its sections Conversion,
 Budgets, Blocks and Benches. Nothing was simulated for them here,
 because the CDAC, carry and convert benches do not exist yet. Cases 10 and 13
@@ -175,7 +176,10 @@ rule that the later block must keep, then the way the second review suggests.
 
        **Suggested way.** Use one unit of bit 9 and the unit of bit 4 as range
        units, since their presets are opposite.
-     - ``aubsize:cell:cdac`` and ``sar_adc:spec:code_error_lsb``.
+     - The drawn CDAC takes one unit of bit 9 and the unit of bit 4 as its range units
+       (``aubsize.circuits.cdac.range_bits``), with the P side's presets at VSS and VDD, and
+       the settle bench steps both from IN to their presets. ``sar_adc:spec:code_error_lsb``
+       and the behavioural loop's mid-scale case stand for the rest.
    * - 11
      - With a full-scale input near Nyquist, VIP is 0 V at one sample and
        1.2 V at the next. The boosted gate reaches about 2.3 V in a few hundred
@@ -222,3 +226,74 @@ rule that the later block must keep, then the way the second review suggests.
        takes its code centres from it at every corner, never from measured
        ends.
      - ``aubsize:bench:convert``.
+
+Third review of the CDAC, linearity and CI budget plans
+-------------------------------------------------------
+
+The third review read the plan and the work orders of the CDAC, the linearity bench and the CI
+budget, with charge counts and RC models of its own, and simulated nothing on the extracted
+cells. Its fixes are part of the architecture note. Findings 14, 15, 17 and 18 are covered
+now in their CDAC part. The linearity bench, the carry bench and the convert bench stand for
+the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The LSB block and the bridge face T's plates along some 16 unit edges, 5 to 12 fF of
+       X-to-T coupling in parallel with the bridge. Each fF moves the DNL at every 16-code
+       boundary by about 0.09 LSB, and a bridge calibrated on X to ground alone does not see
+       it.
+     - high
+     - C_b = (16 C_u + C_X) / 15 − C_TX, with C_X and C_TX design inputs from
+       ``make calibrate``. A VSS TopMetal1 guard parts the LSB block from the T units, and the
+       settle bench turns the drift of both inputs into boundary DNL.
+     - The own row bridge_drift_lsb, at most 0.05 LSB, at every corner on the extracted
+       sides. The drawn layout extracts to C_TX of 0.75 fF. ``aubsize:bench:linearity``
+       stands for the DNL at the 16-code boundaries.
+   * - 15
+     - The comparator's gates, its wiring, the switch and the route add 0.35 to 0.55 unit to
+       T that the CDAC's own extraction does not hold, so the stated full scale lies about
+       0.7 % high and codes 341 and 682 miss their centres by 1 to 1.5 LSB.
+     - high
+     - C_T is the whole T node, with the comparator's large-signal gate charge and the
+       switch from their extracted cells and a route estimate, and the nominal full scale is
+       given at each corner.
+     - ``make calibrate`` measures the comparator's charge on its extracted cell (34.2, 33.9
+       and 34.5 fF at tt, ss and ff) and the switch's parasitic. The settle bench prints
+       full_scale_nominal_vpp at every corner. ``aubsize:bench:carry`` and
+       ``sar_adc:spec:code_error_lsb`` stand for the check against the measured span.
+   * - 16
+     - A decision on the edge that ends tracking draws gate charge through a switch still
+       conducting and decides bit 9 on an input about 1 ns before it is held.
+     - high
+     - Sample at the falling edge of the third cycle, so the low phase holds the sample and
+       lets the range step settle, with at least 150 ns of tracking.
+     - The track bench at 150 ns of tracking, every row met at seven corners. The settle
+       bench's range-unit step settles well inside the 25 ns low phase. ``aubsize:bench:carry``
+       stands for real edge timing.
+   * - 17
+     - The converter's weight is the mean of two independently mismatched sides, so its
+       mid-code DNL sigma is the one-sided figure over sqrt(2), and a unit sized on one side
+       has twice the area needed.
+     - medium
+     - Size the unit on the differential sigma, and judge a 40-sample sigma against its
+       chi-square interval.
+     - ``tests/test_capacitor.py``, whose fixed-seed Monte Carlo of both sides holds the
+       one-sided and the differential sigma sqrt(2) apart. The unit is now 51.3 µm², where
+       kT/C binds. ``aubsize:bench:linearity`` stands for the Monte Carlo of the redrawn CDAC.
+   * - 18
+     - Weights within 0.2 % allow 1 LSB of error on bit 9, and the bit-9 time constant alone
+       is no hand figure for the settling, which the other drivers change several-fold.
+     - medium
+     - Each weight to 0.05 LSB against the extracted capacitances, and the settling against
+       an RC model of the whole network.
+     - ``aubsize compare`` holds the settle bench's bit-9 steps against the RC model of the
+       whole extracted network within 0.667 to 1.5 times. ``aubsize:bench:linearity``
+       stands for the weights.
