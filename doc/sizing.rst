@@ -286,27 +286,27 @@ from ``design/sizes.json`` at 1780fa1.
 The parasitics that the schematic lacks are design inputs in the ``[cdac]`` table of
 ``design/sar_adc.toml``, each with a comment naming the run that made it.
 
-.. list-table:: Design inputs at 1780fa1
+.. list-table:: Design inputs from make calibrate at 57896cf
    :header-rows: 1
 
    * - input
      - value (fF)
      - source
    * - x_ff, X to everything but T
-     - 15
-     - hand estimate, the CDAC is not drawn yet
+     - 80.94
+     - mean of cdac_p and cdac_n
    * - tx_ff, X to T
-     - 1
-     - hand estimate
+     - 0.75
+     - mean of cdac_p and cdac_n
    * - top_ff, the CDAC's own parasitic on T
-     - 20
-     - hand estimate
+     - 54.05
+     - mean of cdac_p and cdac_n
    * - comparator_ff, tt, ss, ff
      - 34.23, 33.89, 34.54
-     - ``make calibrate`` at 9614f0d
+     - the extracted comparator
    * - switch_top_ff
      - 1.61
-     - ``make calibrate`` at 9614f0d
+     - the extracted bootstrap
    * - route_ff
      - 12
      - hand estimate until the top is drawn
@@ -320,9 +320,11 @@ The bridge is one MIM of its own size. The LSB array spans exactly one MSB unit 
 
 with 2\ :sup:`lsb_bits` in place of 16 for other partitions. C\ :sub:`X` is the capacitance
 of X to everything but T, and C\ :sub:`TX` the coupling of X to T in parallel with the bridge.
-With a unit of 78.04 fF the bridge asks 83.25 fF. Its side solves the area and perimeter terms
-together and goes to the nearest grid point, 7.395 µm, which draws 83.21 fF and leaves 0.006 LSB
-at each 16-code boundary.
+With a unit of 78.04 fF the bridge asks 87.89 fF. Its side solves the area and perimeter terms
+together and goes to the nearest even grid step, 7.60 µm, which draws 87.86 fF and leaves
+0.006 LSB at each 16-code boundary at typical capacitors. C\ :sub:`X` is mostly wiring, which
+does not follow the MIM corner, so the boundaries move to −0.062 LSB with wcs and 0.087 LSB with
+bcs capacitors.
 
 A drawn bridge whose parasitics move gives the code below each carry into the MSB array a DNL
 of (15)(1 − 16 w), with w the weight of an LSB-array unit in MSB units
@@ -352,21 +354,21 @@ process, the switch's TOP and the route. The sizes give FS and its LSB at every 
      - LSB (µV)
    * - tt_27, tt_m40, tt_85
      - 78.04
-     - 67.84
-     - 2.4432
-     - 2385.9
+     - 101.89
+     - 2.4263
+     - 2369.5
    * - ss_m40, ss_85 (wcs)
      - 85.73
-     - 67.50
-     - 2.4464
-     - 2389.0
+     - 101.55
+     - 2.4310
+     - 2374.0
    * - ff_m40, ff_85 (bcs)
      - 70.35
-     - 68.15
-     - 2.4393
-     - 2382.1
+     - 102.20
+     - 2.4207
+     - 2364.0
 
-Leaving the comparator's 34.2 fF out of C\ :sub:`T` would state 2.4603 Vpp at tt, 0.7 % high.
+Leaving the comparator's 34.2 fF out of C\ :sub:`T` would state the full scale about 0.7 % high.
 
 Drivers
 ~~~~~~~
@@ -494,8 +496,8 @@ Range switches and X reset
   its gate swinging the full supply. The reset closes through tracking, so the sizing holds
   X's settling from its farthest excursion to 0.01 LSB referred to T within a quarter of the
   150 ns of tracking. A charge count over the conversions of all 1024 codes puts X at most
-  1.079 V from its rail. 0.81 µm at L = 0.13 µm meets it, the P side binding at ss_85 with
-  37.4 ns against 37.5 ns.
+  1.034 V from its rail. 0.845 µm at L = 0.13 µm meets it, the P side binding at ss_85 with
+  37.35 ns against 37.5 ns.
 
 Each of the three is the least width on the grid that meets its rule, and a test shows one grid
 step less missing it.
@@ -506,7 +508,8 @@ Charge count
 The switching current comes from the capacitor network of both sides over whole conversions of
 an ideal SAR at codes 1, 511 and 1022, the inputs at the code centres of the corner's nominal
 full scale. The P plates follow the register and the N plates its complement, the preset
-0111111111, and each decision writes its bit and clears the next. While tracking T sits at the
+0111111111, and each decision writes its bit and clears the next. A high input must lower T_P,
+so the register of a conversion to code D ends at 1023 − D. While tracking T sits at the
 input, X at its rail and the range plates at the input. At sampling T and X float, then the
 plates follow the decisions and the reset returns to tracking. A node held at VDD after a change
 draws its change of charge from VDD, and the sum over a conversion at 1 MS/s is the current.
@@ -519,23 +522,24 @@ draws its change of charge from VDD, and the sum over a conversion at 1 MS/s is 
      - code 511
      - code 1022
    * - typ (tt corners)
-     - 5.13
-     - 7.75
-     - 12.18
+     - 12.22
+     - 12.43
+     - 5.22
    * - wcs (ss corners)
-     - 5.63
-     - 8.51
-     - 13.38
+     - 13.41
+     - 13.64
+     - 5.72
    * - bcs (ff corners)
-     - 4.63
-     - 6.99
-     - 10.98
+     - 11.02
+     - 11.21
+     - 4.72
 
-The worst, 13.4 µA, stays under the architecture's 20 µA. The codes differ because the input
-source, not VDD, charges T during tracking, and near the top of the range it charges the P side
-far from where the conversion left it. A test checks the first decision of a code above mid
-scale against the hand count of 20 C\ :sub:`u` VDD, and the X range over all codes against the
-architecture's −0.04 to 1.24 V.
+The worst, 13.6 µA, stays under the architecture's 20 µA. The codes differ because the input
+source, not VDD, charges T during tracking, so the supply's share depends on where the
+conversion leaves each side. A test checks the first decision of a code above mid scale against
+the hand count of 4 C\ :sub:`u` VDD, and the X range over all codes against the architecture's
+−0.04 to 1.24 V. An earlier count let the P plates follow the code itself, which drove T away
+from balance, and gave 5.1 to 12.2 µA at typical capacitors.
 
 Calibration
 ~~~~~~~~~~~
@@ -555,10 +559,11 @@ Calibration
   each process.
 - The same deck on the extracted bootstrap holds TRACK low and IN at 0.6 V and moves TOP.
 
-At 9614f0d we ran the comparator and switch parts on the drawn cells, 46 s on one core. The
-comparator's inputs take 34.23, 33.89 and 34.54 fF at tt, ss and ff, and the held switch's TOP
-1.61 fF. The CDAC part has run on the test cases only, since the CDAC is not drawn on this
-branch. A missing or garbled netlist fails the run and leaves the design file as it was.
+At 57896cf ``make calibrate`` ran on all four drawn cells. The comparator's inputs take 34.23,
+33.89 and 34.54 fF at tt, ss and ff, and the held switch's TOP 1.61 fF. With the bridge drawn
+from hand estimates first, two rounds of calibration and resizing brought the bridge to 7.60 µm,
+and a third round moved no input by more than 0.01 fF. A missing or garbled netlist fails the
+run and leaves the design file as it was.
 
 Comparator input pair
 ---------------------
