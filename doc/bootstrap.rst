@@ -82,7 +82,7 @@ the note on sizing derives them in its section Sampling switch. The drawn values
      - role
    * - switch
      - nmos
-     - 1.67 / 0.13
+     - 1.025 / 0.13
      - IN to TOP
    * - boost
      - cap_cmim
@@ -94,7 +94,7 @@ the note on sizing derives them in its section Sampling switch. The drawn values
      - IN to boost_bottom, slow on purpose
    * - charge_top
      - pmos in the boost well
-     - 0.42 / 0.13
+     - 0.3 / 0.13
      - VDD to boost_top in hold
    * - pass, pass_off
      - pmos in the boost well
@@ -117,8 +117,10 @@ the note on sizing derives them in its section Sampling switch. The drawn values
      - 0.5 and 1 / 0.13, long delay devices
      - hold, track_delayed and hold_late from TRACK
 
-The helper widths follow the switch width by rules in ``aubsize.circuits.bootstrap``. Only
-the drawn width of 1.67 µm has been simulated.
+The helper widths follow the switch width by rules in ``aubsize.circuits.bootstrap``. The
+switch was drawn 1.67 µm wide on 9.27 pF a side, and 1.025 µm since the CDAC's unit was sized
+on the converter's differential mismatch, 4.99 pF a side. Those two widths have been
+simulated.
 
 Layout
 ------
@@ -159,7 +161,7 @@ Track bench
 
 The ``track`` bench (``aubsize.benches.track``) runs ngspice on two extracted cells, one a
 side, each TOP loaded with the sampled capacitance of ``design/sizes.json`` as 64 cap_cmim
-units, 9.27 pF, whose top plates float in hold. Each corner runs three transients.
+units, 4.99 pF, whose top plates float in hold. Each corner runs three transients.
 
 TRACK is high for 150 ns of each 1 µs with 100 ps edges, the shortest tracking that the clock
 allows. The converter samples at the falling edge of the third CLK cycle, so tracking spans

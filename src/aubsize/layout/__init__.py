@@ -1,6 +1,7 @@
 import os
 import re
 import sys
+import tempfile
 from functools import lru_cache
 
 from .. import kit
@@ -26,13 +27,19 @@ def db():
 
     # The kit's library logs a warning for each PCell module when psutil is missing,
     # and the warning goes to file descriptor 1, so it is silenced there.
+    # It also writes and deletes fixed file names in the temporary folder while it loads, so two
+    # layout runs at once break each other; each load gets a temporary folder of its own.
     saved = os.dup(1)
     null = os.open(os.devnull, os.O_WRONLY)
+    shared = tempfile.tempdir
     try:
-        sys.stdout.flush()
-        os.dup2(null, 1)
-        import sg13g2_pycell_lib  # noqa: F401
+        with tempfile.TemporaryDirectory(prefix="aubsize-pycells-") as own:
+            tempfile.tempdir = own
+            sys.stdout.flush()
+            os.dup2(null, 1)
+            import sg13g2_pycell_lib  # noqa: F401
     finally:
+        tempfile.tempdir = shared
         os.dup2(saved, 1)
         os.close(null)
         os.close(saved)
