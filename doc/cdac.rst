@@ -492,12 +492,9 @@ and under half for the conversions.
 Results
 ~~~~~~~
 
-The runs below are ``signoff sim signoff/sar_adc.toml settle --corner CORNER`` at fc7da69, on
-the layout of cdac-layout ffd18bf with the sizes of cdac-sizing 9614f0d. That layout refuses
-three driver widths and the bridge side of those sizes (0.205 µm and 0.275 µm fingers, a
-7.395 µm bridge whose half side is off the grid), so a local copy of ``design/sizes.json``
-took 0.21 µm, 0.28 µm and 7.40 µm, and the netlists and layout were built from it. The copy
-was not committed.
+The figures below come from the settle bench of a clean-clone ``.ci/run`` at 6cc0aea, held to
+six cores, on the calibrated inputs and the 7.60 µm bridge. The two-core run of the README
+ran the same benches on the same cells.
 
 .. list-table:: Settling in ns, the worse side of each step
    :header-rows: 1
@@ -512,66 +509,66 @@ was not committed.
      - RC model, bit 9
    * - tt_27
      - 10.1
-     - 13.9
-     - 5.0
+     - 13.7
      - 5.1
-     - 15.0
-     - 15.0
-     - 12.7
+     - 5.1
+     - 14.7
+     - 14.7
+     - 12.4
    * - tt_m40
      - 9.3
-     - 13.3
-     - 4.7
-     - 4.7
-     - 14.2
-     - 14.2
-     - 11.8
+     - 13.0
+     - 4.8
+     - 4.8
+     - 13.9
+     - 13.9
+     - 11.6
    * - tt_85
      - 10.9
-     - 14.9
-     - 5.3
+     - 14.6
      - 5.5
-     - 17.4
-     - 17.4
-     - 15.0
+     - 5.6
+     - 17.2
+     - 17.2
+     - 14.8
    * - ss_m40
      - 12.0
-     - 15.6
-     - 5.6
-     - 5.6
-     - 17.4
-     - 17.4
+     - 15.3
+     - 5.7
+     - 5.8
+     - 17.3
+     - 17.3
      - 14.7
    * - ss_85
      - 13.6
-     - 17.5
-     - 6.3
-     - 6.6
-     - 16.7
-     - 17.5
-     - 15.3
+     - 17.2
+     - 6.5
+     - 6.7
+     - 15.9
+     - 17.2
+     - 15.1
    * - ff_m40
      - 7.6
-     - 11.4
-     - 3.8
+     - 11.2
      - 4.0
-     - 13.8
-     - 13.8
-     - 12.0
+     - 4.1
+     - 13.7
+     - 13.7
+     - 11.9
    * - ff_85
-     - 9.0
-     - 13.0
-     - 4.4
-     - 4.7
-     - 16.5
-     - 16.5
-     - 14.7
+     - 8.9
+     - 12.7
+     - 4.5
+     - 4.8
+     - 16.4
+     - 16.4
+     - 14.5
 
-Every step settles within 17.5 ns, under the 30 ns row, and the bench lies 1.13 to 1.20 times
-the RC model. The range-unit step settles in 7.6 to 13.6 ns, within the 25 ns low phase before
-the first decision.
+Every step settles within 17.3 ns, under the 30 ns row, and the bench lies 1.13 to 1.19 times
+the RC model of the whole extracted network. The range-unit step settles in 7.6 to 13.6 ns,
+within the 25 ns low phase before the first decision.
 
-.. list-table:: Capacitances, full scale and switching current
+.. list-table:: Full scale, bridge drift and switching current
    :header-rows: 1
 
    * - corner
@@ -580,43 +577,71 @@ the first decision.
      - cdac_ua (µA)
      - at codes 1, 511, 1022 (µA)
      - cdac_count_ua (µA)
-   * - tt_27, tt_m40, tt_85
-     - 2.423
-     - 0.765
-     - 13.05 to 13.06
-     - 16.3, 15.6, 7.2
-     - 12.65
-   * - ss_m40, ss_85
-     - 2.428
-     - 0.700
-     - 14.03
-     - 17.5, 16.9, 7.7
-     - 13.62
-   * - ff_m40, ff_85
-     - 2.417
-     - 0.844
-     - 12.08 to 12.14
-     - 15.1 to 15.2, 14.4 to 14.5, 6.7 to 6.8
-     - 11.68
+   * - tt_27
+     - 2.4260
+     - 0.011
+     - 12.99
+     - 16.3, 15.5, 7.2
+     - 11.08
+   * - tt_m40
+     - 2.4260
+     - 0.011
+     - 12.98
+     - 16.3, 15.5, 7.2
+     - 11.08
+   * - tt_85
+     - 2.4260
+     - 0.011
+     - 12.99
+     - 16.3, 15.5, 7.2
+     - 11.08
+   * - ss_m40
+     - 2.4310
+     - 0.010
+     - 13.96
+     - 17.5, 16.7, 7.7
+     - 11.90
+   * - ss_85
+     - 2.4310
+     - 0.010
+     - 13.96
+     - 17.5, 16.7, 7.7
+     - 11.90
+   * - ff_m40
+     - 2.4210
+     - 0.012
+     - 12.01
+     - 15.1, 14.3, 6.7
+     - 10.26
+   * - ff_85
+     - 2.4210
+     - 0.012
+     - 12.07
+     - 15.2, 14.3, 6.7
+     - 10.26
 
-The extracted sides give C_X of 79.9 fF (cdac_p) and 78.0 fF (cdac_n), C_TX of 0.53 fF and
-52.3 fF of the CDAC's own parasitic on T, against the design inputs of 15, 1 and 20 fF, which
-are hand estimates until ``make calibrate`` has run. The drawn bridge, sized for 15 fF of C_X,
-then leaves 0.70 to 0.84 LSB of DNL at every 16-code boundary, and bridge_drift_lsb fails at
-every corner. The residues show the same error, 1.08 to 1.27 LSB at code 511 against about
-0.5 LSB for the code's centre. The row passes only once the inputs are calibrated and the
-bridge redrawn from them. We checked that loop by hand. With C_X at 79 fF, C_TX at 0.53 fF and
-the CDAC's parasitic on T at 52 fF in a local copy of ``design/sar_adc.toml``, ``aubsize
-size`` drew a 7.605 µm bridge, which we put on the grid at 7.61 µm. Its layout extracted to
-C_X of 81.9 fF and C_TX of 0.75 fF, and bridge_drift_lsb came to 0.025, 0.023 and 0.027 LSB at
-tt_27, ss_m40 and ff_85, with dac_settle_ns of 14.9, 17.0 and 16.4 ns.
+The extracted sides give C_X of 81.9 fF (cdac_p) and 80.0 fF (cdac_n), C_TX of 0.75 fF and
+54.1 fF of the CDAC's own parasitic on T, within 1.2 % of the calibrated inputs, so
+bridge_drift_lsb stays near 0.01 LSB at every corner.
 
-``aubsize compare --run FOLDER settle`` on these runs puts the sizing's worst step 2 % to 19 %
-from the bench (19.3 % at ff_85, its closest to the band), and the rest stands in
-``signoff/pending`` as listed misses. The sizing's charge count gives 7.5 to 9.2 µA against
-12.1 to 14.0 µA, since its P plates follow the code rather than its complement, which drives
-T away from balance in each conversion, and since it leaves out the plate wiring. Its counts at
-codes 1 and 1022 come out in the reverse order of the bench's.
+Before calibration the inputs were hand estimates of 15, 1 and 20 fF. The bridge drawn from
+them left 0.70 to 0.84 LSB of DNL at every 16-code boundary, bridge_drift_lsb failed at every
+corner (``signoff sim settle`` at fc7da69, on a local copy of the sizes that the layout could
+draw), and the residues at code 511 showed the same error.
+
+Predictions
+~~~~~~~~~~~
+
+``aubsize compare`` on the same run puts the sizing's worst step within 18.3 % of the bench at
+every corner, and its C_X, C_TX and T inputs within 1.2 % of each extracted side. The sizing's
+charge count of 8.98 to 10.93 µA misses the bench's 12.01 to 13.96 µA by 22 to 26 %, and
+stands as a listed miss in ``signoff/pending``. The count holds the units, the bridge and
+C_X, C_TX and T only. The same count on every extracted capacitor of each side,
+cdac_count_ua, gives 10.3 to 11.9 µA, so the extracted wiring explains about a third of the
+gap. The rest lies in what neither count holds, the predrivers and the drivers' own junctions
+among it. The hand calculation, the RC model of
+the whole network against the bit-9 steps, lies 1.13 to 1.19 times under the bench, inside its
+band of 0.667 to 1.5.
 
 Each corner took 15 to 22 s of one core, Magic's extraction of both sides included, 2.2 CPU
 minutes for the seven corners.
