@@ -201,7 +201,7 @@ tt_27, no bin of their difference but the fundamental rose above −130 dBc, and
 Results
 ~~~~~~~
 
-.. list-table:: Extracted cells, ``signoff sim signoff/sar_adc.toml track --corner CORNER`` at af7fd1c
+.. list-table:: Extracted cells of the 1.025 µm switch on 4.99 pF, the track bench of a clean-clone ``.ci/run`` at 6cc0aea
    :header-rows: 1
 
    * - corner
@@ -212,61 +212,60 @@ Results
      - bootstrap_ua (µA)
      - Ron at 0, 0.6, 1.2 V (Ω)
    * - tt_27
-     - 90.1
-     - 2.4e-7
-     - 0.039
-     - 1.408
-     - 0.35
-     - 507, 621, 759
-   * - tt_m40
-     - 89.6
-     - 1.4e-6
-     - 0.038
-     - 1.408
+     - 90.9
+     - 5.7e-07
+     - 0.045
+     - 1.407
      - 0.34
-     - 475, 602, 759
+     - 836, 1037, 1278
+   * - tt_m40
+     - 90.3
+     - 2.2e-06
+     - 0.045
+     - 1.407
+     - 0.33
+     - 784, 1007, 1281
    * - tt_85
-     - 88.1
-     - 1.4e-5
-     - 0.039
-     - 1.410
-     - 0.39
-     - 555, 667, 799
+     - 88.8
+     - 7.4e-06
+     - 0.046
+     - 1.409
+     - 0.38
+     - 918, 1114, 1344
    * - ss_m40
-     - 85.0
-     - 6.6e-6
-     - 0.034
-     - 1.413
-     - 0.35
-     - 497, 635, 808
-   * - ss_85
-     - 88.7
-     - 5.6e-5
-     - 0.035
+     - 85.3
+     - 9.4e-07
+     - 0.040
      - 1.412
-     - 0.35
-     - 583, 707, 856
+     - 0.34
+     - 827, 1072, 1375
+   * - ss_85
+     - 89.6
+     - 9.7e-06
+     - 0.041
+     - 1.411
+     - 0.34
+     - 970, 1189, 1452
    * - ff_m40
-     - 89.4
-     - 9.7e-8
-     - 0.043
-     - 1.406
-     - 0.37
-     - 459, 567, 698
+     - 90.0
+     - 1.5e-06
+     - 0.051
+     - 1.405
+     - 0.36
+     - 751, 939, 1166
    * - ff_85
-     - 80.4
-     - 1.1e-4
-     - 0.044
+     - 81.3
+     - 8.2e-05
+     - 0.053
      - 1.410
-     - 0.47
-     - 540, 641, 753
+     - 0.45
+     - 889, 1062, 1255
 
 - Every row is met at every corner. switch_sfdr_db is at least 70 dB and meets the 75 dB aim
   too, track_error_lsb is at most 0.25 LSB, switch_stress_v at most 1.5 V, and bootstrap_ua
   is under the 3 µA budget.
-- Each corner took 0.79 to 0.87 CPU minutes, two corners at a time on two cores. The bench's
-  folder of each corner held 104 kB, and the whole run folder 404 kB with signoff's extraction
-  of the cell.
+- The narrower switch has a higher Ron than the 1.67 µm switch on 9.27 pF (507 to 856 Ω in
+  the run at af7fd1c), and a time constant on its smaller capacitance of about the same size.
 - Against the table at d8b0b93, with 187.5 ns of tracking, SFDR and Ron moved by at most one
   in their last digit. The error at the end of tracking grew at four corners, most at ss_85
   from 5.8 × 10\ :sup:`−7` to 5.6 × 10\ :sup:`−5` LSB, and stays far under the row.
@@ -276,7 +275,7 @@ Results
 - The highest device voltage comes from late_n, gate to source, when track_delayed
   overshoots as hold rises at the end of tracking. In the run at d8b0b93 the switch itself
   reached 1.26 V to 1.33 V from gate to TOP after the step up.
-- The held error, 0.034 to 0.044 LSB after a step of 1024 LSB, is the charge that the switch
+- The held error, 0.040 to 0.053 LSB after a step of 1024 LSB, is the charge that the switch
   leaves on TOP as it opens. It follows the input like a gain error of about 4 × 10\ :sup:`−5`.
 - The fault bootstrap_cap_removed, which leaves the boost capacitor out of netlist and layout,
   last ran in the clean-clone ``.ci/run`` of e661df5 at 187.5 ns of tracking. Its
@@ -284,7 +283,7 @@ Results
 
 ``make plots`` draws the spectrum of the held record at ff_85 as ``doc/held_spectrum.png``
 (``python -m aubsize.plots spectrum`` reads the record that the track bench writes in its run
-folder). The figure below is of the ff_85 run above.
+folder). The figure below is of the ff_85 run at af7fd1c, on the 1.67 µm switch.
 
 .. image:: held_spectrum.png
 
@@ -295,22 +294,20 @@ Predictions against ngspice
 the track bench at every corner, and fails for a miss beyond 1.5 dB or 20 % that has no row in
 ``signoff/pending``. On the seven corners above it passed, with the misses below listed.
 
-- The tool's Ron lies 9 % to 17 % under the extracted cell's at every corner and every input,
-  inside the 20 % band.
+- The tool's Ron lies 6 % to 14 % under the extracted cell's at every corner and every input,
+  inside the 20 % band, in the run at 6cc0aea.
   This is the hand calculation of the switch: a factor of 2 in the model or a swapped input
   end would leave the band. The cell's gate stands about 66 mV under the tool's s (vin + VDD)
   at tt_27, since the long input device's gate takes boost charge.
-- SFDR misses. The tool gives 77.0 to 85.0 dB from its tracking model, the held samples 80.4
-  to 90.1 dB. The model leaves out the sampling edge, which sets the figure at ff_85, and takes
+- SFDR misses. The tool gives 77.0 to 85.3 dB from its tracking model, the held samples 81.3
+  to 90.9 dB, in the run at 6cc0aea, and at ff_85 the model lies 4.0 dB above the bench. The model leaves out the sampling edge, which sets the figure at ff_85, and takes
   the design's boost share of 0.95 where the extracted cell gives 0.962 at tt_27 and 0.949 at
   ff_85. The pending list holds aubsize:miss:prediction_switch_sfdr_db.
-- The tracking error after a step misses as well. The tool tracks for the bench's 150 ns since
-  0eb1977, and its step model leaves 4.3 × 10\ :sup:`−8` to 5.8 × 10\ :sup:`−6` LSB, against
-  2.2 × 10\ :sup:`−8` to 1.1 × 10\ :sup:`−6` LSB in 187.5 ns before. The extracted cell leaves
-  9.7 × 10\ :sup:`−8` to 1.1 × 10\ :sup:`−4` LSB (``signoff sim signoff/sar_adc.toml track`` at
-  0eb1977, the figures of the table above). Both lie near the tolerance of their transients, so
-  they agree only in being far under the row. The worst corner moved from ss_85 to ff_85, with
-  1.2 × 10\ :sup:`−6` against 1.1 × 10\ :sup:`−4` LSB. The pending list holds
+- The tracking error after a step misses as well. On the 1.025 µm switch the tool's step model
+  leaves 8.6 × 10\ :sup:`−8` to 1.6 × 10\ :sup:`−6` LSB after 150 ns and the extracted cell
+  5.7 × 10\ :sup:`−7` to 8.2 × 10\ :sup:`−5` LSB, in the run at 6cc0aea. Both lie near the
+  tolerance of their transients, so they agree only in being far under the row. ff_85 lies
+  farthest, with 8.7 × 10\ :sup:`−7` against 8.2 × 10\ :sup:`−5` LSB. The pending list holds
   aubsize:miss:prediction_track_error_lsb.
 
 The share of the extracted cell comes from the gate less IN while it tracks 0, 0.6 and 1.2 V
