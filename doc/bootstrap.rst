@@ -299,10 +299,11 @@ the track bench at every corner, and fails for a miss beyond 1.5 dB or 20 % that
   This is the hand calculation of the switch: a factor of 2 in the model or a swapped input
   end would leave the band. The cell's gate stands about 66 mV under the tool's s (vin + VDD)
   at tt_27, since the long input device's gate takes boost charge.
-- SFDR misses. The tool gives 77.0 to 85.3 dB from its tracking model, the held samples 81.3
-  to 90.9 dB, in the run at 6cc0aea, and at ff_85 the model lies 4.0 dB above the bench. The model leaves out the sampling edge, which sets the figure at ff_85, and takes
-  the design's boost share of 0.95 where the extracted cell gives 0.962 at tt_27 and 0.949 at
-  ff_85. The pending list holds aubsize:miss:prediction_switch_sfdr_db.
+- SFDR misses. The tool gives 77.0 to 85.3 dB from its tracking model, the held samples 81.3 to
+  90.9 dB, in the run at 6cc0aea, and at ff_85 the model lies 4.0 dB above the bench. The model
+  leaves out the sampling edge, which sets the figure at ff_85, and takes the design's boost
+  share of 0.95 where the extracted 1.67 µm cell gave 0.962 at tt_27 and 0.949 at ff_85. The
+  pending list holds aubsize:miss:prediction_switch_sfdr_db.
 - The tracking error after a step misses as well. On the 1.025 µm switch the tool's step model
   leaves 8.6 × 10\ :sup:`−8` to 1.6 × 10\ :sup:`−6` LSB after 150 ns and the extracted cell
   5.7 × 10\ :sup:`−7` to 8.2 × 10\ :sup:`−5` LSB, in the run at 6cc0aea. Both lie near the
