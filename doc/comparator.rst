@@ -800,8 +800,9 @@ to 11 CPU minutes.
 Kickback
 ~~~~~~~~
 
-Each input of the extracted comparator sits on 64 kit cap_cmim units of 9.775 µm a side
-(capacitor.sampled_pf, 9.27 pF), top plate on the input. The top plates float as during a
+Each input of the extracted comparator sits on the 64 kit cap_cmim units of a side of
+``design/sizes.json`` (capacitor.sampled_pf, 4.99 pF of 7.16 µm units since the CDAC's unit
+was sized on the converter's differential mismatch, 9.27 pF before), top plate on the input. The top plates float as during a
 conversion, set by ``.ic`` without uic. Ideal sources drive the bottom plates and step them
 15 ns before each rising edge, in the reset, so that the differential input alternates
 between +0.5 and −0.5 LSB. After one decision from the operating point, the bench takes the

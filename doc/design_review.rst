@@ -136,10 +136,12 @@ bootstrap's own row, and finding 7 in its noise part.
        fails ±0.5 LSB with 4 % to 6 % odds.
      - medium
      - A unit of 96 µm² brings sigma of DNL to 0.13 LSB, and the CDAC current
-       of 18 to 20 µA still fits the supply budget.
+       of 18 to 20 µA still fits the supply budget. Finding 17 then showed
+       that the converter's sigma is one side's over sqrt(2), and the unit is
+       now sized on that, 51.3 µm² with kT/C binding.
      - ``sar_adc:spec:dnl_mc_lsb`` and ``sar_adc:spec:inl_mc_lsb`` on 40
-       samples in CI. ``make mc`` with 200 samples is not built yet, and no
-       row of the pending list stands for it.
+       samples in CI, with ``aubsize:bench:linearity``, which is not built
+       yet.
 
 Second review of the converter plan
 -----------------------------------
