@@ -1,3 +1,4 @@
+import argparse
 import json
 import math
 import os
@@ -49,5 +50,27 @@ def main_guard(measure):
     try:
         report(measure())
     except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def command_main(prog, measure, cases, case_folder, tolerances_help, tolerances=None, arguments=None):
+    """Run a command bench at signoff's corner, or with --cases write the decks of its test
+    cases and simulate nothing."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--tolerances", default=tolerances, help=tolerances_help)
+    parser.add_argument("--cases", metavar="FOLDER", nargs="?", const=str(case_folder),
+                        help="write the decks of the test cases into FOLDER (by default tests/cases) and simulate "
+                             "nothing")
+    chosen = parser.parse_args(arguments)
+    if chosen.cases is None:
+        main_guard(lambda: measure(chosen.tolerances))
+        return
+    try:
+        for name, text in cases().items():
+            path = Path(chosen.cases) / name
+            path.write_text(text)
+            print(f"wrote {path}")
+    except (MeasurementError, design.DesignError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,7 +1,5 @@
-import argparse
 import os
 import re
-import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +11,7 @@ from ..circuits import MODELS
 from ..circuits import cdac as circuit
 from ..sizing import capacitor
 from ..sizing import cdac as sizing
-from . import MeasurementError, extracted, integral, main_guard, read_table, run_folder, supply, value_at
+from . import MeasurementError, command_main, extracted, integral, read_table, run_folder, supply, value_at
 from .noise import signoff_file, simulate
 
 CELLS = ("cdac_p", "cdac_n")
@@ -952,31 +950,11 @@ def cases(netlist=CASE_NETLIST):
     return {f"settle_{name}.sp": generated + deck for name, deck in case_decks(netlist).items()}
 
 
-def write_cases(folder, netlist=CASE_NETLIST):
-    for name, text in cases(netlist).items():
-        path = Path(folder) / name
-        path.write_text(text)
-        print(f"wrote {path}")
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m aubsize.benches.settle")
-    parser.add_argument("--tolerances",
-                        help=f"ngspice options of both transients, to check the bench's own ({TOLERANCES!r} for the "
-                             f"steps and {CHARGE_TOLERANCES!r} for the conversions) against tighter ones such as "
-                             f"{TIGHT_TOLERANCES!r}")
-    parser.add_argument("--cases", metavar="FOLDER", nargs="?", const=str(design.ROOT / CASE_NETLIST.parent),
-                        help="write the decks of the test cases into FOLDER (by default tests/cases) and simulate "
-                             "nothing")
-    chosen = parser.parse_args(arguments)
-    if chosen.cases is None:
-        main_guard(lambda: measure(chosen.tolerances))
-        return
-    try:
-        write_cases(chosen.cases)
-    except (MeasurementError, design.DesignError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_main("python -m aubsize.benches.settle", measure, cases, design.ROOT / CASE_NETLIST.parent,
+                 f"ngspice options of both transients, to check the bench's own ({TOLERANCES!r} for the steps and "
+                 f"{CHARGE_TOLERANCES!r} for the conversions) against tighter ones such as {TIGHT_TOLERANCES!r}",
+                 arguments=arguments)
 
 
 if __name__ == "__main__":

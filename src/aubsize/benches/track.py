@@ -1,7 +1,5 @@
-import argparse
 import os
 import re
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,7 +8,8 @@ import numpy as np
 from .. import design
 from ..model import ModelError
 from ..sizing.switch import record_sfdr_db
-from . import MeasurementError, extracted, integral, main_guard, read_table, run_folder, sampled_units, supply, value_at
+from . import (MeasurementError, command_main, extracted, integral, read_table, run_folder, sampled_units, supply,
+               value_at)
 from .noise import signoff_file, simulate
 
 CELL = "bootstrap"
@@ -477,30 +476,10 @@ def cases(netlist=CASE_NETLIST):
     return {f"track_{name}.sp": generated + deck for name, deck in case_decks(netlist).items()}
 
 
-def write_cases(folder, netlist=CASE_NETLIST):
-    for name, text in cases(netlist).items():
-        path = Path(folder) / name
-        path.write_text(text)
-        print(f"wrote {path}")
-
-
 def main(arguments=None):
-    parser = argparse.ArgumentParser(prog="python -m aubsize.benches.track")
-    parser.add_argument("--tolerances", default=TOLERANCES,
-                        help=f"ngspice options of the transients, to check the bench's own (default {TOLERANCES!r}) "
-                             f"against tighter ones such as {TIGHT_TOLERANCES!r}")
-    parser.add_argument("--cases", metavar="FOLDER", nargs="?", const=str(design.ROOT / CASE_NETLIST.parent),
-                        help="write the decks of the test cases into FOLDER (by default tests/cases) and simulate "
-                             "nothing")
-    chosen = parser.parse_args(arguments)
-    if chosen.cases is None:
-        main_guard(lambda: measure(chosen.tolerances))
-        return
-    try:
-        write_cases(chosen.cases)
-    except (MeasurementError, design.DesignError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command_main("python -m aubsize.benches.track", measure, cases, design.ROOT / CASE_NETLIST.parent,
+                 f"ngspice options of the transients, to check the bench's own (default {TOLERANCES!r}) against "
+                 f"tighter ones such as {TIGHT_TOLERANCES!r}", TOLERANCES, arguments)
 
 
 if __name__ == "__main__":
