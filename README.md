@@ -101,22 +101,22 @@ FAIL or ERROR, and prints the pending list and the minutes of each stage.
 | stage | minutes |
 |---|---|
 | install | 0.3 |
-| test | 2.5 |
-| signoff | 20.9 |
+| test | 3.9 |
+| signoff | 29.2 |
 
-These come from `.ci/run` on a clean clone of commit fd414b5 with an empty HOME, held to two
-cores by `taskset -c 0,1`, on 2026-12-23, 23.7 minutes in all. The verdict was SIGNOFF OPEN,
-with only rows of the pending list open, and `aubsize compare` passed with its misses listed.
+These come from `.ci/run` on a clean clone of commit 231caab with an empty HOME, held to two
+cores by `taskset -c 0,1`, on 2026-12-23, 33.4 minutes in all, under the 45 minutes that CI may
+take. The verdict was SIGNOFF OPEN, with only rows of the pending list open, the five faults
+that run outside a release were caught, and `aubsize compare` passed with its misses listed.
 The benches took these minutes a corner, from the first to the last file of each run folder,
-two at a time on the two cores.
+two at a time on the two cores. Another run on the same machine used its other cores meanwhile.
 
 | bench | minutes a corner | architecture note's share for seven corners |
 |---|---|---|
-| noise | 1.6 to 1.9, 12.4 for seven | 15 |
-| trnoise_static | 0.5 to 0.6 | |
-| track | 0.8 to 0.9 | the switch part of fft |
-| decision | 1.4 of wall time for all seven | 2 |
-| offset, 40 samples at tt_27 | 3.6 of wall time in all, two runs at a time | 10 |
+| noise | 1.9 to 2.8, 15.9 for seven | 15 |
+| trnoise_static | 0.6 to 0.8 | |
+| track | 1.0 to 1.2 | the switch part of fft |
+| settle | 0.2 to 0.4, Magic's extraction of both sides included | a few steps |
 
-The faults took 5.6 minutes, most of it the track bench at every corner for
+The faults took 7.1 minutes, most of it the track bench at every corner for
 bootstrap_cap_removed. The budget's other benches are not built yet.
