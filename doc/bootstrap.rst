@@ -278,8 +278,9 @@ Results
 - The held error, 0.040 to 0.053 LSB after a step of 1024 LSB, is the charge that the switch
   leaves on TOP as it opens. It follows the input like a gain error of about 4 × 10\ :sup:`−5`.
 - The fault bootstrap_cap_removed, which leaves the boost capacitor out of netlist and layout,
-  last ran in the clean-clone ``.ci/run`` of e661df5 at 187.5 ns of tracking. Its
-  switch_sfdr_db fell to 9.2 to 30.0 dB. It has not been run at 150 ns.
+  gave switch_sfdr_db of 9.2 to 30.0 dB in the clean-clone ``.ci/run`` of e661df5 at 187.5 ns
+  of tracking. Signoff caught it again in the clean-clone ``.ci/run`` at 231caab, on the
+  1.025 µm switch at 150 ns; we did not read its figures there.
 
 ``make plots`` draws the spectrum of the held record at ff_85 as ``doc/held_spectrum.png``
 (``python -m aubsize.plots spectrum`` reads the record that the track bench writes in its run

@@ -118,5 +118,4 @@ two at a time on the two cores. Another run on the same machine used its other c
 | track | 1.0 to 1.2 | the switch part of fft |
 | settle | 0.2 to 0.4, Magic's extraction of both sides included | a few steps |
 
-The faults took 7.1 minutes, most of it the track bench at every corner for
-bootstrap_cap_removed. The budget's other benches are not built yet.
+The faults took 7.1 minutes. The budget's other benches are not built yet.
