@@ -810,6 +810,11 @@ change of the differential input from the start of each of eight decisions to th
 the next, less its change across the bottom-plate step between them. kickback_lsb is the
 largest of these in LSB.
 
+kickback_lsb holds with ideal sources on the bottom plates. In the converter the drawn CDAC
+drivers hold the plates, of opposite kind and unequal strength on the two sides, so the kick
+during a decision differs between the two top plates with the code and moves the decision
+level. The DNL rows of the pending list name this. No bench of the project measures it yet.
+
 Static check of the sources
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -958,7 +963,8 @@ sigma.
   bisection, whose resolution is 37 µV. Both lie inside the ±1.17 mV that the decision bench
   holds.
 - The memory stays within 2.2 spreads of zero, farthest at tt_m40.
-- Kickback from the start of one decision to the next stays under 0.1 µV.
+- Kickback from the start of one decision to the next stays under 0.1 µV with ideal sources on
+  the bottom plates (section Kickback).
 - The slowest decision took 1.84 times the decision time at 0.5 LSB (ss_m40, 4.73 ns), inside
   the guard corners, which run to 2.5 times.
 
