@@ -63,7 +63,9 @@ enable devices removed both problems.
 Each latch node drives one inverter only, so that both see the same load. The inverted latch
 nodes set the output SR latch, and a NAND of them, delayed by two inverters, gives VALID. The
 latch never lets both nodes rise past an inverter threshold, so VALID, which is high once one
-of them has, is high once the two differ. The two delay stages let OUTP and OUTN settle first.
+of them has, is high once the two differ. VALID rises about one gate delay after the deciding
+output crosses half the supply, before both outputs reach their rails, so a register clocked by
+VALID must have its setup checked against that margin.
 
 The input pair is the one that ``aubsize size`` draws, the offset pair of ``doc/sizing.rst``.
 The hand calculation below was made with the first pair, 4 µm units at L = 0.2 µm.
