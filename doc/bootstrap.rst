@@ -47,6 +47,10 @@ Normal operation runs in two phases.
   released to VSS only after track_delayed has fallen, so that it never pulls on IN through
   the input device while the gate is still high.
 
+The boost capacitor charges only while TRACK is low, so TRACK must be low for a hold phase after
+power-up before the first tracking. If TRACK is high through the supply ramp, the first
+conversion is wrong.
+
 Every device stays within 1.5 V between any two of gate, drain and source.
 
 - The gate pull-down is a stack of three NMOS. relief_boost has its gate on boost_top,
