@@ -3,13 +3,14 @@ Design review findings
 
 We size, draw and extract a 10-bit 1 MS/s differential SAR ADC on IHP SG13G2,
 and three reviews of the converter plan looked for ways in which it could fail.
-This note holds their findings. Each finding comes with its failing case, its
-severity, the fix, and the test or run that covers it. We wrote the note from
-the architecture note, the design review of the plan and the pending list of the
-sign-off. The numbers in the failing cases are those of the reviews. The covered-by
-column names the rows, tests and runs that show each fix.
+This note holds their findings, and one found on the joined front end. Each
+finding comes with its failing case, its severity, the fix, and the test or run
+that covers it. We wrote the note from the architecture note, the design review
+of the plan and the pending list of the sign-off. The numbers in the failing
+cases are those of the reviews. The covered-by column names the rows, tests and
+runs that show each fix.
 
-Severity follows one scale in all three tables.
+Severity follows one scale in all four tables.
 
 - **high** means a limit of the specification would be missed silently.
 - **medium** means a limit could be missed, but a bench would show it.
@@ -299,3 +300,26 @@ the rest.
      - ``aubsize compare`` holds the settle bench's bit-9 steps against the RC model of the
        whole extracted network within 0.667 to 1.5 times. ``aubsize:bench:linearity``
        stands for the weights.
+
+Joined front end
+----------------
+
+A simulation outside the repository joined the extracted bootstraps, CDAC sides and
+comparator as the converter joins them. No bench of the project runs this yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The comparator's kickback differs between the two top plates with the code, since the
+       drawn drivers hold each bit's plates through opposite device kinds, so DNL misses its
+       row at the major carries.
+     - high
+     - None yet.
+     - ``sar_adc:spec:carry_dnl_lsb`` and ``aubsize:bench:carry``.
