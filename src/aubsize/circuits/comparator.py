@@ -102,7 +102,7 @@ def devices(pair=None):
     parts += nand2("set_n", "latch_n_bar", "OUTP", "OUTN")
     parts += nand2("differ", "latch_p_bar", "latch_n_bar", "differ")
 
-    # VALID is delayed by two stages so that OUTP and OUTN settle before it rises.
+    # VALID delay
     parts += inverter("valid_bar", "differ", "valid_bar")
     parts += inverter("valid", "valid_bar", "VALID", wn=1.0, wp=2.0)
     return parts
