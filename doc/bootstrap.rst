@@ -130,10 +130,11 @@ Layout
 ------
 
 ``aubsize layout bootstrap`` draws the cell with the kit's SG13_dev PCells in klayout.db.
-It measures 31.175 µm × 24.835 µm.
+It measures 31.175 µm × 24.23 µm.
 
 - One row of NMOS sits at the bottom, with the switch at its right end next to TOP, which it
-  reaches through a Metal1 comb under its diffusion. TOP never leaves Metal1.
+  reaches through a Metal1 comb under its diffusion. TOP never leaves Metal1. The comb keeps
+  the wide-line space of 0.22 µm from the VSS rail, as both are wider than 0.3 µm.
 - The PMOS row above holds the VDD well on the left and the boost well on the right, 1.8 µm
   or more apart. The boost well is tied to boost_top.
 - The boost capacitor sits above the boost well. Its top plate reaches the boost_top rail

@@ -64,6 +64,26 @@ def test_boost_well_stands_apart_from_the_vdd_well(drawn):
     assert wells.space_check(round(RULES["NW_b1"] / layout.dbu)).is_empty()
 
 
+# COMB BESIDE THE RAIL
+def _metal1_at(layout, metal, x_um, y_um):
+    x, y = round(x_um / layout.dbu), round(y_um / layout.dbu)
+    return metal.interacting(db().Region(db().Box(x - 1, y - 1, x + 1, y + 1)))
+
+
+def test_comb_keeps_the_wide_line_space_from_the_rail(drawn):
+    path, measured = drawn
+    layout = db().Layout()
+    layout.read(str(path))
+    top = layout.top_cells()[0]
+    metal = db().Region(top.begin_shapes_rec(layout.layer(*layers()["Metal1.drawing"]))).merged()
+    pin = _labels(measured)["TOP"]
+    rail = _metal1_at(layout, metal, 0.0, 0.0)
+    comb = _metal1_at(layout, metal, pin["x_um"], pin["y_um"])
+    assert rail.count() == 1 and comb.count() == 1
+    assert (rail & comb).is_empty()
+    assert rail.separation_check(comb, round(RULES["M1_e"] / layout.dbu)).is_empty()
+
+
 # SIZES THE KIT CAN'T DRAW
 def test_kit_least_switch_builds(tmp_path):
     bootstrap.build(tmp_path / "bootstrap.gds", KIT_LEAST)

@@ -26,9 +26,10 @@ PITCH = 0.50
 GATE_PAD = PAD_HEIGHT
 GATE_BAR = CONTACT + 2 * POLY_ENCLOSURE
 
-# A comb bar runs between the rail and the diffusion, a Metal1 space from each, and clear of
-# the gate ends below the diffusion.
-COMB_BOTTOM = RAIL + RULES["M1_b"]
+# A comb bar runs between the rail and the diffusion, clear of the gate ends below the
+# diffusion. It keeps the wide-line space from the rail, not the plain Metal1 space, since both
+# are wider than 0.3 um and run side by side along the whole row.
+COMB_BOTTOM = RAIL + RULES["M1_e"]
 COMB_TOP = COMB_BOTTOM + PAD_HEIGHT
 COMB_GAP = COMB_TOP + RULES["Gat_c"] + 0.07 - RAIL
 
