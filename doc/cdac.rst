@@ -97,8 +97,8 @@ the commit that it ran on. CI does not recalibrate, and the settle bench's bridg
 fails a layout change that was not calibrated.
 
 The nominal full scale, 2 VDD C_DAC / (C_DAC − C_range + C_T), follows the MIM corner, with
-C_T the whole T node of about 102 fF. The sizing gives 2.4263 Vpp at tt, 2.4310 Vpp at ss and
-2.4207 Vpp at ff, each with its LSB in ``design/sizes.json``. The bridge is right at typical
+C_T the whole T node of about 102 fF. The sizing gives 2.4264 Vpp at tt, 2.4310 Vpp at ss and
+2.4208 Vpp at ff, each with its LSB in ``design/sizes.json``. The bridge is right at typical
 capacitors. C_X is mostly wiring, which does not follow the MIM corner, so the 16-code
 boundaries move by −0.062 LSB at the wcs and 0.087 LSB at the bcs capacitors by the sizing's
 count.

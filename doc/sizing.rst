@@ -281,12 +281,12 @@ driver, the three-state stages and input switches of the two range units, and th
 also states what the CDAC is predicted to do at every corner, the nominal full scale, the
 settling of each step and the switching current, for the settle bench to hold against.
 ``aubsize.sizing.cdac`` holds the formulas and the RC model. Every figure of this section comes
-from ``design/sizes.json`` at 1780fa1.
+from ``design/sizes.json`` at 721fca8.
 
 The parasitics that the schematic lacks are design inputs in the ``[cdac]`` table of
 ``design/sar_adc.toml``, each with a comment naming the run that made it.
 
-.. list-table:: Design inputs from make calibrate at 57896cf
+.. list-table:: Design inputs from make calibrate at 2531d6b
    :header-rows: 1
 
    * - input
@@ -305,7 +305,7 @@ The parasitics that the schematic lacks are design inputs in the ``[cdac]`` tabl
      - 34.23, 33.89, 34.54
      - the extracted comparator
    * - switch_top_ff
-     - 1.61
+     - 1.51
      - the extracted bootstrap
    * - route_ff
      - 12
@@ -354,18 +354,18 @@ process, the switch's TOP and the route. The sizes give FS and its LSB at every 
      - LSB (µV)
    * - tt_27, tt_m40, tt_85
      - 78.04
-     - 101.89
-     - 2.4263
+     - 101.79
+     - 2.4264
      - 2369.5
    * - ss_m40, ss_85 (wcs)
      - 85.73
-     - 101.55
+     - 101.45
      - 2.4310
      - 2374.0
    * - ff_m40, ff_85 (bcs)
      - 70.35
-     - 102.20
-     - 2.4207
+     - 102.10
+     - 2.4208
      - 2364.0
 
 Leaving the comparator's 34.2 fF out of C\ :sub:`T` would state the full scale about 0.7 % high.
@@ -559,11 +559,11 @@ Calibration
   each process.
 - The same deck on the extracted bootstrap holds TRACK low and IN at 0.6 V and moves TOP.
 
-At 57896cf ``make calibrate`` ran on all four drawn cells. The comparator's inputs take 34.23,
-33.89 and 34.54 fF at tt, ss and ff, and the held switch's TOP 1.61 fF. With the bridge drawn
-from hand estimates first, two rounds of calibration and resizing brought the bridge to 7.60 µm,
-and a third round moved no input by more than 0.01 fF. A missing or garbled netlist fails the
-run and leaves the design file as it was.
+At 2531d6b ``make calibrate`` ran on all four drawn cells. The comparator's inputs take 34.23,
+33.89 and 34.54 fF at tt, ss and ff, and the held switch's TOP 1.51 fF. The sizes on these
+inputs draw the same four layouts, so a further round would extract the same cells. From hand
+estimates, two earlier rounds of calibration and resizing had brought the bridge to 7.60 µm.
+A missing or garbled netlist fails the run and leaves the design file as it was.
 
 Comparator input pair
 ---------------------
