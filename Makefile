@@ -55,6 +55,7 @@ check-layout: layout
 	PYTHONPATH=src $(PYTHON) -m aubsize.layout.check build/gds/comparator.gds
 	PYTHONPATH=src $(PYTHON) -m aubsize.layout.check --dummies build/gds/cdac_p.gds
 	PYTHONPATH=src $(PYTHON) -m aubsize.layout.check --dummies build/gds/cdac_n.gds
+	for cell in $(CELLS); do PYTHONPATH=src $(PYTHON) -m aubsize.layout.check --wide-space build/gds/$$cell.gds || exit 1; done
 
 test: $(VENV)/installed
 	PYTHONPATH=src $(PYTHON) -m pytest -q

@@ -161,6 +161,16 @@ It measures 31.175 µm × 24.23 µm.
 ``tests/cases/bootstrap_layout.json`` records the outline and the labels, and
 ``python -m aubsize.layout.record --cell bootstrap`` rewrites it after a deliberate change.
 
+The wide-line space check ``python -m aubsize.layout.check --wide-space GDS``, which
+``make check-layout`` runs on all four cells, fails where two lines of Metal1 to Metal5, both
+wider than the width of the kit's rule e or f, run side by side over more than its run and
+closer than its space. The kit's KLayout deck, which signoff runs, tests every line against the
+wide parts of all lines with shielding on. A wide line's own edge then shields its wide part,
+and the deck passes two wide lines at any space. The comb and the rail are such a pair.
+
+- The planted fault comb_beside_rail puts the comb the plain Metal1 space of 0.18 µm above the
+  rail, and the check fails on it.
+
 Track bench
 -----------
 

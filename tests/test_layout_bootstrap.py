@@ -7,6 +7,7 @@ from aubsize.circuits import Mos
 from aubsize.circuits import bootstrap as circuit
 from aubsize.circuits.bootstrap import Switch
 from aubsize.layout import LayoutError, bootstrap, db, layers, record
+from aubsize.layout.check import check_wide_space
 from aubsize.layout.tiles import RULES, SizeError
 
 COMMITTED = Path(__file__).resolve().parent / "cases" / "bootstrap_layout.json"
@@ -65,23 +66,9 @@ def test_boost_well_stands_apart_from_the_vdd_well(drawn):
 
 
 # COMB BESIDE THE RAIL
-def _metal1_at(layout, metal, x_um, y_um):
-    x, y = round(x_um / layout.dbu), round(y_um / layout.dbu)
-    return metal.interacting(db().Region(db().Box(x - 1, y - 1, x + 1, y + 1)))
-
-
-def test_comb_keeps_the_wide_line_space_from_the_rail(drawn):
-    path, measured = drawn
-    layout = db().Layout()
-    layout.read(str(path))
-    top = layout.top_cells()[0]
-    metal = db().Region(top.begin_shapes_rec(layout.layer(*layers()["Metal1.drawing"]))).merged()
-    pin = _labels(measured)["TOP"]
-    rail = _metal1_at(layout, metal, 0.0, 0.0)
-    comb = _metal1_at(layout, metal, pin["x_um"], pin["y_um"])
-    assert rail.count() == 1 and comb.count() == 1
-    assert (rail & comb).is_empty()
-    assert rail.separation_check(comb, round(RULES["M1_e"] / layout.dbu)).is_empty()
+def test_no_two_wide_lines_are_closer_than_their_space(drawn):
+    path, _ = drawn
+    assert check_wide_space(path).startswith("pass")
 
 
 # SIZES THE KIT CAN'T DRAW

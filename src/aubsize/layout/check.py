@@ -3,7 +3,7 @@ import os
 import sys
 from dataclasses import dataclass
 
-from . import db, layers
+from . import db, layers, rules
 from .comparator import QUAD
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -251,16 +251,68 @@ def check_dummies(path, top=None):
             f"grid pitch {pitches[0]:.3f} x {pitches[1]:.3f} um")
 
 
+def _wide_rules(metal):
+    prefix = "M1" if metal == "Metal1" else "Mn"
+    table = rules()
+    return [(table[f"{prefix}_{rule}"], table[f"{prefix}_{rule}_w"], table[f"{prefix}_{rule}_cr"])
+            for rule in ("e", "f")]
+
+
+def check_wide_space(path, top=None):
+    """The space between two lines that are both wider than a rule's width, over a run longer than
+    its run, on Metal1 to Metal5.
+
+    The kit's deck tests every line against the wide parts of all of them with shielding on, so
+    the edge of a wide line shields its own wide part, and two wide lines pass at any space.
+    """
+    path = os.fspath(path)
+    layout = _read(path)
+    top = _top_cell(layout, path, top)
+    dbu = layout.dbu
+
+    found, lines = [], 0
+    for metal in METALS[:5]:
+        merged = _region(layout, top, f"{metal}.drawing").merged()
+        if metal == "Metal1" and merged.is_empty():
+            raise LayoutCheckError(f"no Metal1 shapes in top cell {top.name}")
+        for index, (space, width, run) in enumerate(_wide_rules(metal)):
+            half = round(width / 2 / dbu)
+            wide = merged.sized(-half).sized(half)
+            if index == 0:
+                lines += wide.count()
+            pairs = wide.space_check(round(space / dbu), False, db().Metrics.Euclidian, None,
+                                     round(run / dbu) + 1, None)
+            found += [(space - pair.distance() * dbu, pair.distance() * dbu, metal, space, width, run,
+                       pair.bbox().center()) for pair in pairs.each()]
+
+    if found:
+        _, distance, metal, space, width, run, at = max(found, key=lambda item: item[0])
+        places = f"{len(found)} place" + ("s" if len(found) > 1 else "")
+        raise LayoutCheckError(f"{places} closer than the wide-line space; the worst, two {metal} lines wider "
+                               f"than {width:g} um over more than {run:g} um, {distance:.3f} um apart against "
+                               f"{space:g} um at ({at.x * dbu:.3f}, {at.y * dbu:.3f}) um")
+    return f"pass, {lines} wide lines of Metal1 to Metal5 checked, none closer than its wide-line space"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m aubsize.layout.check",
                                      description="check the p+ guard ring around the comparator input quad, "
-                                                 "or with --dummies the dummy ring of a capacitor array")
+                                                 "with --dummies the dummy ring of a capacitor array, or with "
+                                                 "--wide-space the space between wide metal lines")
     parser.add_argument("gds", metavar="GDS")
     parser.add_argument("--top", metavar="NAME", help="top cell, by default the single top cell")
-    parser.add_argument("--dummies", action="store_true",
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--dummies", action="store_true",
                         help="check that every active MIM unit has a unit or a dummy on all four sides")
+    chosen.add_argument("--wide-space", action="store_true",
+                        help="check that no two wide lines of Metal1 to Metal5 run closer than their wide-line space")
     arguments = parser.parse_args(argv)
-    check, name = (check_dummies, "dummy ring") if arguments.dummies else (check_guard_ring, "guard ring")
+    if arguments.dummies:
+        check, name = check_dummies, "dummy ring"
+    elif arguments.wide_space:
+        check, name = check_wide_space, "wide-line space"
+    else:
+        check, name = check_guard_ring, "guard ring"
     try:
         text = check(arguments.gds, arguments.top)
     except LayoutCheckError as error:

@@ -25,26 +25,27 @@ Two commands on a fresh clone do all of it.
 `make` creates a local Python environment in `.venv` the first time and installs the package
 into it. `make layout` builds the GDS alone, `make update` rewrites the committed netlists,
 device table and sizes from their generators, and `make check-layout` runs the guard-ring check
-of the comparator and the dummy-ring check of both CDAC halves. `make test-model` runs the
-proof of the converter model alone. `make calibrate`, which CI does not run, extracts the CDAC,
-the comparator and the bootstrap with `signoff extract` and rewrites the CDAC's parasitic
-inputs in `design/sar_adc.toml` (C_X, C_TX, T, the comparator's input charge and the switch's
-parasitic) with the commit that it ran on; `make update` then resizes the bridge on them. `make
-mc`, which CI does not run, simulates the comparator offset on 200 mismatch samples and writes
-`doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`. `make plots`, which installs matplotlib
-and is not run by CI either, draws the PNG figures of the notes from those runs. `make
-compare`, the last step of `make`, prints the tool's predictions beside the figures of the last
-signoff run at every corner: the switch's Ron, SFDR and step error against the track bench, the
-drawn comparator's noise, decision time and energy against the noise and decision benches, the
-CDAC's settling, switching current and parasitic inputs against the settle bench with the RC
-model of the whole extracted network beside its bit-9 steps, and the hand estimate of the
-comparator offset against the 200 samples of `make mc`. It also holds the run's 40-sample
-offset sigma against the band in which a sigma of the first 40 of those 200 lies. A miss prints
-its worst corner with both figures and fails unless `signoff/pending` lists it. `aubsize
-compare --run FOLDER --corner NAME BENCH` compares a run that holds some corners only. `make
-check-offset`, which `make` no longer runs, holds the hand estimate against the 40-sample sigma
-within 0.7 to 1.4 (`python -m aubsize.compare.offset`, which with `--extracted` also shifts the
-gates of the latch pairs in an extracted netlist).
+of the comparator, the dummy-ring check of both CDAC halves and the wide-line space check of all
+four cells, which covers the pairs of wide lines that the kit's DRC deck passes. `make
+test-model` runs the proof of the converter model alone. `make calibrate`, which CI does not
+run, extracts the CDAC, the comparator and the bootstrap with `signoff extract` and rewrites the
+CDAC's parasitic inputs in `design/sar_adc.toml` (C_X, C_TX, T, the comparator's input charge
+and the switch's parasitic) with the commit that it ran on; `make update` then resizes the
+bridge on them. `make mc`, which CI does not run, simulates the comparator offset on 200
+mismatch samples and writes `doc/runs/offset_mc.rst` and `doc/runs/offset_mc.csv`. `make plots`,
+which installs matplotlib and is not run by CI either, draws the PNG figures of the notes from
+those runs. `make compare`, the last step of `make`, prints the tool's predictions beside the
+figures of the last signoff run at every corner: the switch's Ron, SFDR and step error against
+the track bench, the drawn comparator's noise, decision time and energy against the noise and
+decision benches, the CDAC's settling, switching current and parasitic inputs against the settle
+bench with the RC model of the whole extracted network beside its bit-9 steps, and the hand
+estimate of the comparator offset against the 200 samples of `make mc`. It also holds the run's
+40-sample offset sigma against the band in which a sigma of the first 40 of those 200 lies. A
+miss prints its worst corner with both figures and fails unless `signoff/pending` lists it.
+`aubsize compare --run FOLDER --corner NAME BENCH` compares a run that holds some corners only.
+`make check-offset`, which `make` no longer runs, holds the hand estimate against the 40-sample
+sigma within 0.7 to 1.4 (`python -m aubsize.compare.offset`, which with `--extracted` also
+shifts the gates of the latch pairs in an extracted netlist).
 
     aubsize predict INL_FILE --samples 4096 --periods 1001 --jitter-s 1e-12 --noise-lsb 0.2
 
