@@ -216,7 +216,7 @@ tt_27, no bin of their difference but the fundamental rose above −130 dBc, and
 Results
 ~~~~~~~
 
-.. list-table:: Extracted cells of the 1.025 µm switch on 4.99 pF, the track bench of a clean-clone ``.ci/run`` at 6cc0aea
+.. list-table:: Extracted cells of the 1.025 µm switch on 4.99 pF, the track bench of a clean-clone ``.ci/run`` at cfa9714
    :header-rows: 1
 
    * - corner
@@ -228,18 +228,18 @@ Results
      - Ron at 0, 0.6, 1.2 V (Ω)
    * - tt_27
      - 90.9
-     - 5.7e-07
+     - 5.5e-07
      - 0.045
      - 1.407
      - 0.34
-     - 836, 1037, 1278
+     - 837, 1037, 1279
    * - tt_m40
      - 90.3
-     - 2.2e-06
+     - 2.3e-06
      - 0.045
      - 1.407
      - 0.33
-     - 784, 1007, 1281
+     - 784, 1007, 1282
    * - tt_85
      - 88.8
      - 7.4e-06
@@ -249,48 +249,49 @@ Results
      - 918, 1114, 1344
    * - ss_m40
      - 85.3
-     - 9.4e-07
-     - 0.040
+     - 8.8e-07
+     - 0.041
      - 1.412
      - 0.34
-     - 827, 1072, 1375
+     - 827, 1072, 1376
    * - ss_85
      - 89.6
-     - 9.7e-06
+     - 1.0e-05
      - 0.041
      - 1.411
      - 0.34
-     - 970, 1189, 1452
+     - 970, 1190, 1452
    * - ff_m40
      - 90.0
-     - 1.5e-06
+     - 1.7e-06
      - 0.051
      - 1.405
      - 0.36
      - 751, 939, 1166
    * - ff_85
      - 81.3
-     - 8.2e-05
+     - 8.3e-05
      - 0.053
      - 1.410
      - 0.45
-     - 889, 1062, 1255
+     - 889, 1063, 1256
 
 - Every row is met at every corner. switch_sfdr_db is at least 70 dB and meets the 75 dB aim
   too, track_error_lsb is at most 0.25 LSB, switch_stress_v at most 1.5 V, and bootstrap_ua
   is under the 3 µA budget.
-- The narrower switch has a higher Ron than the 1.67 µm switch on 9.27 pF (507 to 856 Ω in
+- The narrower switch has a higher Ron than the 1.67 µm switch on 9.27 pF (459 to 856 Ω in
   the run at af7fd1c), and a time constant on its smaller capacitance of about the same size.
-- Against the table at d8b0b93, with 187.5 ns of tracking, SFDR and Ron moved by at most one
-  in their last digit. The error at the end of tracking grew at four corners, most at ss_85
-  from 5.8 × 10\ :sup:`−7` to 5.6 × 10\ :sup:`−5` LSB, and stays far under the row.
+- On the 1.67 µm switch, 150 ns of tracking in the run at af7fd1c against 187.5 ns in the run
+  at d8b0b93 moved SFDR and Ron by at most one in their last digit. The error at the end of
+  tracking grew at four corners, most at ss_85 from 5.8 × 10\ :sup:`−7` to
+  5.6 × 10\ :sup:`−5` LSB, and stayed far under the row.
 - ff_85 is the lowest in SFDR. In the run at d8b0b93 the held samples there lagged the samples
   read just before the switch opens by a fixed 0.75 ns, and the third harmonic of that
   difference was the largest.
 - The highest device voltage comes from late_n, gate to source, when track_delayed
   overshoots as hold rises at the end of tracking. In the run at d8b0b93 the switch itself
   reached 1.26 V to 1.33 V from gate to TOP after the step up.
-- The held error, 0.040 to 0.053 LSB after a step of 1024 LSB, is the charge that the switch
+- The held error, 0.041 to 0.053 LSB after a step of 1024 LSB, is the charge that the switch
   leaves on TOP as it opens. It follows the input like a gain error of about 4 × 10\ :sup:`−5`.
 - The fault bootstrap_cap_removed, which leaves the boost capacitor out of netlist and layout,
   gave switch_sfdr_db of 9.2 to 30.0 dB in the clean-clone ``.ci/run`` of e661df5 at 187.5 ns

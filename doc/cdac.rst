@@ -492,9 +492,8 @@ and under half for the conversions.
 Results
 ~~~~~~~
 
-The figures below come from the settle bench of a clean-clone ``.ci/run`` at 6cc0aea, held to
-six cores, on the calibrated inputs and the 7.60 µm bridge. The two-core run of the README
-ran the same benches on the same cells.
+The figures below come from the settle bench of a clean-clone ``.ci/run`` at cfa9714, held to
+two cores, on the calibrated inputs and the 7.60 µm bridge.
 
 .. list-table:: Settling in ns, the worse side of each step
    :header-rows: 1
@@ -509,12 +508,12 @@ ran the same benches on the same cells.
      - RC model, bit 9
    * - tt_27
      - 10.1
-     - 13.7
+     - 13.6
      - 5.1
      - 5.1
      - 14.7
      - 14.7
-     - 12.4
+     - 12.5
    * - tt_m40
      - 9.3
      - 13.0
@@ -535,7 +534,7 @@ ran the same benches on the same cells.
      - 12.0
      - 15.3
      - 5.7
-     - 5.8
+     - 5.7
      - 17.3
      - 17.3
      - 14.7
@@ -551,7 +550,7 @@ ran the same benches on the same cells.
      - 7.6
      - 11.2
      - 4.0
-     - 4.1
+     - 4.0
      - 13.7
      - 13.7
      - 11.9
@@ -578,19 +577,19 @@ within the 25 ns low phase before the first decision.
      - at codes 1, 511, 1022 (µA)
      - cdac_count_ua (µA)
    * - tt_27
-     - 2.4260
+     - 2.4264
      - 0.011
      - 12.99
      - 16.3, 15.5, 7.2
      - 11.08
    * - tt_m40
-     - 2.4260
+     - 2.4264
      - 0.011
      - 12.98
      - 16.3, 15.5, 7.2
      - 11.08
    * - tt_85
-     - 2.4260
+     - 2.4264
      - 0.011
      - 12.99
      - 16.3, 15.5, 7.2
@@ -608,16 +607,16 @@ within the 25 ns low phase before the first decision.
      - 17.5, 16.7, 7.7
      - 11.90
    * - ff_m40
-     - 2.4210
+     - 2.4208
      - 0.012
      - 12.01
      - 15.1, 14.3, 6.7
      - 10.26
    * - ff_85
-     - 2.4210
+     - 2.4208
      - 0.012
      - 12.07
-     - 15.2, 14.3, 6.7
+     - 15.1, 14.3, 6.7
      - 10.26
 
 The extracted sides give C_X of 81.9 fF (cdac_p) and 80.0 fF (cdac_n), C_TX of 0.75 fF and
@@ -643,5 +642,5 @@ among it. The hand calculation, the RC model of
 the whole network against the bit-9 steps, lies 1.13 to 1.19 times under the bench, inside its
 band of 0.667 to 1.5.
 
-Each corner took 15 to 22 s of one core, Magic's extraction of both sides included, 2.2 CPU
-minutes for the seven corners.
+In the run at 6cc0aea each corner took 15 to 22 s of one core, Magic's extraction of both
+sides included, 2.2 CPU minutes for the seven corners.
