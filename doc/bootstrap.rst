@@ -130,7 +130,8 @@ Layout
 ------
 
 ``aubsize layout bootstrap`` draws the cell with the kit's SG13_dev PCells in klayout.db.
-It measures 31.175 µm × 24.23 µm.
+Its outline is 31.175 µm × 24.23 µm in the record that ``aubsize.layout.record`` wrote at
+2531d6b.
 
 - One row of NMOS sits at the bottom, with the switch at its right end next to TOP, which it
   reaches through a Metal1 comb under its diffusion. TOP never leaves Metal1. The comb keeps
